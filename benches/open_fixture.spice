@@ -1,0 +1,25 @@
+* open_fixture: the stage's cells wired by the bench itself, with the
+* auto-zero loop open between OUT and OUTS (review R7), for the small-signal
+* and operating-point benches (loop, headroom, noise).
+* The bench defines .param paz paze pamp pfol (phase levels, 0 or 1) and
+* dprobe (DC of the probe source, V(OUTS) - V(OUT)), and drives node vin.
+* The probe is Tian's: VPRB in series from OUT to OUTS, IPRB into OUTS.
+VSUP  vdd 0 dc {vdd} ac 0
+VREF  vref 0 dc 0.9
+IIB   vdd ibias dc 10u
+VAZ   az  0 dc {paz*vdd}
+VAZE  aze 0 dc {paze*vdd}
+VAMP  amp 0 dc {pamp*vdd}
+VFOL  fol 0 dc {pfol*vdd}
+VTE   te  0 dc 0
+XCORE vdd 0 ibias vin x out outs nb inp aze fol sickle_core
+XCAP  x b f sickle_caps
+XS1   vin  b az  vdd 0 sickle_sw
+XS2   vref b amp vdd 0 sickle_sw
+XS4   vref f az  vdd 0 sickle_sw
+XS5   out  f amp vdd 0 sickle_sw
+XTM   vdd 0 atb out nb inp te te te sickle_tmux
+* The specified 2 pF load of the unity-feedback configuration.
+CL    out 0 2p
+VPRB  outs out dc {dprobe} ac 0
+IPRB  0 outs dc 0 ac 0

@@ -1,0 +1,85 @@
+* seq_frame.spice: the phase frame of every sickle-zero transistor bench.
+*
+* A fragment that a bench .includes at its top level. It holds the 16 MHz
+* clock, rst_n, the mode and tsel pins, and the sequencer's RTL
+* (rtl/sickle_seq.sv in its wrapper rtl/sickle_seq_cosim.sv, compiled by
+* `make rtl` into build/rtl/sickle_seq_cosim.vvp) running in Icarus inside
+* ngspice through d_cosim, with adc_bridges in and dac_bridges out.
+*
+* Analog nodes it drives (0 to {vdd}):
+*   clk              16 MHz, 62.5 ns, 50 % duty, 50 ps edges; held high
+*                    after .param tclk_hold (default: never)
+*   rst_n            low from t = 0, rises at 850 ns
+*   mode1 mode0      mode[1:0] from .param mode (0..3)
+*   tsel1 tsel0      tsel[1:0] from .param tsel (0..3)
+*   az aze amp smp   phases (S1/S4, S3, S2/S5, sampler)
+*   fol te1 te2 te3  tied low by the RTL in this issue
+*
+* Timing: clk's 50 % crossings rise at k x 62.5 ns (k >= 1). rst_n releases
+* at 850 ns; the RTL's two-flop synchroniser lets count 0 of the first frame
+* begin at the rising edge at t = 1 us exactly, and frame n spans 1 + n us to
+* 2 + n us. Until then az = aze = 1, amp = smp = 0 (held auto-zero). In frame
+* n, with t0 = 1 + n us (each edge is the start of a ramp of {tedge}):
+*   aze falls t0 + 406.25 ns    az  falls t0 + 437.5 ns   (both rise at t0)
+*   amp rises t0 + 500 ns       smp falls t0 + 906.25 ns  amp falls t0 + 937.5 ns
+*   (smp rises with amp)
+* Each phase edge starts 1 ps (bridge + d_cosim delays) after clk crosses
+* {vdd}/2, then ramps linearly over {tedge}.
+*
+* Parameters: tedge (the bench sets it: 200p, also 100p and 1n), tclk_hold,
+* vdd (from
+* the corner header), mode and tsel (default 0 here; a bench overrides them
+* with its own .param line AFTER this .include: in ngspice the last .param
+* of a name wins everywhere in the deck).
+*
+* The d_cosim model names $ROOT/build/rtl/sickle_seq_cosim.vvp; signoff
+* copies that image into each run folder and points sim_args at the copy.
+*
+* Inclusion, in a bench (after the corner header or in a signoff deck):
+*   .include benches/seq_frame.spice   (plain ngspice, from the root)
+*   .param tedge=200p
+
+.param mode=0
+.param tsel=0
+
+* 16 MHz clock: rises 62.5 ns - 25 ps to 62.5 ns + 25 ps, so the 50 %
+* crossings fall on k x 62.5 ns; high 31.25 ns between 50 % points.
+Vseq_clkp seq_clkp 0 PULSE(0 {vdd} 62.475n 50p 50p 31.2n 62.5n)
+* After tclk_hold the clock is held high: the counter, and so every phase,
+* freezes. The settle bench sets tclk_hold inside a high half-period (e.g.
+* 3.51 us), so the hold adds no edge; by default it never comes.
+.param tclk_hold=1
+Bseq_clk clk 0 V = time < tclk_hold ? V(seq_clkp) : vdd
+
+* Reset: low from t = 0 (a real falling edge at the RTL's first event),
+* released at 850 ns, between the rising edges at 812.5 and 875 ns.
+Vseq_rst rst_n 0 PWL(0 0 849.975n 0 850.025n {vdd})
+
+* Mode and test-select pins, one bit each.
+Vseq_mode1 mode1 0 {vdd*floor(mode/2)}
+Vseq_mode0 mode0 0 {vdd*(mode-2*floor(mode/2))}
+Vseq_tsel1 tsel1 0 {vdd*floor(tsel/2)}
+Vseq_tsel0 tsel0 0 {vdd*(tsel-2*floor(tsel/2))}
+
+* Analog to digital, threshold at {vdd}/2.
+Aseq_in [clk rst_n mode1 mode0 tsel1 tsel0]
++ [seq_d_clk seq_d_rst_n seq_d_mode1 seq_d_mode0 seq_d_tsel1 seq_d_tsel0] seq_adc
+.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
++ rise_delay=0.5p fall_delay=0.5p
+
+* The sequencer, through its d_cosim wrapper rtl/sickle_seq_cosim.sv:
+* din = {clk, rst_n, mode[1:0], tsel[1:0]}, dout = {~az, ~aze, amp, smp,
+* fol, te[3:1]}, MSB first. d_cosim starts its outputs at 0, so az and aze
+* leave inverted and are inverted back (~) at the bridge: the phases sit in
+* the reset state (az = aze = 1) from the DC operating point on.
+Aseq [seq_d_clk seq_d_rst_n seq_d_mode1 seq_d_mode0 seq_d_tsel1 seq_d_tsel0]
++ [seq_d_azb seq_d_azeb seq_d_amp seq_d_smp seq_d_fol seq_d_te3 seq_d_te2 seq_d_te1]
++ seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" delay=0.5p
++ sim_args=["$ROOT/build/rtl/sickle_seq_cosim.vvp"]
+
+* Digital to analog, 0 and {vdd}, linear ramps of {tedge}.
+Aseq_out [~seq_d_azb ~seq_d_azeb seq_d_amp seq_d_smp seq_d_fol seq_d_te1 seq_d_te2 seq_d_te3]
++ [az aze amp smp fol te1 te2 te3] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise={tedge} t_fall={tedge}

@@ -1,0 +1,33 @@
+"""Gain bench: least-squares slope and INL of the held outputs.
+
+Reads gain.txt (benches/gain.sp). The input of a frame is VIN sampled at
+S1's opening (AZ's fall); its output is the sampler's held value.
+"""
+import os
+
+import sickle_meas as m
+
+VREF = 0.9
+LEVELS = 5
+
+
+def main(d):
+    m.check_log(os.path.join(d, "run.log"))
+    tab = m.read_table(os.path.join(d, "gain.txt"),
+                       need=("time", "az", "aze", "amp", "smp", "samp", "vin"))
+    frs = m.frames(tab)
+    if len(frs) < LEVELS:
+        raise m.MeasureError(f"{len(frs)} whole framed frames, the bench "
+                             f"needs {LEVELS}")
+    use = frs[-LEVELS:]
+    vin = [m.value_at(tab["time"], tab["vin"], f["az_f"]) for f in use]
+    vout = [m.held(tab, f) for f in use]
+    gain, inl = m.fit_gain(vin, vout, VREF)
+    m.emit("gain", gain)
+    m.emit("inl_mv", inl)
+    m.emit("vout_min", min(vout))
+    m.emit("vout_max", max(vout))
+
+
+if __name__ == "__main__":
+    m.main_guard(main)

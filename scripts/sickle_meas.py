@@ -1,0 +1,320 @@
+"""Measurement library for the sickle-zero benches.
+
+Every bench deck writes its vectors with ngspice's wrdata (one scale column,
+vector names in a header line) and echoes a done-marker as its last line.
+These functions read those files strictly and turn waveforms into figures.
+Anything they cannot read with confidence (a garbled table, a log with an
+ngspice error or without its marker, phases out of order, a read outside the
+window it belongs to) raises MeasureError: a refused measurement, never a
+pass or a zero.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+T_CLK = 62.5e-9          # 16 MHz bench clock
+N_FRAME = 16             # clocks a frame (1 us)
+DONE = "sickle_bench_done"
+
+# ngspice messages that void a run, whatever was written after them.
+_LOG_ERRORS = re.compile(
+    r"(^|\s)(error|fatal)[\s:(]|timestep too small|singular matrix|"
+    r"simulation\(s\) aborted|no such vector|cannot open|not found|"
+    r"gmin stepping failed|source stepping failed|iteration limit reached",
+    re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be trusted; the bench prints no figure."""
+
+
+def run_dir(argv=None):
+    """The run folder: argv[1], else $SIGNOFF_DIR, else the current folder."""
+    argv = sys.argv if argv is None else argv
+    if len(argv) > 1:
+        return argv[1]
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def check_log(path, marker=DONE):
+    """Refuse a log that reports an ngspice error or lacks the done-marker."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no log at {path}")
+    with open(path, errors="replace") as f:
+        text = f.read()
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.startswith("echo ") or "sickle_note" in line:
+            continue
+        if _LOG_ERRORS.search(line):
+            raise MeasureError(f"{path}:{n}: ngspice reports: {line.strip()}")
+    if marker not in text:
+        raise MeasureError(f"{path}: the run never reached its end marker "
+                           f"'{marker}' (cut short or garbled)")
+    return text
+
+
+def read_table(path, need=()):
+    """Read a wrdata table (wr_singlescale, wr_vecnames) into {name: array}.
+
+    Every row must have one float per column and the scale must rise; a
+    column named in `need` must be present.
+    """
+    if not os.path.exists(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path, errors="replace") as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, no waveform")
+    names = lines[0].split()
+    if any(_is_float(n) for n in names):
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{n}: {len(parts)} fields, header has "
+                               f"{len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: unparsed line: {ln[:60]!r}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    table = {_bare(name): data[:, i] for i, name in enumerate(names)}
+    scale = data[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: scale column does not rise")
+    for name in need:
+        if name.lower() not in table:
+            raise MeasureError(f"{path}: no column {name} (have {names})")
+    return table
+
+
+def _bare(name):
+    """'v(xdut.inp)' -> 'xdut.inp'; 'time' -> 'time'."""
+    name = name.lower()
+    m = re.fullmatch(r"v\((.*)\)", name)
+    return m.group(1) if m else name
+
+
+def _is_float(s):
+    try:
+        float(s)
+        return True
+    except ValueError:
+        return False
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if bool(above[i + 1]) != rising:
+            continue
+        v0, v1 = v[i], v[i + 1]
+        f = (level - v0) / (v1 - v0) if v1 != v0 else 0.0
+        out.append(t[i] + f * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def value_at(t, v, when):
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:.4g} s is outside the run "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.interp(when, t, v))
+
+
+def frames(tab, vdd=None, tclk=T_CLK):
+    """Split a run into AZ/AMP frames from the phase waveforms.
+
+    Each frame is AZ rise, AZE fall, AZ fall, AMP rise, SMP fall, AMP fall.
+    Only framed frames count: the first frame after reset, whose auto-zero
+    began in the held reset state (no AZ rising edge), and an unfinished last
+    frame are left out.
+    The order and the plan's timing are checked (AZE falls half a clock
+    before AZ, one clock of non-overlap, SMP falls half a clock before AMP);
+    a run whose phases break them is refused.
+    """
+    t = tab["time"]
+    if vdd is None:
+        if "az" not in tab:
+            raise MeasureError("no phase waveform az")
+        vdd = float(np.max(tab["az"]))
+    thr = vdd / 2.0
+    e = {}
+    for name in ("az", "aze", "amp", "smp"):
+        if name not in tab:
+            raise MeasureError(f"no phase waveform {name}")
+        e[name + "_r"] = crossings(t, tab[name], thr, True)
+        e[name + "_f"] = crossings(t, tab[name], thr, False)
+    out = []
+    for t_az in e["az_r"]:
+        def nxt(key, after):
+            c = e[key][e[key] > after]
+            return c[0] if len(c) else None
+        aze_f = nxt("aze_f", t_az)
+        az_f = nxt("az_f", t_az)
+        amp_r = nxt("amp_r", t_az)
+        smp_f = nxt("smp_f", t_az)
+        amp_f = nxt("amp_f", t_az)
+        if None in (aze_f, az_f, amp_r, smp_f, amp_f):
+            continue                      # the last, unfinished frame
+        fr = dict(az_r=t_az, aze_f=aze_f, az_f=az_f, amp_r=amp_r,
+                  smp_f=smp_f, amp_f=amp_f)
+        _check_frame(fr, tclk)
+        out.append(fr)
+    if not out:
+        raise MeasureError("no whole AZ/AMP frame in the run")
+    return out
+
+
+def _check_frame(fr, tclk):
+    tol = 0.15 * tclk
+    order = ["az_r", "aze_f", "az_f", "amp_r", "smp_f", "amp_f"]
+    for a, b in zip(order, order[1:]):
+        if not fr[a] < fr[b]:
+            raise MeasureError(f"phases out of order at {fr['az_r']:.4g} s: "
+                               f"{a} at {fr[a]:.4g} s is not before {b} at "
+                               f"{fr[b]:.4g} s (swapped or overlapping phases)")
+    want = {"aze_f": 6.5, "az_f": 7, "amp_r": 8, "smp_f": 14.5, "amp_f": 15}
+    for k, n in want.items():
+        got = (fr[k] - fr["az_r"]) / tclk
+        if abs(got - n) * tclk > tol:
+            raise MeasureError(f"frame at {fr['az_r']:.4g} s: {k} comes "
+                               f"{got:.2f} clocks after AZ rises, the timing "
+                               f"table says {n}")
+
+
+def held(tab, fr, node="samp", delay=20e-9):
+    """The SAR sampler's held value, read `delay` after SMP falls."""
+    return value_at(tab["time"], tab[node], fr["smp_f"] + delay)
+
+
+def raw_offset_mv(tab, fr, window=(5, 6), tclk=T_CLK):
+    """Raw op-amp offset: mean of VOUT - INP over count 5 of the frame (R12).
+
+    Read only while S3 is closed (AZE high) and the loop settled; a window
+    that reaches AZE's fall is refused.
+    """
+    t0 = fr["az_r"] + window[0] * tclk
+    t1 = fr["az_r"] + window[1] * tclk
+    if t1 > fr["aze_f"] or t0 < fr["az_r"]:
+        raise MeasureError(f"raw-offset window {t0:.4g} to {t1:.4g} s is not "
+                           f"inside the closed auto-zero loop (AZE falls at "
+                           f"{fr['aze_f']:.4g} s)")
+    t = tab["time"]
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 3:
+        raise MeasureError("too few points in the raw-offset window")
+    d = tab["vout"][sel] - tab["inp"][sel]
+    return 1e3 * float(np.trapezoid(d, t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+def fit_gain(vin, vheld, vref, nominal=4.0, sanity=0.25):
+    """Least-squares slope and INL of held outputs against inputs.
+
+    A slope more than `sanity` (relative) from the nominal gain is no
+    gain-of-4 stage (a wrong capacitor, a stimulus or readout mix-up): it is
+    refused rather than reported.
+    """
+    vin = np.asarray(vin, float)
+    vheld = np.asarray(vheld, float)
+    if len(vin) != len(vheld) or len(vin) < 3:
+        raise MeasureError("gain fit needs three or more (VIN, VOUT) pairs")
+    a = np.vstack([vin - vref, np.ones_like(vin)]).T
+    (g, c), *_ = np.linalg.lstsq(a, vheld, rcond=None)
+    if abs(g / nominal - 1.0) > sanity:
+        raise MeasureError(f"fitted gain {g:.4f} is not a gain of {nominal}: "
+                           f"refused (check the stimulus and the capacitors)")
+    inl = vheld - (a @ np.array([g, c]))
+    return float(g), float(1e3 * np.max(np.abs(inl)))
+
+
+def fit_tone(t, x, f):
+    """Amplitude of the f component of x(t), by least squares (sin, cos, dc)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) < 4:
+        raise MeasureError("tone fit needs four or more points")
+    w = 2 * math.pi * f
+    a = np.vstack([np.sin(w * t), np.cos(w * t), np.ones_like(t)]).T
+    (s, c, _), *_ = np.linalg.lstsq(a, x, rcond=None)
+    return float(math.hypot(s, c))
+
+
+def settle_time(t, v, t0, final, band):
+    """Time from t0 to the last exit of v from final +- band."""
+    sel = t >= t0
+    tt, vv = t[sel], v[sel]
+    out = np.abs(vv - final) > band
+    if not out.any():
+        return 0.0
+    i = np.nonzero(out)[0][-1]
+    if i == len(tt) - 1:
+        raise MeasureError("the output never settles inside the band")
+    return float(tt[i + 1] - t0)
+
+
+def tian_loop_gain(vx, vy, iy):
+    """Loop gain T from the two runs of a Tian/Middlebrook probe.
+
+    Voltage run (series source AC 1 between the return side y = OUT and the
+    forward side x = OUTS): Tv = -vy/vx. Current run (AC 1 A pushed into the
+    forward node x): iy is the current from x through the series source into
+    the return side, ix = 1 - iy the current into the forward side, and
+    Ti = iy/ix. Middlebrook's general result, exact for any loading:
+    T = (Tv Ti - 1)/(Tv + Ti + 2). (For an amplifier -A with output impedance
+    Zo driving an input impedance Zi: Tv = A + Zo/Zi, Ti = (1 + A) Zi/Zo and
+    T = A Zi/(Zi + Zo).)
+    """
+    tv = -vy / vx
+    ti = iy / (1.0 - iy)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(freq, t):
+    """Phase margin (deg) and unity-gain frequency from a loop gain T(f)."""
+    mag = np.abs(t)
+    if mag[0] <= 1.0:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    below = np.nonzero(mag < 1.0)[0]
+    if not len(below):
+        raise MeasureError("loop gain never falls below one")
+    i = below[0]
+    lf = np.log10(freq[i - 1:i + 1])
+    lm = np.log10(mag[i - 1:i + 1])
+    fu = 10 ** np.interp(0.0, lm[::-1], lf[::-1])
+    ph = np.unwrap(np.angle(t))
+    ph_u = np.interp(np.log10(fu), np.log10(freq), ph)
+    return float(180.0 + math.degrees(ph_u)), float(fu)
+
+
+def check_falls(freq, t, f_lo=1e3, f_hi=1e7):
+    """R7: a probe that opens the loop shows a gain that falls with frequency."""
+    m_lo = np.interp(f_lo, freq, np.abs(t))
+    m_hi = np.interp(f_hi, freq, np.abs(t))
+    if not m_hi < m_lo / 10:
+        raise MeasureError(f"loop gain does not fall with frequency "
+                           f"(|T| {m_lo:.3g} at {f_lo:g} Hz, {m_hi:.3g} at "
+                           f"{f_hi:g} Hz): the probe is not in the loop")
+
+
+def emit(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def main_guard(fn):
+    """Run a post script: figures on stdout, a refusal as exit 1 with a reason."""
+    try:
+        fn(run_dir())
+    except MeasureError as exc:
+        print(f"measurement refused: {exc}", file=sys.stderr)
+        print(f"measurement refused: {exc}")
+        sys.exit(1)

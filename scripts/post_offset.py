@@ -1,8 +1,8 @@
 """Offset bench: residual and raw offset at each phase-edge rate.
 
-Reads offset_200p.txt, offset_100p.txt and offset_1n.txt from the run folder
-(written by benches/offset.sp) and prints vos_res_mv and vos_raw_mv for each,
-the figures of the offset and offset_raw rows, plus their per-edge names.
+Reads offset.txt from the run folder (written by benches/offset.sp) and
+prints vos_res_mv and vos_raw_mv, the figures of the offset and offset_raw
+rows (the phase-edge rate is the run's .param tedge).
 """
 import os
 
@@ -26,11 +26,9 @@ def measure(path):
 
 def main(d):
     m.check_log(os.path.join(d, "run.log"))
-    for edge in ("200p", "100p", "1n"):
-        res, raw = measure(os.path.join(d, f"offset_{edge}.txt"))
-        m.emit("vos_res_mv", res)
-        m.emit("vos_raw_mv", raw)
-        m.emit(f"vos_res_mv_edge_{edge}", res)
+    res, raw = measure(os.path.join(d, "offset.txt"))
+    m.emit("vos_res_mv", res)
+    m.emit("vos_raw_mv", raw)
 
 
 if __name__ == "__main__":

@@ -1,41 +1,49 @@
 """Settle bench: settling time of the 0.8 V output step, both directions.
 
-Reads settle_up.txt and settle_down.txt (benches/settle.sp). The measured
-AMP is the last rising edge of AMP (the clock is held after it); the final
-value is VOUT 3 us later; the band is +-0.8 mV (0.1 % of 0.8 V).
+Reads settle.txt (benches/settle.sp): framed frames from 2 us; the frames
+from 4 us (up step) and 6 us (down step) are measured, and the frames after
+each give its final value, VOUT just before the sampler holds. The window
+is AMP's rise to SMP's fall (406 ns); the band is +-0.8 mV (0.1 % of 0.8 V).
+A step that is not 0.8 V, or that has not settled by the hold, is refused.
 """
 import os
+
+import numpy as np
 
 import sickle_meas as m
 
 BAND = 0.8e-3
-FINAL_AFTER = 3e-6
 STEP = 0.8
+BEFORE_HOLD = 2e-9
 
 
-def direction(path):
-    tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp",
-                                   "vout", "samp"))
-    m.frames(tab)                      # the frame before the step is checked
-    t = tab["time"]
-    vdd = float(tab["az"].max())
-    rises = m.crossings(t, tab["amp"], vdd / 2, True)
-    if len(rises) < 2:
-        raise m.MeasureError(f"{path}: no measured AMP after a whole frame")
-    t0 = rises[-1]
-    final = m.value_at(t, tab["vout"], t0 + FINAL_AFTER)
-    start = m.held(tab, m.frames(tab)[-1])
-    if abs(abs(final - start) - STEP) > 0.05:
-        raise m.MeasureError(f"{path}: the step is {final - start:.3f} V, "
-                             f"not {STEP} V")
-    return m.settle_time(t, tab["vout"], t0, final, BAND), final - start
+def step(tab, frs, k, want_sign):
+    t, v = tab["time"], tab["vout"]
+    fr, nxt = frs[k], frs[k + 1]
+    final = m.value_at(t, v, nxt["smp_f"] - BEFORE_HOLD)
+    start = m.held(tab, frs[k - 1])
+    if abs((final - start) * want_sign - STEP) > 0.05:
+        raise m.MeasureError(f"frame at {fr['az_r']:.4g} s: the step is "
+                             f"{final - start:.3f} V, not {want_sign * STEP} V")
+    sel = (t >= fr["amp_r"]) & (t <= fr["smp_f"])
+    ts = m.settle_time(t[sel], v[sel], fr["amp_r"], final, BAND)
+    return ts
 
 
 def main(d):
     m.check_log(os.path.join(d, "run.log"))
+    tab = m.read_table(os.path.join(d, "settle.txt"),
+                       need=("time", "az", "aze", "amp", "smp", "vout", "samp"))
+    frs = m.frames(tab)
+    starts = np.array([fr["az_r"] for fr in frs])
+    want = {"up": (4e-6, +1), "down": (6e-6, -1)}
     worst = 0.0
-    for name in ("up", "down"):
-        ts, step = direction(os.path.join(d, f"settle_{name}.txt"))
+    for name, (t_frame, sign) in want.items():
+        k = int(np.argmin(np.abs(starts - t_frame)))
+        if abs(starts[k] - t_frame) > 10e-9 or k + 1 >= len(frs) or k < 1:
+            raise m.MeasureError(f"no framed frame at {t_frame:.3g} s with "
+                                 f"one before and one after it")
+        ts = step(tab, frs, k, sign)
         m.emit(f"t_settle_ns_{name}", 1e9 * ts)
         worst = max(worst, ts)
     m.emit("t_settle_ns", 1e9 * worst)

@@ -1,0 +1,60 @@
+* sickle_bias: bias of sickle-zero.
+* Ports: VDD VSS IBIAS (10 uA bench current in) NB (NFET bias gate) VCM
+* The bench current flows from IBIAS through RV into the diode MB:
+*   NB0 = Vgs(MB) at 10 uA (~ 0.69 V);
+*   VR  = NB0 + 10 uA x RV ~ 1.15 V (review R2: referred to VSS and set by
+*         the bench current, not a divider of VDD, so VDD ripple does not
+*         reach INP; R13).
+* VR is a 50 kOhm node; MC1 filters it and a unity-gain buffer (MA1 to MA5)
+* copies it to VCM, because INP must be stiff: at AZ's and AMP's start X
+* jumps by 0.1 to 0.45 V and the pair's gate capacitance kicks INP. With VCM
+* straight off the 50 kOhm / 7 pF node (time constant 0.35 us) INP was still
+* 0.2 mV off at the sampler's hold: a frame-to-frame memory of 1.3 mV at
+* VOUT (settle bench; design failures, "VCM memory").
+* NB, the gate every op-amp NFET source copies, is a second diode MN fed
+* from the buffer's PFET mirror (MA6), not MB itself: the op-amp's tail and
+* sink kick NB through their drain overlaps when X and OUT swing, and with
+* NB on the RV chain those kicks reached VR and left 0.8 mV of memory.
+* ATB rule (second review, case 1): reading INP on the test bus draws the
+* bus load's current from VCM, which moves by ~ 7 kOhm (the buffer's output
+* resistance, ~ 1/gm of MA2) x I: under 0.1 mV for a load under ~ 15 nA at
+* 1.15 V, a tester input above ~ 80 MOhm.
+.subckt sickle_bias VDD VSS IBIAS NB VCM
+* RF: the current enters through a short extra-high-resistance poly
+* (~ 2 kOhm/sq, w = 1.41, 3.5 um: ~ 5 kOhm) that keeps the IBIAS pin's
+* wiring and its capacitance off the filtered VR node.
+XRF IBIAS VR VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.5
+* MB: the chain's diode, W = 8, L = 2 (the NFET unit; L = 2 for matching and
+* output resistance in its copies); only MA5 copies it.
+XMB NB0 NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* RV: extra-high-resistance poly, ~ 2 kOhm/sq, w = 1.41 um (a drawable
+* width of the device), 31 um long (~ 46 kOhm with its heads): 0.46 V at
+* 10 uA lifts VR from NB0 (~ 0.69 V) to ~ 1.15 V. Its +-15 % spread and NB0's
+* move VR over 1.02 to 1.25 V across corners (lead_char runs), which the
+* NFET pair and S3's PFET both accept. Body on VSS.
+XRV VR NB0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31
+* MC1: VR filter, NMOS gate cap of 20 x 20 um (~ 3.5 pF, inversion at
+* 1.15 V): with 50 kOhm a 0.9 MHz corner on the resistor's noise (R14).
+XMC1 VSS VR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VCM buffer: a five-transistor OTA in unity gain, 10 uA. Budget (bias,
+* VCM and replica <= 40 uA): 10 chain + 10 buffer + 10 MN + the op-amp's
+* replica 10 = 40 uA.
+* MA1/MA2: LVT NFET pair, 4/1, weak inversion at 5 uA (gm ~ 0.15 mS);
+* its sources at VCM - 0.45 V leave MA5 0.5 V and the pair 0.2 V above
+* saturation at VCM = 1.25 V on 1.62 V.
+XMA1 D1 VR TA VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 VCM VCM TA VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MA3/MA4: LVT PFET mirror, 4/1 (regular PFET |Vt| ~ 1 V at ss_cold would
+* push D1 below the pair's drain headroom).
+XMA3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 VCM D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MA5: tail, one unit copying MB (10 uA).
+XMA5 TA NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MC2: VCM decoupling and the buffer's compensation, 20 x 20 um (~ 3.5 pF):
+* unity-gain bandwidth gm/C ~ 7 MHz, one pole; the mirror pole is far above.
+XMC2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* MA6: twice MA4, 10 uA from the buffer's mirror into MN.
+XMA6 NB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* MN: the NB diode, one unit (W = 8, L = 2) at 10 uA: M5, M7 and MR9 copy it.
+XMN NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends sickle_bias

@@ -10,19 +10,22 @@ sickle noise bench: integrated input noise, an estimate (review R14)
 .param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
 .include spice/sickle.spice
 .include benches/open_fixture.spice
-VIN vin 0 dc 0.9
+VIN vin 0 dc 0.9 ac 1
 RDCX x out 1e12 noisy=0
 .options sparse
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(x) vref dec 20 10 1g
+noise v(x) vin dec 20 10 1g
+* the spectrum is in the first of the two plots that noise makes
+setplot noise1
 wrdata noise_az.txt onoise_spectrum
 alterparam paz=0
 alterparam paze=0
 alterparam pamp=1
 reset
-noise v(out) vref dec 20 10 1g
+noise v(out) vin dec 20 10 1g
+setplot noise3
 wrdata noise_amp.txt onoise_spectrum
 echo sickle_bench_done
 .endc

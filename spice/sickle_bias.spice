@@ -20,19 +20,24 @@
 * resistance, ~ 1/gm of MA2) x I: under 0.1 mV for a load under ~ 15 nA at
 * 1.15 V, a tester input above ~ 80 MOhm.
 .subckt sickle_bias VDD VSS IBIAS NB VCM
-* RF: the current enters through a short extra-high-resistance poly
-* (~ 2 kOhm/sq, w = 1.41, 3.5 um: ~ 5 kOhm) that keeps the IBIAS pin's
-* wiring and its capacitance off the filtered VR node.
-XRF IBIAS VR VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.5
+* RF: the current enters through a short high-resistance poly (~ 325
+* Ohm/sq, w = 0.69, 10 um: ~ 5 kOhm) that keeps the IBIAS pin's wiring and
+* its capacitance off the filtered VR node.
+XRF IBIAS VR VSS sky130_fd_pr__res_high_po w=0.69 l=10
 * MB: the chain's diode, W = 8, L = 2 (the NFET unit; L = 2 for matching and
 * output resistance in its copies); only MA5 copies it.
 XMB NB0 NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* RV: extra-high-resistance poly, ~ 2 kOhm/sq, w = 1.41 um (a drawable
-* width of the device), 31 um long (~ 46 kOhm with its heads): 0.46 V at
-* 10 uA lifts VR from NB0 (~ 0.69 V) to ~ 1.15 V. Its +-15 % spread and NB0's
-* move VR over 1.02 to 1.25 V across corners (lead_char runs), which the
-* NFET pair and S3's PFET both accept. Body on VSS.
-XRV VR NB0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31
+* RV: high-resistance poly, ~ 325 Ohm/sq at w = 0.69 um (a drawable width of
+* the device), four 24 um segments in series (~ 46 kOhm with their heads):
+* 0.46 V at 10 uA lifts VR from NB0 (~ 0.69 V) to ~ 1.15 V. Its spread and
+* NB0's move VR across the corners (lead_char runs), which the NFET pair and
+* S3's PFET both accept. Not res_xhigh_po: in ngspice that model makes no
+* thermal noise and has no temperature coefficient, so the noise bench
+* would miss RV's noise. Body on VSS.
+XRV1 VR  RV1 VSS sky130_fd_pr__res_high_po w=0.69 l=24
+XRV2 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.69 l=24
+XRV3 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.69 l=24
+XRV4 RV3 NB0 VSS sky130_fd_pr__res_high_po w=0.69 l=24
 * MC1: VR filter, NMOS gate cap of 20 x 20 um (~ 3.5 pF, inversion at
 * 1.15 V): with 50 kOhm a 0.9 MHz corner on the resistor's noise (R14).
 XMC1 VSS VR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -17,7 +17,7 @@
 *      density match with M4.
 * Gain (R4, R5): A1 ~ 42 dB (L = 3 in M1-M4), A2 ~ 30 dB at VOUT = 1.3 V on
 * 1.62 V (M6 L = 1, wide for a small Vdsat). Loop gain >= 66 dB except near
-* VOUT 1.3 V at ff_hot (lead sweep, 65.7 dB): see signoff/pending.
+* VOUT 1.3 V at ff_hot (67.7 dB in the lead_ol runs, CL 3.3 pF): see signoff/pending.
 * Inputs: INP on M2 (output side of the mirror), INN on M1.
 .subckt sickle_opamp VDD VSS INP INN OUT NB
 * M1/M2: LVT pair, 25 uA each, moderate inversion (gm/Id ~ 15): LVT keeps

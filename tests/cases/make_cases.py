@@ -9,9 +9,14 @@ before (so the first frame has no AZ rising edge, as in a real run). Cases:
                   the held outputs and 25 mV at VDD: the fit must recover
                   both, 20 log(25 mV / 10 uV) = 67.96 dB
   gain_off_by_2/  gain.txt: held outputs of a stage gaining 2, not 4
-  swapped_phase/  offset_*.txt: AZ and AMP exchanged
-  garbled_log/    offset_*.txt good, run.log cut short with a garbled line
-  good_offset/    offset_*.txt: residual +0.25 mV, raw offset 3 mV
+  swapped_phase/  offset.txt: AZ and AMP exchanged
+  garbled_log/    offset.txt good, run.log cut short with a garbled line
+  good_offset/    offset.txt: residual +0.25 mV, raw offset 3 mV
+  late_raw_read/  offset.txt: AZE falls at count 4.5 instead of 6.5, so the
+                  raw-offset window (count 5) lies after AZE's fall, where
+                  VOUT no longer shows the raw offset (review R12)
+Time steps are 2 to 10 ns, coarse beside the 62.5 ns clock, to keep the
+files small; the 0.2 ns edges then read as ramps of one step.
 """
 import math
 import os
@@ -36,10 +41,11 @@ def level(t, on_intervals):
     return v
 
 
-def phases(t, n_frames):
+def phases(t, n_frames, aze_at=6.5):
     fr = [T0 + k * 16 * T_CLK for k in range(n_frames + 1)]
     az = [(-1.0, T0 + 7 * T_CLK)] + [(f, f + 7 * T_CLK) for f in fr[1:]]
-    aze = [(-1.0, T0 + 6.5 * T_CLK)] + [(f, f + 6.5 * T_CLK) for f in fr[1:]]
+    aze = ([(-1.0, T0 + aze_at * T_CLK)]
+           + [(f, f + aze_at * T_CLK) for f in fr[1:]])
     amp = [(f + 8 * T_CLK, f + 15 * T_CLK) for f in fr[:-1]]
     smp = [(f + 8 * T_CLK, f + 14.5 * T_CLK) for f in fr[:-1]]
     return (level(t, az), level(t, aze), level(t, amp), level(t, smp), fr)
@@ -76,26 +82,25 @@ def case_dir(name):
     return d
 
 
-def offset_tables(d, swap=False, res_mv=0.25, raw_mv=3.0):
-    t = np.arange(0, 4.1e-6, 1e-9)
-    az, aze, amp, smp, fr = phases(t, 3)
+def offset_tables(d, swap=False, res_mv=0.25, raw_mv=3.0, aze_at=6.5):
+    t = np.arange(0, 4.1e-6, 2e-9)
+    az, aze, amp, smp, fr = phases(t, 3, aze_at)
     held = VREF + 4 * res_mv * 1e-3
     samp = held_wave(t, fr, [held] * 3, VREF)
     inp = np.full_like(t, 1.15)
     vout = np.where(aze > VDD / 2, 1.15 + raw_mv * 1e-3, held)
     if swap:
         az, amp = amp, az
-    for edge in ("200p", "100p", "1n"):
-        write(os.path.join(d, f"offset_{edge}.txt"),
-              ["time", "v(az)", "v(aze)", "v(amp)", "v(smp)", "v(vout)",
-               "v(samp)", "inp"], [t, az, aze, amp, smp, vout, samp, inp])
+    write(os.path.join(d, "offset.txt"),
+          ["time", "v(az)", "v(aze)", "v(amp)", "v(smp)", "v(vout)",
+           "v(samp)", "inp"], [t, az, aze, amp, smp, vout, samp, inp])
 
 
 def main():
     # Known tone.
     d = case_dir("tone")
     n = 32
-    t = np.arange(0, T0 + n * 1e-6 + 0.1e-6, 2e-9)
+    t = np.arange(0, T0 + n * 1e-6 + 0.1e-6, 10e-9)
     az, aze, amp, smp, fr = phases(t, n)
     a_out = 40e-6
     vals = [VREF + a_out * math.sin(2 * math.pi * 100e3 * (f + 14.5 * T_CLK)
@@ -109,7 +114,7 @@ def main():
 
     # A stage gaining 2: frames take 0.80, 1.00, 0.85, 0.95, 0.90 V.
     d = case_dir("gain_off_by_2")
-    t = np.arange(0, 7.1e-6, 1e-9)
+    t = np.arange(0, 7.1e-6, 5e-9)
     az, aze, amp, smp, fr = phases(t, 6)
     levels = [0.9, 0.80, 1.00, 0.85, 0.95, 0.90]
     vin = np.full_like(t, 0.9)
@@ -132,6 +137,10 @@ def main():
 
     d = case_dir("good_offset")
     offset_tables(d)
+    log(os.path.join(d, "run.log"))
+
+    d = case_dir("late_raw_read")
+    offset_tables(d, aze_at=4.5)
     log(os.path.join(d, "run.log"))
 
 

@@ -1,0 +1,87 @@
+sickle headroom bench: op-amp saturation margins and switch resistances
+* AZ held, the loop opened by Tian's probe (benches/open_fixture.spice),
+* whose DC places OUT at 0.5 V and at 1.3 V (review R3, R4). At each, every
+* op-amp device meant to be saturated prints |Vds| - |Vdsat| (mV): the pair
+* M1/M2, mirror M3/M4, tail M5, output M6/M7. (M8 is Rz, in triode by
+* design; MR6, MR8 are diodes.) scripts/post_headroom.py prints the least.
+* Switch resistances (review R1, R2): test copies of the cells, each passing
+* 1 uA with both sides at its working level, Ron = dV / 1 uA:
+*   S3 (sickle_swx) with X at the op point of VCM, closed
+*   S1 (sickle_sw) with VIN at 0.8, 0.9 and 1.0 V, closed
+* Device parameters are read as @m.<path>[vds]: this bench runs on the
+* schematic (the drawn core's renumbered devices come with the layout).
+.param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
+.include spice/sickle.spice
+.include benches/open_fixture.spice
+VIN vin 0 dc 0.9
+* S3 test copy: its A side is set to the core's VCM after the first op.
+VS3A s3a 0 dc 1.15
+XT3  s3a s3x en3 vdd 0 sickle_swx
+IT3  0 s3x dc 1u
+VEN3 en3 0 dc {vdd}
+* S1 test copies at the VIN extremes and mid-range
+VS1A s1a 0 dc 0.8
+VS1B s1b 0 dc 0.9
+VS1C s1c 0 dc 1.0
+XT1A s1a s1ax en3 vdd 0 sickle_sw
+XT1B s1b s1bx en3 vdd 0 sickle_sw
+XT1C s1c s1cx en3 vdd 0 sickle_sw
+IT1A 0 s1ax dc 1u
+IT1B 0 s1bx dc 1u
+IT1C 0 s1cx dc 1u
+.control
+op
+let vx0 = v(x)
+echo "sickle_note vcm_v = $&vx0"
+let dpa = vx0 - 0.5
+let dpb = vx0 - 1.3
+set dp050 = "$&dpa"
+set dp130 = "$&dpb"
+* S3 at the core's own VCM
+alter vs3a dc = $&vx0
+op
+let ron_s3 = (v(s3x) - v(s3a)) / 1u
+let ron_s1a = (v(s1ax) - v(s1a)) / 1u
+let ron_s1b = (v(s1bx) - v(s1b)) / 1u
+let ron_s1c = (v(s1cx) - v(s1c)) / 1u
+echo "ron_s3_ohm = $&ron_s3"
+echo "ron_s1_080_ohm = $&ron_s1a"
+echo "ron_s1_090_ohm = $&ron_s1b"
+echo "ron_s1_100_ohm = $&ron_s1c"
+alter @vprb[dc] = $dp050
+op
+echo "out_050 = $&v(out)"
+let mg_m1 = 1000 * (abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m2 = 1000 * (abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m3 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m4 = 1000 * (abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m5 = 1000 * (abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg_m6 = 1000 * (abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m7 = 1000 * (abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_050_m1_mv = $&mg_m1"
+echo "margin_050_m2_mv = $&mg_m2"
+echo "margin_050_m3_mv = $&mg_m3"
+echo "margin_050_m4_mv = $&mg_m4"
+echo "margin_050_m5_mv = $&mg_m5"
+echo "margin_050_m6_mv = $&mg_m6"
+echo "margin_050_m7_mv = $&mg_m7"
+alter @vprb[dc] = $dp130
+op
+echo "out_130 = $&v(out)"
+let mg_m1 = 1000 * (abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m2 = 1000 * (abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m3 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m4 = 1000 * (abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m5 = 1000 * (abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg_m6 = 1000 * (abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m7 = 1000 * (abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_130_m1_mv = $&mg_m1"
+echo "margin_130_m2_mv = $&mg_m2"
+echo "margin_130_m3_mv = $&mg_m3"
+echo "margin_130_m4_mv = $&mg_m4"
+echo "margin_130_m5_mv = $&mg_m5"
+echo "margin_130_m6_mv = $&mg_m6"
+echo "margin_130_m7_mv = $&mg_m7"
+echo sickle_bench_done
+.endc
+.end

@@ -1,0 +1,67 @@
+# sickle-zero: design failures
+
+Each failure met while building the stage, with its cause and fix. Runs are
+`signoff sim` runs of the named bench at the named corner, on the schematic.
+
+## Op-amp
+
+1. **Regular-Vt PFETs leave no headroom.** The first op-amp had a regular
+   pfet_01v8 mirror and M6; their |Vt| near 1 V at ss_cold put the mirror's
+   node, and so the pair's drains, below the pair's saturation at 1.62 V.
+   Fix: LVT PFETs in M3, M4, M6 and the Rz replica.
+2. **First sizes were unstable at ss_cold.** Cc = 2 pF with wide M6 and M3
+   gates put fu near 50 MHz, with the Rz zero (5 kOhm from an 8 um M8) far
+   below fu and the mirror pole inside the loop: about 45 deg of phase
+   margin, oscillation at ss_cold. Fix: Cc = 3 pF (two MIM units), smaller
+   gate areas on N0 and N1, Rz set near p2 (M8 W = 64).
+3. **The Rz replica collapsed at ss_cold.** Two stacked PFET diodes (MR6,
+   MR8) left RG only 0.05 to 0.15 V above VSS at ss_cold, so MR9 left
+   saturation and Rz followed nothing. Fix: MR8 widened to 16 um so its Vsg
+   drops, and M8 widened to 64 um to keep Rz.
+4. **DC gain fell at VOUT = 1.3 V.** With L = 1 in the first stage the loop
+   gain at OUT = 1.3 V was 62.5 dB at ss_hot (M6 near triode). Fix: L = 3 in
+   M1 to M4, M6 at W/L = 320 for a small Vdsat; 69.1 dB at ss_hot and 67.7 dB
+   at ff_hot in the op-amp's own open-loop runs (CL 3.3 pF).
+
+## Bias and VCM
+
+5. **RV was a sixth of its value, then noiseless.** RV was drawn in
+   res_high_po taken as 2 kOhm/sq; it is ~ 325 Ohm/sq, and VCM came out at
+   0.78 V. RV went to res_xhigh_po (~ 2 kOhm/sq), which gave VCM 1.02 to
+   1.25 V, but in ngspice that model makes almost no thermal noise (a .noise
+   run at tt: 1.5 nV/rtHz across 46 kOhm, against 27.7 nV/rtHz from the
+   same resistance in res_high_po) and has no temperature coefficient. Fix:
+   RV in res_high_po at its real sheet resistance, four 24 um segments at
+   w = 0.69: VCM 1.08 to 1.24 V over the five corners.
+6. **VCM memory of 1.3 mV.** In the settle bench at tt, two frames with the
+   same input gave held outputs 1.3 mV apart (1.29656 V after a step from
+   0.5 V, 1.29783 V after a frame at 1.3 V). X jumps 0.1 to 0.45 V at the
+   start of AZ and AMP; the pair's gate capacitance (M1/M2 are 120 um^2 each)
+   kicked INP by ~ 5 mV, and VCM, straight off the 50 kOhm node with 7 pF
+   (0.35 us), had not recovered by the hold. A run with an ideal VCM source
+   showed no memory (1.29696 V and 1.29694 V). Fix: a unity-gain buffer
+   (five-transistor OTA, 10 uA) drives VCM from the filtered resistor node.
+7. **NB kicks reached VR: 0.8 mV of memory left.** With the buffer, VR itself
+   still moved 0.3 to 0.6 mV, data-dependent, because NB (the bottom of RV)
+   was kicked by the op-amp's tail and sink drains when X and OUT swing.
+   Isolating NB by 28 kOhm and 3.5 pF made it worse (1.8 mV: NB then moved
+   slowly and so did the op-amp's currents). Fix: NB is a second diode fed
+   by a PFET copy of the buffer's mirror; the RV chain has its own diode.
+   Memory after the fix: 0.02 mV (1.29698 V and 1.29697 V).
+
+## Benches
+
+8. **The sequencer's Icarus image cannot be restarted.** The offset bench ran
+   three transients (edges of 0.2, 0.1 and 1 ns) with `reset` between them,
+   and the settle bench two; d_cosim refused the second ("This VVP
+   simulation has already run and can not be reused") and the later runs
+   had no phases. Fix: one transient a run. The settle bench takes both
+   steps in one run (frames from 4 and 6 us); the edge rates are the row
+   offset_edge_rate, which runs the offset bench with .param tedge.
+9. **The loop bench lost its operating point.** The probe's DC for each
+   placement was a vector of the op plot, gone once an AC plot was current.
+   Fix: the values are kept as ngspice variables after the first op.
+10. **The noise bench had no input source.** `.noise` refused an input
+    source without an AC value, and the spectrum is in the first of the two
+    plots that `.noise` makes. Fix: VIN carries `ac 1`; the deck selects the
+    spectrum's plot before writing it.

@@ -44,7 +44,29 @@ What is not met or not built stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic (no layout yet), from `signoff run
+signoff/sickle.toml` at commit e38cca2 on 2026-12-25 (five corners; the
+offset rows with 20 fixed-seed mismatch samples at each), except the last two
+rows, from `signoff sim signoff/sickle.toml headroom` at each corner on the
+same day. "Worst" is the figure nearest its limit.
+
+| row | limit | worst (where) | range over the runs | state |
+|---|---|---|---|---|
+| residual input offset | -1.5 to 1.5 mV | -3.70 mV (ff_hot, sample 10) | -3.70 to -0.24 mV; tt -0.82 to -0.47 | missed at ff_hot and ff_cold (pending) |
+| raw op-amp offset (printed beside) | none | | -0.18 to 3.57 mV | printed |
+| closed-loop gain | 3.976 to 4.024 | 3.9869 (ss_hot) | 3.9869 to 3.9981 | met |
+| settling, 0.1 % of 0.8 V | at most 400 ns | 373 ns (ss_hot) | 256 to 373 ns | met |
+| phase margin, AZ, 2 pF | at least 60 deg | 56.7 deg (ff_hot) | 56.7 to 72.8 deg | missed at ff_hot and ff_cold (pending) |
+| op-amp DC gain | at least 66 dB | 67.6 dB (ff_hot) | 67.6 to 75.6 dB | met |
+| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 35.2 dB (ss_cold) | 35.2 to 51.7 dB | missed at ss_cold, ff_cold, ff_hot (pending) |
+| supply current, tt | at most 650 uA | 253.8 uA | | met |
+| model agreement | at most 2 mV | | | model not built (pending) |
+| input noise, estimate (stretch) | at most 150 uVrms | 352 uVrms (ff_hot) | 222 to 352 uVrms | missed (pending) |
+| typical gain (own row) | 3.976 to 4.024 | 3.9954 (tt) | | met |
+| typical offset (own row) | -1.5 to 1.5 mV | -0.66 mV (tt) | | met |
+| offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | -3.47 mV (ff_hot, 1 ns) | -3.47 to -0.41 mV | missed at ff (pending) |
+| S3 on-resistance (own row) | at most 700 Ohm | 644 Ohm (ss_hot) | 205 to 644 Ohm | met |
+| op-amp saturation margin (own row) | at least 100 mV | 83.6 mV (ss_cold, M1) | 83.6 to 363 mV | missed at ss_cold (pending) |
 
 ## Running it
 

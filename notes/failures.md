@@ -65,3 +65,10 @@ Each failure met while building the stage, with its cause and fix. Runs are
     source without an AC value, and the spectrum is in the first of the two
     plots that `.noise` makes. Fix: VIN carries `ac 1`; the deck selects the
     spectrum's plot before writing it.
+11. **The noise bench's AMP placement sat at the rail.** X's only DC path in
+    AMP was a noiseless 1 TOhm to OUT, against the switches' pA leakage: OUT
+    sat at 1.56 V at tt and 1.61 V at ss_cold (an op run of the AMP
+    placement), so the AMP noise read 7 uVrms at ss_cold. Fix: 10 GOhm in
+    series with a DC source that places OUT at 0.9 V, as the charge stored
+    in AZ does for VIN = VREF; the deck prints OUT in AMP (out_amp_v, 0.916 V
+    at tt, 0.926 V at ss_cold) and the AMP noise reads 134 and 117 uVrms.

@@ -45,10 +45,9 @@ What is not met or not built stands in [signoff/pending](signoff/pending).
 ## Results
 
 Figures on the schematic (no layout yet), from `signoff run
-signoff/sickle.toml` at commit e38cca2 on 2026-12-25 (five corners; the
-offset rows with 20 fixed-seed mismatch samples at each), except the last two
-rows, from `signoff sim signoff/sickle.toml headroom` at each corner on the
-same day. "Worst" is the figure nearest its limit.
+signoff/sickle.toml` in `.ci/run` at commit 7896aa9 on 2026-12-25 (five
+corners; the offset rows with 20 fixed-seed mismatch samples at each).
+"Worst" is the figure nearest its limit.
 
 | row | limit | worst (where) | range over the runs | state |
 |---|---|---|---|---|
@@ -61,7 +60,7 @@ same day. "Worst" is the figure nearest its limit.
 | PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 35.2 dB (ss_cold) | 35.2 to 51.7 dB | missed at ss_cold, ff_cold, ff_hot (pending) |
 | supply current, tt | at most 650 uA | 253.8 uA | | met |
 | model agreement | at most 2 mV | | | model not built (pending) |
-| input noise, estimate (stretch) | at most 150 uVrms | 352 uVrms (ff_hot) | 222 to 352 uVrms | missed (pending) |
+| input noise, estimate (stretch) | at most 150 uVrms | 352 uVrms (ff_hot) | 251 to 352 uVrms | missed (pending) |
 | typical gain (own row) | 3.976 to 4.024 | 3.9954 (tt) | | met |
 | typical offset (own row) | -1.5 to 1.5 mV | -0.66 mV (tt) | | met |
 | offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | -3.47 mV (ff_hot, 1 ns) | -3.47 to -0.41 mV | missed at ff (pending) |

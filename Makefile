@@ -24,7 +24,7 @@ signoff: rtl
 sim: rtl
 	signoff sim signoff/sickle.toml $(BENCH) --corner $(CORNER)
 
-test: rtl
+test:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory tb-seq
 

@@ -8,6 +8,8 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * 1 uA with both sides at its working level, Ron = dV / 1 uA:
 *   S3 (sickle_swx) with X at the op point of VCM, closed
 *   S1 (sickle_sw) with VIN at 0.8, 0.9 and 1.0 V, closed
+* Last, INP's DC output resistance, rout_inp_ohm: the VCM buffer through SP
+* with 100 nA drawn from INP (second review, case 1: the ATB load rule).
 * Device parameters are read as @m.<path>[vds]: this bench runs on the
 * schematic (the drawn core's renumbered devices come with the layout).
 .param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
@@ -29,6 +31,8 @@ XT1C s1c s1cx en3 vdd 0 sickle_sw
 IT1A 0 s1ax dc 1u
 IT1B 0 s1bx dc 1u
 IT1C 0 s1cx dc 1u
+* load on INP for its output resistance, off until the last op
+ILD inp 0 dc 0
 .control
 op
 let vx0 = v(x)
@@ -82,6 +86,17 @@ echo "margin_130_m4_mv = $&mg_m4"
 echo "margin_130_m5_mv = $&mg_m5"
 echo "margin_130_m6_mv = $&mg_m6"
 echo "margin_130_m7_mv = $&mg_m7"
+* INP's DC output resistance (the VCM buffer through SP), with 100 nA drawn
+* from INP: the tester's ATB load moves INP by this times its current
+* (second review, case 1)
+alter @vprb[dc] = 0
+op
+let vinp0 = v(inp)
+set vinp0s = "$&vinp0"
+alter ild dc = 100n
+op
+let rout = ($vinp0s - v(inp)) / 100n
+echo "rout_inp_ohm = $&rout"
 echo sickle_bench_done
 .endc
 .end

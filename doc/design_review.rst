@@ -17,11 +17,13 @@ which the subtraction reports as op-amp offset. The offset bench reads
 VOUT - INP at the nodes, so no row of the specification would see it.
 
 What the project did: VCM is now driven by a unity-gain buffer in the bias
-block (added for the settle bench's memory error, design failures 6 and 7),
-whose output resistance is ~ 7 kOhm. The rule for the tester is written into
-the bias and test-mux descriptions (spice/sickle_bias.spice,
-spice/sickle_tmux.spice): the ATB load must draw under ~ 15 nA at 1.15 V
-(a tester input above ~ 80 MOhm) for a raw-offset read good to 0.1 mV.
+block (added for the settle bench's memory error, design failures 6 and 7).
+The headroom bench measures INP's DC output resistance (rout_inp_ohm): 10.6
+to 14.5 kOhm over the five corners (signoff sim of the headroom bench,
+2026-12-25), where it was ~ 50 kOhm before the buffer. The rule for the
+tester is written into the bias and test-mux descriptions: the ATB load must
+draw under ~ 7 nA (a tester input above ~ 180 MOhm) for a raw-offset read
+good to 0.1 mV; a 10 MOhm meter would still move INP by ~ 1.7 mV.
 Not built yet: the azhold mode itself, the bench that takes both readings
 through the mux with that load, and the datasheet that states the rule;
 they stand in signoff/pending (key azhold_atb_read).

@@ -10,15 +10,18 @@
 * jumps by 0.1 to 0.45 V and the pair's gate capacitance kicks INP. With VCM
 * straight off the 50 kOhm / 7 pF node (time constant 0.35 us) INP was still
 * 0.2 mV off at the sampler's hold: a frame-to-frame memory of 1.3 mV at
-* VOUT (settle bench; design failures, "VCM memory").
+* VOUT (runs of the settle deck at tt; design failures 6 and 7).
 * NB, the gate every op-amp NFET source copies, is a second diode MN fed
 * from the buffer's PFET mirror (MA6), not MB itself: the op-amp's tail and
 * sink kick NB through their drain overlaps when X and OUT swing, and with
 * NB on the RV chain those kicks reached VR and left 0.8 mV of memory.
 * ATB rule (second review, case 1): reading INP on the test bus draws the
-* bus load's current from VCM, which moves by ~ 7 kOhm (the buffer's output
-* resistance, ~ 1/gm of MA2) x I: under 0.1 mV for a load under ~ 15 nA at
-* 1.15 V, a tester input above ~ 80 MOhm.
+* bus load's current from INP, which moves by its DC output resistance (the
+* buffer through SP) times that current. The headroom bench measures that
+* resistance (rout_inp_ohm): 10.6 kOhm at ff_cold to 14.5 kOhm at ss_hot
+* (signoff sim of the headroom bench at each corner, 2026-12-25). So a read
+* good to 0.1 mV wants a load under ~ 7 nA, a tester input above ~ 180 MOhm
+* at VCM up to 1.24 V.
 .subckt sickle_bias VDD VSS IBIAS NB VCM
 * RF: the current enters through a short high-resistance poly (~ 325
 * Ohm/sq, w = 0.69, 10 um: ~ 5 kOhm) that keeps the IBIAS pin's wiring and
@@ -30,8 +33,9 @@ XMB NB0 NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.5
 * RV: high-resistance poly, ~ 325 Ohm/sq at w = 0.69 um (a drawable width of
 * the device), four 24 um segments in series (~ 46 kOhm with their heads):
 * 0.46 V at 10 uA lifts VR from NB0 (~ 0.69 V) to ~ 1.15 V. Its spread and
-* NB0's move VR across the corners (lead_char runs), which the NFET pair and
-* S3's PFET both accept. Not res_xhigh_po: in ngspice that model makes no
+* NB0's move VCM from 1.08 V (ff_hot) to 1.24 V (ss_cold) (X in AZ, VCM plus
+* the op-amp's offset, sickle_note vcm_v of the loop bench in the CI run at
+* 7896aa9), which the NFET pair and S3's PFET both accept. Not res_xhigh_po: in ngspice that model makes no
 * thermal noise and has no temperature coefficient, so the noise bench
 * would miss RV's noise. Body on VSS.
 XRV1 VR  RV1 VSS sky130_fd_pr__res_high_po w=0.69 l=24
@@ -56,7 +60,8 @@ XMA4 VCM D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=
 * MA5: tail, one unit copying MB (10 uA).
 XMA5 TA NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MC2: VCM decoupling and the buffer's compensation, 20 x 20 um (~ 3.5 pF):
-* unity-gain bandwidth gm/C ~ 7 MHz, one pole; the mirror pole is far above.
+* unity-gain bandwidth gm/C ~ 7 MHz by hand (gm ~ 0.15 mS), one pole; the
+* mirror pole is far above.
 XMC2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MA6: twice MA4, 10 uA from the buffer's mirror into MN.
 XMA6 NB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32

@@ -15,9 +15,10 @@
 *   5. systematic offset: N1 is set by M6 at I7; auto-zero stores what is
 *      left, so M6 is sized for headroom and gain rather than an exact
 *      density match with M4.
-* Gain (R4, R5): A1 ~ 42 dB (L = 3 in M1-M4), A2 ~ 30 dB at VOUT = 1.3 V on
-* 1.62 V (M6 L = 1, wide for a small Vdsat). Loop gain >= 66 dB except near
-* VOUT 1.3 V at ff_hot (67.7 dB in the lead_ol runs, CL 3.3 pF): see signoff/pending.
+* Gain (R4, R5): by hand A1 ~ 42 dB (L = 3 in M1-M4), A2 ~ 30 dB at VOUT =
+* 1.3 V on 1.62 V (M6 L = 1, wide for a small Vdsat). Loop gain, the lowest
+* of OUT at 0.5 V, VCM and 1.3 V: 67.6 dB at ff_hot to 75.6 dB at ff_cold
+* (loop bench, a0_db, in the CI run at 7896aa9).
 * Inputs: INP on M2 (output side of the mirror), INN on M1.
 .subckt sickle_opamp VDD VSS INP INN OUT NB
 * M1/M2: LVT pair, 25 uA each, moderate inversion (gm/Id ~ 15): LVT keeps

@@ -6,9 +6,9 @@
 * An LVT transmission gate, PFET-led: X sits at VCM ~ 1.15 V, where the NFET
 * has 0.47 V of gate drive at 1.62 V and barely conducts (R2). The PFET sets
 * Ron: 2 x 6.5 um / 0.35 um (L at the pfet_01v8_lvt minimum, since channel
-* charge goes as L^2 / (mu Ron)) gives ~ 0.63 kOhm at ss_cold and ~ 0.69 kOhm
-* at ss_hot with both sides at 1.15 V, under the 0.7 kOhm of R1 at both slow
-* corners. The NFET (2 x 4 um / 0.15 um) carries the follower-mode range
+* charge goes as L^2 / (mu Ron)) gives 0.54 kOhm at ss_cold and 0.64 kOhm
+* at ss_hot with both sides at the core's VCM (headroom bench, ron_s3_ohm,
+* CI run at 7896aa9), under the 0.7 kOhm of R1 at both slow corners. The NFET (2 x 4 um / 0.15 um) carries the follower-mode range
 * 0.8 to 1.0 V, where the PFET alone is several kOhm.
 * Each main device is two fingers of one unit; its dummy is one finger of the
 * same unit, so the dummy holds exactly half the channel and the same overlap

@@ -6,13 +6,14 @@
 * raw offset = ATB(VOUT) - ATB(INP)), so the gates are sized for leakage, not
 * speed: Ron of a few kOhm is nothing against the tester's input, while an off
 * gate's leakage is drawn from the node it isolates.
-* Rule for the tester (review case "reading INP loads VCM"): INP is VCM, whose
-* source resistance is ~ 50 kOhm (the bias block); the current the ATB load
-* draws moves INP by 50 kOhm x I. For a raw-offset read good to 0.1 mV the
-* ATB load must draw under 2 nA at 1.15 V, i.e. more than ~ 0.6 GOhm (an
-* electrometer-grade buffer, not a 10 MOhm meter, which draws 115 nA and moves
-* INP by ~ 6 mV). The datasheet states this; the bench that takes both reads
-* through this mux with that load comes with the azhold mode (signoff/pending).
+* Rule for the tester (second review, case 1): INP is VCM from the bias
+* block's buffer, whose DC output resistance at INP is 10.6 to 14.5 kOhm
+* over the corners (headroom bench, rout_inp_ohm); the current the ATB load
+* draws moves INP by that times the current. For a raw-offset read good to
+* 0.1 mV the ATB load must draw under ~ 7 nA, i.e. be above ~ 180 MOhm (not
+* a 10 MOhm meter, which draws 115 nA and moves INP by ~ 1.7 mV). The
+* datasheet will state this; the bench that takes both reads through this
+* mux with that load comes with the azhold mode (signoff/pending).
 * Each gate: LVT devices so the bus reaches VOUT's whole range 0.5 to 1.3 V
 * at ss_cold on 1.62 V (regular PFET |Vt| ~ 1 V leaves no drive at 0.5 V);
 * L = 0.5 um, above minimum, to keep the off gates' subthreshold leakage

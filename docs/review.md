@@ -11,7 +11,7 @@ in the run's report and, where not, in signoff/pending.
 |---|---|---|---|
 | R1 S3's Ron is a pole in the AZ loop | Ron3 <= 0.7 kOhm at ss_cold; PM >= 60 deg with S3 in the loop | loop bench (row phase_margin); headroom bench (ron_s3_ohm) | runs at all corners |
 | R2 mid-rail gates barely conduct at ss_cold | INP = VCM ~ 1.15 V referred to VSS; S3 PFET-led; wide bottom-plate switches | headroom bench (ron_s3_ohm, ron_s1_ohm) at all corners; bias block (VCM from the bench current through RV) | runs at all corners |
-| R3 pair and tail headroom at ss_cold | least Vds - Vdsat of every op-amp device at VOUT 0.5 and 1.3 V, and in follower mode at VIN 0.8 and 1.0 V | headroom bench (headroom_mv) for VOUT 0.5 and 1.3 V | normal mode runs; the follower placements come with the sequencer's modes (signoff/pending, follower bench) |
+| R3 pair and tail headroom at ss_cold | least Vds - Vdsat of every op-amp device at VOUT 0.5 and 1.3 V, and in follower mode at VIN 0.8 and 1.0 V | headroom bench (the project's row opamp_headroom, headroom_mv >= 100 mV) for VOUT 0.5 and 1.3 V | normal mode runs; the follower placements come with the sequencer's modes (signoff/pending, follower bench) |
 | R4 M6 out of saturation at 1.3 V; gain only at mid-range | loop gain at OUT 0.5 V, VCM, 1.3 V, the lowest reported | loop bench (row dc_gain: a0_db, the lowest of three placements); gain bench | runs at all corners |
 | R5 gain budget | A1 >= 40 dB, A2 >= 32 dB; 66 dB at every corner | loop bench (dc_gain), gain bench (gain) | runs at all corners |
 | R6 triode Rz off at ss_cold | Rz on the first-stage side, well on its source, gate from an M6 replica | op-amp (M8, MR6, MR8, MR9); loop bench (phase_margin) at all corners | runs at all corners |

@@ -18,7 +18,7 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 VIN vin 0 dc 0.9
 * S3 test copy: its A side is set to the core's VCM after the first op.
 VS3A s3a 0 dc 1.15
-XT3  s3a s3x en3 vdd 0 sickle_swx
+XT3  s3a s3x en3 0 vdd 0 sickle_s3
 IT3  0 s3x dc 1u
 VEN3 en3 0 dc {vdd}
 * S1 test copies at the VIN extremes and mid-range

@@ -1,33 +1,78 @@
 sickle noise bench: integrated input noise, an estimate (review R14)
-* .noise at the frozen phases, over the full closed-loop band (10 Hz to
-* 1 GHz: the SAR sampler and the auto-zero both sample the whole band into
-* the 500 kHz Nyquist band), with a noiseless DC path from X to OUT so that
-* X is defined in AMP (benches/open_fixture.spice, probe at 0 V): 10 GOhm in
-* series with a DC source that places OUT at VREF = 0.9 V in AMP, as the
-* charge stored in AZ does for VIN = VREF. (A bare 1 TOhm path let the
-* switches' pA leakage set X, and OUT sat at the rail in AMP.) The path's
-* pole with Cf is at ~ 64 Hz, below nearly all of the band.
-*   AZ : noise at X, stored on the capacitors; input-referred x (Cs+Cf)/Cs.
-*   AMP: noise at the output sampled by the SAR, input-referred / 4.
-* scripts/post_noise.py adds the input and feedback kT/C terms and prints
-* vn_in_uvrms, labelled an estimate.
-.param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
+* The stage frozen in each phase; per-generator .noise spectra, 10 Hz to
+* 100 GHz (the switches' kT/C is in them: nothing is added):
+*   AZ : charge left on the X island when AZE falls = current into S3 (HQ,
+*        1 V per A) / (2 pi f), input-referred / Cs
+*   AMP: SAMP, held 500 ns (8 clocks) later, input-referred / 4
+* AC runs: Cs from VIN in AZ; 1 A into INP in both phases, whose transfers'
+* phase difference weights the sources present in both (op-amp, bias, VCM).
+* scripts/post_noise.py combines them (README, "Noise estimate").
+.param paz=1 paze=1 pamp=0 pfol=0
 .include spice/sickle.spice
-.include benches/open_fixture.spice
-VIN vin 0 dc 0.9 ac 1
-RDCX x xr 10e9 noisy=0
-VDCX xr out dc 0
+VSUP  vdd 0 dc {vdd} ac 0
+* source impedances as benches/open_fixture.spice, noiseless: they belong
+* to the sources, not to the stage
+RVIN  vin vinp 1k noisy=0
+VREF  vref 0 dc 0.9
+RREF  vref vrefp 100 noisy=0
+CREF  vrefp 0 10p
+IIB   vdd ibias dc 10u
+RIB   vdd ibias 20meg noisy=0
+CIB   ibias 0 50f
+VAZ   az  0 dc {paz*vdd}
+VAZE  aze 0 dc {paze*vdd}
+VAMP  amp 0 dc {pamp*vdd}
+VFOL  fol 0 dc {pfol*vdd}
+VTE   te  0 dc 0
+VIN   vin 0 dc 0.9 ac 1
+* the stage as spice/sickle.spice wires it, with X and the S3 path brought
+* out (keep the two in step)
+XCORE vdd 0 ibias vinp x out outs nb inp vcm vcm aze fol sickle_core
+XCAP  x b f sickle_caps
+XS1   vinp  b az  vdd 0 sickle_sw
+XS2   vrefp b amp vdd 0 sickle_sw
+XS4   vrefp f az  vdd 0 sickle_sw
+XS5   out  f amp vdd 0 sickle_sw
+XTM   vdd 0 atb out nb inp te te te sickle_tmux
+VQ    outs out dc 0
+HQ    hq 0 VQ 1
+* OUT's load as in the stage: the SAR tracks in AMP only (100 Ohm, 2 pF);
+* its kT/C is the ADC's, so its resistor is noiseless
+RSAR  out samp {100 + (1 - pamp)*1e15} noisy=0
+CSAR  samp 0 2p
+* DC path at X: places OUT at VREF in AMP, as the charge stored in AZ does
+* for VIN = VREF. An inductor: a short at DC, open over the band (resonance
+* with the island ~ 0.1 Hz). A 10 GOhm path cut the AMP transfer below
+* ~ 300 Hz, so the op-amp's 1/f did not cancel.
+LDCX  x xr 1e12
+VDCX  xr out dc 0
+* AC probe at INP (0 A; off in the noise runs)
+IINJ  0 inp dc 0 ac 0
+* KLU breaks .noise
 .options sparse
 .control
 set wr_singlescale
 set wr_vecnames
+* AZ
 op
 let dv = v(x) - 0.9
 set dcx = "$&dv"
-noise v(x) vin dec 20 10 1g
-* the spectrum is in the first of the two plots that noise makes
+noise v(hq) vin dec 20 10 100g 1
 setplot noise1
-wrdata noise_az.txt onoise_spectrum
+wrdata noise_az.txt all
+ac dec 20 10 100g
+let q_re = real(v(hq))
+let q_im = imag(v(hq))
+wrdata ac_az_vin.txt q_re q_im
+alter vin acmag = 0
+alter iinj acmag = 1
+ac dec 20 10 100g
+let q_re = real(v(hq))
+let q_im = imag(v(hq))
+let inp_re = real(v(inp))
+let inp_im = imag(v(inp))
+wrdata ac_az_inp.txt q_re q_im inp_re inp_im
+* AMP
 alterparam paz=0
 alterparam paze=0
 alterparam pamp=1
@@ -35,9 +80,17 @@ reset
 alter vdcx dc = $dcx
 op
 echo "out_amp_v = $&v(out)"
-noise v(out) vin dec 20 10 1g
+noise v(samp) vin dec 20 10 100g 1
 setplot noise3
-wrdata noise_amp.txt onoise_spectrum
+wrdata noise_amp.txt all
+alter vin acmag = 0
+alter iinj acmag = 1
+ac dec 20 10 100g
+let out_re = real(v(samp))
+let out_im = imag(v(samp))
+let inp_re = real(v(inp))
+let inp_im = imag(v(inp))
+wrdata ac_amp_inp.txt out_re out_im inp_re inp_im
 echo sickle_bench_done
 .endc
 .end

@@ -5,18 +5,25 @@
 * dprobe (DC of the probe source, V(OUTS) - V(OUT)), and drives node vin.
 * The probe is Tian's: VPRB in series from OUT to OUTS, IPRB into OUTS.
 VSUP  vdd 0 dc {vdd} ac 0
+* source impedances as benches/stage_fixture.spice; noiseless, since they
+* belong to the sources, not to the stage
+RVIN  vin vinp 1k noisy=0
 VREF  vref 0 dc 0.9
+RREF  vref vrefp 100 noisy=0
+CREF  vrefp 0 10p
 IIB   vdd ibias dc 10u
+RIB   vdd ibias 20meg noisy=0
+CIB   ibias 0 50f
 VAZ   az  0 dc {paz*vdd}
 VAZE  aze 0 dc {paze*vdd}
 VAMP  amp 0 dc {pamp*vdd}
 VFOL  fol 0 dc {pfol*vdd}
 VTE   te  0 dc 0
-XCORE vdd 0 ibias vin x out outs nb inp aze fol sickle_core
+XCORE vdd 0 ibias vinp x out outs nb inp vcm vcm aze fol sickle_core
 XCAP  x b f sickle_caps
-XS1   vin  b az  vdd 0 sickle_sw
-XS2   vref b amp vdd 0 sickle_sw
-XS4   vref f az  vdd 0 sickle_sw
+XS1   vinp b az  vdd 0 sickle_sw
+XS2   vrefp b amp vdd 0 sickle_sw
+XS4   vrefp f az  vdd 0 sickle_sw
 XS5   out  f amp vdd 0 sickle_sw
 XTM   vdd 0 atb out nb inp te te te sickle_tmux
 * The specified 2 pF load of the unity-feedback configuration.

@@ -9,7 +9,7 @@
 * Analog nodes it drives (0 to {vdd}):
 *   clk              16 MHz, 62.5 ns, 50 % duty, 50 ps edges; held high
 *                    after .param tclk_hold (default: never)
-*   rst_n            low from t = 0, rises at 850 ns
+*   rst_n            low from t = 0, rises at .param trst (850 ns)
 *   mode1 mode0      mode[1:0] from .param mode (0..3)
 *   tsel1 tsel0      tsel[1:0] from .param tsel (0..3)
 *   az aze amp smp   phases (S1/S4, S3, S2/S5, sampler)
@@ -26,8 +26,9 @@
 * Each phase edge starts 1 ps (bridge + d_cosim delays) after clk crosses
 * {vdd}/2, then ramps linearly over {tedge}.
 *
-* Parameters: tedge (the bench sets it: 200p, also 100p and 1n), tclk_hold,
-* vdd (from
+* A later release, trst = 850 ns + n x 1 us (the startup bench), moves the
+* frames n us later. Parameters: tedge (the bench sets it: 200p, also 100p
+* and 1n), tclk_hold, trst, vdd (from
 * the corner header), mode and tsel (default 0 here; a bench overrides them
 * with its own .param line AFTER this .include: in ngspice the last .param
 * of a name wins everywhere in the deck).
@@ -52,8 +53,10 @@ Vseq_clkp seq_clkp 0 PULSE(0 {vdd} 62.475n 50p 50p 31.2n 62.5n)
 Bseq_clk clk 0 V = time < tclk_hold ? V(seq_clkp) : vdd
 
 * Reset: low from t = 0 (a real falling edge at the RTL's first event),
-* released at 850 ns, between the rising edges at 812.5 and 875 ns.
-Vseq_rst rst_n 0 PWL(0 0 849.975n 0 850.025n {vdd})
+* released at trst, by default 850 ns, between the rising edges at 812.5
+* and 875 ns.
+.param trst=850n
+Vseq_rst rst_n 0 PWL(0 0 {trst-25p} 0 {trst+25p} {vdd})
 
 * Mode and test-select pins, one bit each.
 Vseq_mode1 mode1 0 {vdd*floor(mode/2)}

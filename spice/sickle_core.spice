@@ -15,12 +15,13 @@
 * Children: sickle_bias, sickle_opamp, sickle_swx (S3 and the two halves of SP).
 .include sickle_bias.spice
 .include sickle_opamp.spice
+.include sickle_s3.spice
 .include sickle_swx.spice
-.subckt sickle_core VDD VSS IBIAS VIN X OUT OUTS NB INP AZE FOL
-XB   VDD VSS IBIAS NB VCM sickle_bias
+.subckt sickle_core VDD VSS IBIAS VIN X OUT OUTS NB INP VCM VCMS AZE FOL
+XB   VDD VSS IBIAS NB VCM VCMS sickle_bias
 XA   VDD VSS INP X OUT NB sickle_opamp
 * S3: closes the auto-zero loop OUT -> X; opens half a clock before S1/S4.
-XS3  OUTS X AZE VDD VSS sickle_swx
+XS3  OUTS X AZE FOL VDD VSS sickle_s3
 * SP: INP from VCM (normal, azhold) or from VIN (follower). Same cell as S3:
 * INP only drives gates, so charge and Ron matter little here.
 XSPC VCM INP FOLB VDD VSS sickle_swx
@@ -29,4 +30,7 @@ XSPI VIN INP FOL VDD VSS sickle_swx
 * mode change at a frame boundary.
 XIFP FOLB FOL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIFN FOLB FOL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wire estimates (to VSS), dropped with the drawn core's extraction
+CW_INP INP VSS 5f
+CW_X   X   VSS 2f
 .ends sickle_core

@@ -98,3 +98,71 @@ def test_ngspice_error_in_log_is_refused(tmp_path):
     log.write_text("Error: no such vector onoise_spectrum\nsickle_bench_done\n")
     with pytest.raises(m.MeasureError, match="ngspice reports"):
         m.check_log(str(log))
+
+
+def test_good_startup_is_read():
+    """A cold start whose third frame after the release reads 0.32 mV
+    against a steady 0.25 mV: dvos_mv = +0.07 mV."""
+    p, figs = post("post_startup.py", "good_startup")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert figs["dvos_mv"] == pytest.approx(0.07, abs=1e-6)
+    assert figs["vos_start_mv"] == pytest.approx(0.32, abs=1e-6)
+    assert figs["vos_steady_mv"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_garbled_startup_log_is_refused():
+    p, figs = post("post_startup.py", "garbled_startup")
+    assert_refused(p, figs, r"never reached its end marker")
+
+
+def test_unsettled_startup_is_refused():
+    """Last four frames drifting 20 uV a frame: no steady figure."""
+    p, figs = post("post_startup.py", "unsettled_startup")
+    assert_refused(p, figs, r"not settled")
+
+
+def test_noise_weighting_of_a_white_source():
+    """One source in both phases (10 nV/rtHz input-referred, a pole at
+    fc = 1 MHz, transfers -1.25 and +1.25) and one in AZ only (20 nV/rtHz,
+    same pole). The common source's two samples dt = 500 ns apart give
+    2 S0 (pi fc / 2)(1 - exp(-2 pi fc dt)); the other adds S1 pi fc / 2."""
+    import math
+    s0, s1, fc, dt = 1e-16, 4e-16, 1e6, 500e-9
+    common = 2 * s0 * math.pi * fc / 2 * (1 - math.exp(-2 * math.pi * fc * dt))
+    alone = s1 * math.pi * fc / 2
+    p, figs = post("post_noise.py", "noise_white")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert figs["vn_opamp_uvrms"] == pytest.approx(1e6 * math.sqrt(common),
+                                                   rel=3e-3)
+    assert figs["vn_switch_uvrms"] == pytest.approx(1e6 * math.sqrt(alone),
+                                                    rel=3e-3)
+    assert figs["vn_in_uvrms"] == pytest.approx(
+        1e6 * math.sqrt(common + alone), rel=3e-3)
+    assert figs["vn_indep_uvrms"] == pytest.approx(
+        1e6 * math.sqrt(2 * s0 * math.pi * fc / 2 + alone), rel=3e-3)
+    assert figs["cs_pf"] == pytest.approx(1.0, rel=1e-6)
+    assert figs["xgain_az"] == pytest.approx(1.25, rel=1e-6)
+
+
+def test_noise_without_generators_is_refused():
+    p, figs = post("post_noise.py", "noise_no_generators")
+    assert_refused(p, figs, r"no per-generator spectra")
+
+
+def test_weighted_cross_matches_a_fine_grid():
+    """The closed form of the oscillating weight on a coarse log grid
+    against a brute-force sum on a 1 kHz grid, for a 1/f-and-pole source
+    whose psi is a lag growing with frequency."""
+    import math
+    import numpy as np
+    import post_noise as pn
+    f = 10.0 * 10 ** (np.arange(141) / 20.0)          # 10 Hz to 100 MHz
+    c = (1e-15 / f + 1e-17) / (1 + (f / 3e6) ** 2)
+    psi = np.arctan(f / 5e6)
+    theta = 2 * math.pi * f * pn.T_DT - psi
+    got = pn.weighted_cross(f, c, theta)
+    ff = np.arange(10.0, 1e8, 1e3)
+    cc = np.exp(np.interp(np.log(ff), np.log(f), np.log(c)))
+    tt = 2 * math.pi * ff * pn.T_DT - np.arctan(ff / 5e6)
+    want = np.trapezoid(4 * cc * np.sin(tt / 2) ** 2, ff)
+    assert got == pytest.approx(want, rel=5e-3)

@@ -1,0 +1,24 @@
+* sickle_s3: summing-node switch S3, PFET only
+.subckt sickle_s3 A X EN FOL VDD VSS
+* edge regenerator, minimum inverters
+XI0P E1 EN  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0N E1 EN  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1P E2 E1  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N E2 E1  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* I2 drives the TG into GP and I3's input
+XI2P E3 E2  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XI2N E3 E2  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* I3 drives GN, the dummy's gate
+XI3P GN E3  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3N GN E3  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* always-on TG into GP: one inverter's delay without the inversion
+XTGN E3 VDD GP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTGP E3 VSS GP  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* main PFET, 2 x 8 um: Ron <= 0.7 kOhm at VCM at every corner (R1)
+XMP X GP A VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* dummy: one finger, both diffusions on X, opposite drive
+XDP X GN X VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* follower NFET: X follows VIN down to 0.8 V in follower mode, where the PFET
+* alone barely conducts at ss_cold; gated by FOL only, so static in normal mode
+XMF X FOL A VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends sickle_s3

@@ -4,6 +4,8 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * op-amp device meant to be saturated prints |Vds| - |Vdsat| (mV): the pair
 * M1/M2, mirror M3/M4, tail M5, output M6/M7. (M8 is Rz, in triode by
 * design; MR6, MR8 are diodes.) scripts/post_headroom.py prints the least.
+* The VCM buffer's devices print the same margin at the first operating
+* point (vcm_margin_*): vcm_headroom_mv is the least.
 * Switch resistances (review R1, R2): test copies of the cells, each passing
 * 1 uA with both sides at its working level, Ron = dV / 1 uA:
 *   S3 (sickle_swx) with X at the op point of VCM, closed
@@ -48,6 +50,25 @@ let ron_s3 = (v(s3x) - v(s3a)) / 1u
 let ron_s1a = (v(s1ax) - v(s1a)) / 1u
 let ron_s1b = (v(s1bx) - v(s1b)) / 1u
 let ron_s1c = (v(s1cx) - v(s1c)) / 1u
+* the VCM buffer's saturated devices, |Vds| - |Vdsat| (mV)
+let mgv = 1000 * (abs(@m.xcore.xb.xma1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xb.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "vcm_margin_ma1_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xma2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xb.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "vcm_margin_ma2_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xma5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xb.xma5.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "vcm_margin_ma5_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "vcm_margin_mp1_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xb.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "vcm_margin_mp2_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xb.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "vcm_margin_mc3_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xb.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "vcm_margin_mc4_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xb.xmn2.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "vcm_margin_mn2_mv = $&mgv"
+let mgv = 1000 * (abs(@m.xcore.xb.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xb.xmp3.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "vcm_margin_mp3_mv = $&mgv"
 echo "ron_s3_ohm = $&ron_s3"
 echo "ron_s1_080_ohm = $&ron_s1a"
 echo "ron_s1_090_ohm = $&ron_s1b"

@@ -4,7 +4,7 @@ sickle loop bench: auto-zero loop gain, phase margin and DC gain
 * and at 1.3 V (review R4). For each placement a voltage-injection and a
 * current-injection AC run; scripts/post_loop.py forms T(f) and prints
 * pm_deg and a0_db (loop gain at 10 Hz, beta = 1), each the lowest of the
-* three, and ugf_mhz. Before them, opamp_psrr_db: the op-amp's own rejection
+* three, and ugf_mhz. After them, opamp_psrr_db: the op-amp's own rejection
 * of a VDD tone at 100 kHz in unity feedback (review R13, beside psrr_db).
 .param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
 .include spice/sickle.spice
@@ -85,6 +85,9 @@ alter @vsup[acmag] = 1
 ac lin 1 100k 100k
 let opamp_psrr = -db(v(out)/v(vdd))
 echo "opamp_psrr_db = $&opamp_psrr"
+* the VCM path's own rejection, VDD to INP (budget: at least 50 dB)
+let vcm_psrr = -db(v(inp)/v(vdd))
+echo "vcm_psrr_db = $&vcm_psrr"
 echo sickle_bench_done
 .endc
 .end

@@ -34,6 +34,13 @@ XS2   vrefp b amp vdd 0 sickle_sw
 XS4   vrefp f az  vdd 0 sickle_sw
 XS5   out  f amp vdd 0 sickle_sw
 XTM   vdd 0 atb out nb inp te te te sickle_tmux
+* the stage's routing estimates, as spice/sickle.spice
+CW_X   x    0 8f
+CW_B   b    0 15f
+CW_F   f    0 8f
+CW_VO  out  0 30f
+CW_VIN vinp 0 15f
+CW_VR  vrefp 0 20f
 VQ    outs out dc 0
 HQ    hq 0 VQ 1
 * OUT's load as in the stage: the SAR tracks in AMP only (100 Ohm, 2 pF);

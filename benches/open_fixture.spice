@@ -19,7 +19,7 @@ VAZE  aze 0 dc {paze*vdd}
 VAMP  amp 0 dc {pamp*vdd}
 VFOL  fol 0 dc {pfol*vdd}
 VTE   te  0 dc 0
-XCORE vdd 0 ibias vinp x out outs nb inp vcm vcm aze fol sickle_core
+XCORE vdd 0 ibias vinp x out outs nb inp vcm vcms aze fol sickle_core
 XCAP  x b f sickle_caps
 XS1   vinp b az  vdd 0 sickle_sw
 XS2   vrefp b amp vdd 0 sickle_sw
@@ -30,3 +30,7 @@ XTM   vdd 0 atb out nb inp te te te sickle_tmux
 CL    out 0 2p
 VPRB  outs out dc {dprobe} ac 0
 IPRB  0 outs dc 0 ac 0
+* The VCM buffer's loop, closed here and opened by the vcm_loop bench:
+* Tian's probe from the output VCM to its feedback input VCMS.
+VPRBC vcms vcm dc 0 ac 0
+IPRBC 0 vcms dc 0 ac 0

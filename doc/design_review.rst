@@ -1,29 +1,293 @@
-sickle-zero: cases from the second review of the plan
-=====================================================
+sickle-zero: design review table
+================================
 
-Cases from the second review of the plan (read from the plan and the
-specification, nothing simulated) that held for the plan, in the project's
-words, with what the project did about each.
+The project's one table of review cases: the plan's design review (R1 to
+R15), the second review of the plan (S1), the review of the first cut (C1 to
+C11) and the fresh review of the changed plan in the corners step (F1 to
+F8). Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. "Runs" means the bench runs at all
+five corners in ``signoff run signoff/sickle.toml``; whether its row is met
+is in that run's report and, where not, in signoff/pending. A case whose
+cover comes with a later part of the specification says so and stands in
+signoff/pending.
 
-1. Reading INP on the test bus loads VCM
-----------------------------------------
+Severity: *row* breaks a binding row of the specification; *budget* breaks
+a budget of the plan or a row of the project's own; *risk* may break either.
 
-In azhold mode the tester takes the raw offset as ATB(VOUT) - ATB(INP). VOUT
-is driven by the op-amp, but INP is VCM, and in the plan VCM came straight
-off the bias block's resistor node, about 50 kOhm in the first cut. Whatever
-the test bus draws during the INP reading moves VCM by 50 kOhm times that
-current: a 10 MOhm meter draws 0.115 uA at 1.15 V and moves INP by ~ 6 mV,
-which the subtraction reports as op-amp offset. The offset bench reads
-VOUT - INP at the nodes, so no row of the specification would see it.
+The plan's design review
+------------------------
 
-What the project did: VCM is now driven by a unity-gain buffer in the bias
-block (added for the settle bench's memory error, design failures 6 and 7).
-The headroom bench measures INP's DC output resistance (rout_inp_ohm): 10.6
-to 14.5 kOhm over the five corners (signoff sim of the headroom bench,
-2026-12-25), where it was ~ 50 kOhm before the buffer. The rule for the
-tester is written into the bias and test-mux descriptions: the ATB load must
-draw under ~ 7 nA (a tester input above ~ 180 MOhm) for a raw-offset read
-good to 0.1 mV; a 10 MOhm meter would still move INP by ~ 1.7 mV.
-Not built yet: the azhold mode itself, the bench that takes both readings
-through the mux with that load, and the datasheet that states the rule;
-they stand in signoff/pending (key azhold_atb_read).
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - S3's on-resistance is a pole inside the auto-zero loop; a small S3
+       costs 35 to 50 deg at ss_cold
+     - row
+     - Ron3 <= 0.7 kOhm at every corner: S3's PFET 2 x 8 um
+     - loop bench (row phase_margin); headroom bench, ron_s3_ohm (row
+       s3_on_resistance)
+   * - R2
+     - mid-rail transmission gates barely conduct at ss_cold on 1.62 V
+     - row
+     - INP at VCM ~ 1.04 V referred to VSS; S3 PFET-led; wide bottom-plate
+       switches
+     - headroom bench (ron_s3_ohm, ron_s1_ohm) at all corners
+   * - R3
+     - pair and tail run out of headroom at ss_cold, and in follower mode at
+       VIN = 0.8 V
+     - row
+     - LVT pair; VCM lowered to 1.04 V (tt), 1.12 V (ss_cold)
+     - headroom bench (row opamp_headroom) at OUT 0.5 and 1.3 V; the
+       follower placements come with the sequencer's modes (pending,
+       follower_bench)
+   * - R4
+     - M6 leaves saturation at VOUT = 1.3 V on 1.62 V; gain measured only at
+       mid-range
+     - row
+     - loop gain at OUT 0.5 V, VCM and 1.3 V, the lowest reported
+     - loop bench (row dc_gain); row dc_gain_ff_low_supply at ff, 1.62 V
+   * - R5
+     - gain budget cannot close with the first sizes
+     - row
+     - L 3 in the pair, L 2 in the mirror, L 1.25 in M6
+     - loop bench (row dc_gain), gain bench (row gain)
+   * - R6
+     - triode-PFET Rz turns off at ss_cold
+     - row
+     - Rz on N1's side, well on its source, gate from a replica of M6
+     - loop bench (row phase_margin); fault rz_gate_tied_low
+   * - R7
+     - the loop bench could not open the auto-zero loop
+     - risk
+     - OUT and OUTS separate core ports; Tian's probe between them
+     - loop bench; scripts/post_loop.py refuses a loop gain that does not
+       fall with frequency
+   * - R8
+     - X-to-OUT capacitance adds to Cf: -0.4 % of gain per fF
+     - row
+     - X routed alone and shielded in the drawn core
+     - gain bench on the extracted core; the extracted X-to-OUT capacitance
+       (pending until the drawn core lands, drawn_core)
+   * - R9
+     - the SAR's hold raced S2 and S5 opening
+     - row
+     - SMP falls half a clock before AMP
+     - rtl/sickle_seq.sv and tb/tb_sickle_seq.sv; switched sampler in the
+       offset, gain and settle benches; scripts/sickle_meas.py checks SMP's
+       fall in every frame
+   * - R10
+     - settling is 0.8 V plus drift, not 0.4 V
+     - row
+     - settle from the held previous output, both directions
+     - settle bench (row settling)
+   * - R11
+     - dummies defeated by drive skew
+     - row
+     - delay-matched drives in every switch cell
+     - offset bench at 200 ps (row offset) and at 0.1 and 1 ns (row
+       offset_edge_rate)
+   * - R12
+     - raw offset read after the loop had opened
+     - risk
+     - vos_raw_mv over count 5, while AZE is high
+     - offset bench; tests/test_meas.py (case late_raw_read refused)
+   * - R13
+     - the PSRR budget did not add up
+     - row
+     - VCM referred to VSS through a buffer whose mirror is referred to VSS;
+       the op-amp's own rejection printed beside
+     - psrr bench (row psrr); loop bench, opamp_psrr_db and vcm_psrr_db (row
+       vcm_psrr)
+   * - R14
+     - the noise estimate missed the op-amp's noise sampled in AZ; X
+       floating in its bench
+     - budget (stretch row)
+     - per-generator .noise in both phases, correlated part weighted (C9)
+     - noise bench (stretch row noise)
+   * - R15
+     - follower mode had no bench
+     - risk
+     - none yet: the mode comes with the sequencer's modes
+     - follower bench (pending, follower_bench)
+
+The second review of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - in azhold the tester reads ATB(INP); the bus load's current moves
+       INP by its output resistance times that current, reported as offset
+     - risk
+     - VCM buffered: INP's DC output resistance is 9 to 13 kOhm (headroom
+       bench, rout_inp_ohm); the ATB load must draw under ~ 7 nA (README,
+       "Pins")
+     - headroom bench, rout_inp_ohm; the azhold bench through the mux
+       (pending, azhold_atb_read)
+
+The review of the first cut
+---------------------------
+
+Runs on main at d78e140 (``.ci/run`` in a clean clone, and single benches
+with ``signoff sim``). The figures after each fix are from the runs named in
+notes/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - S3's NFET and its dummy make the offset follow VDD: -1.56 mV at tt on
+       1.98 V, -3.43 mV at ff_hot
+     - row
+     - S3 a PFET-only cell of its own (sickle_s3) with a half-size PFET
+       dummy; a follower NFET on FOL only
+     - offset bench (rows offset, offset_edge_rate, offset_supply_ends);
+       fault s3_dummy_on_main_drive
+   * - C2
+     - VCM 1.24 V at ss_cold; the 5T VCM buffer passes VDD to INP at -30 to
+       -35 dB; PSRR 35.2 dB
+     - row
+     - VCM chain shortened (1.04 V at tt); folded-cascode buffer with its
+       mirror referred to VSS: VDD to INP -52 to -56 dB
+     - loop bench, vcm_psrr_db (row vcm_psrr); psrr bench (row psrr)
+   * - C3
+     - phase margin 54.8 deg and DC gain 63.3 dB at ff, 1.62 V, 85 C
+     - row
+     - mirror pole raised (M3/M4 L 2), M6 and Rz resized: phase margin 63.7
+       deg there; the DC gain is still short (three attempts, notes)
+     - rows phase_margin_ff_low_supply, dc_gain_ff_low_supply (pending)
+   * - C4
+     - opamp_headroom 83.6 mV at ss_cold (M1)
+     - budget
+     - VCM lowered: M1's margin 198 mV at ss_cold
+     - headroom bench (row opamp_headroom)
+   * - C5
+     - every bench drove VIN and VREF from ideal sources
+     - risk
+     - VIN through 1 kOhm, VREF through 100 Ohm with 10 pF, the bias current
+       with 20 MOhm and 50 fF (README)
+     - benches/stage_fixture.spice, benches/open_fixture.spice
+   * - C6
+     - no estimated wire loads
+     - risk
+     - capacitors CW_* to VSS in the core's cells (dropped with its
+       extraction) and in the stage
+     - every stage bench
+   * - C7
+     - the VCM buffer's stability not shown
+     - row
+     - VCM and VCMS core ports joined in the stage; Tian's probe between them
+     - vcm_loop bench (row vcm_buffer_pm)
+   * - C8
+     - start-up not shown
+     - row
+     - none needed: the residual offset three frames after a 10 us ramp
+       equals the steady one
+     - startup bench (locked row startup)
+   * - C9
+     - the noise estimate counted correlated noise twice and kT/C on top
+       of switch noise already in the run
+     - budget (stretch row)
+     - per-generator spectra; sources in both phases weighted by their
+       transfers and 500 ns apart; no kT/C added (README, "Noise
+       estimate")
+     - noise bench; tests/test_meas.py (noise_white against its closed
+       form)
+   * - C10
+     - the review table was in two places
+     - risk
+     - this table; docs/ removed
+     - this file
+   * - C11
+     - the spice files opened with long paragraphs
+     - risk
+     - title only, ports in the README, short labels
+     - spice/
+
+The fresh review of the changed plan
+------------------------------------
+
+One reviewer, given only the specification and the changed plan (a PFET-only
+S3 with a follower NFET, a folded-cascode VCM buffer, the source impedances,
+the startup bench), hunted faults at the limits, at mode changes and against
+the budgets by hand analysis and single-device decks. Its findings, and what
+the project did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - a bias current with finite output resistance carries VDD ripple into
+       the VCM chain (-31 to -39 dB with a 2 to 3 MOhm source)
+     - row
+     - the benches feed the bias current from 20 MOhm (a cascoded mirror),
+       stated as a condition in the README; VCM from VREF was not taken,
+       because VREF's pin carries the stage's own switching charge
+     - loop bench, vcm_psrr_db with the source (52 to 56 dB); psrr bench
+   * - F2
+     - S3's PFETs couple X to VDD with ~ 14 fF while X floats in AMP
+     - risk
+     - measured: moving only S3's dummy well to a clean supply (a bench
+       experiment) is worth 2 to 3 dB of PSRR; tying it to X failed
+       (notes); the stage meets 40 dB with 2.4 dB to spare
+     - psrr bench (row psrr)
+   * - F3
+     - VCM noise alone exceeds the 150 uVrms stretch row
+     - budget (stretch row)
+     - an RC filter on INP was tried: less noise but frame memory (notes);
+       not taken
+     - noise bench (stretch row noise, pending)
+   * - F4
+     - the dummy cancels S3's charge only with fast gate edges
+     - row
+     - the cell regenerates the edge (three inverters) whatever the bench
+       edge
+     - offset bench at 0.1, 0.2 and 1 ns edges, supply ends and mismatch
+   * - F5
+     - the folding nodes' drop does not track the sources' Vdsat
+     - risk
+     - PC from an LVT diode as the cascodes; margins printed
+     - headroom bench, vcm_headroom_mv (row vcm_headroom)
+   * - F6
+     - follower mode at VIN = 0.8 V, ss_cold: tail margin and S3's Ron
+     - risk
+     - none yet: the follower mode comes with the sequencer's modes
+     - follower bench (pending, follower_bench)
+   * - F7
+     - reset in mid-frame and mode changes: overlapping switches; SP is not
+       break-before-make (FOL and its inverse switch together)
+     - risk
+     - none yet: the sequencer's modes and SP's drive come with the modes
+     - logic bench and mode-change benches (pending, sequencer_modes)
+   * - F8
+     - new rows must stay out of the locked limits
+     - risk
+     - the project's rows are in signoff/sickle.toml; the limits file is an
+       equal copy of the lock
+     - ``signoff run`` (lock check)

@@ -4,6 +4,7 @@ Reads the figures that benches/headroom.sp echoes into run.log
 (margin_<place>_<device>_mv, ron_*_ohm) and prints:
   headroom_mv  the least |Vds| - |Vdsat| of M1 to M7 over OUT at 0.5 V and
                1.3 V, with the device and placement that set it
+  vcm_headroom_mv  the same margin, least over the VCM buffer's devices
   ron_s3_ohm   S3 at VCM (as printed by the deck)
   ron_s1_ohm   S1, the most over VIN 0.8, 0.9 and 1.0 V
 Every expected figure must be in the log exactly once; a missing or
@@ -15,6 +16,7 @@ import re
 import sickle_meas as m
 
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7")
+VCM_DEVICES = ("ma1", "ma2", "ma5", "mp1", "mp2", "mc3", "mc4", "mn2", "mp3")
 PLACES = ("050", "130")
 _LINE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
 
@@ -40,14 +42,18 @@ def main(d):
     text = m.check_log(os.path.join(d, "run.log"))
     fig = figures(text)
     need = [f"margin_{p}_{dev}_mv" for p in PLACES for dev in DEVICES]
+    vneed = [f"vcm_margin_{dev}_mv" for dev in VCM_DEVICES]
     need += ["ron_s3_ohm", "ron_s1_080_ohm", "ron_s1_090_ohm",
              "ron_s1_100_ohm"]
-    missing = [n for n in need if n not in fig]
+    missing = [n for n in need + vneed if n not in fig]
     if missing:
         raise m.MeasureError(f"run.log lacks {', '.join(missing)}")
     least = min(need[:len(PLACES) * len(DEVICES)], key=lambda n: fig[n])
     m.emit("headroom_mv", fig[least])
     print(f"headroom set by {least}")
+    vleast = min(vneed, key=lambda n: fig[n])
+    m.emit("vcm_headroom_mv", fig[vleast])
+    print(f"vcm_headroom set by {vleast}")
     for n in need[-4:]:
         if not fig[n] > 0:
             raise m.MeasureError(f"{n} = {fig[n]}: not a resistance")

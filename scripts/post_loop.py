@@ -16,10 +16,10 @@ import sickle_meas as m
 PLACES = ("050", "vcm", "130")
 
 
-def loop_gain(d, place):
-    v = m.read_table(os.path.join(d, f"loop_{place}_v.txt"),
+def loop_gain(d, place, prefix="loop_"):
+    v = m.read_table(os.path.join(d, f"{prefix}{place}_v.txt"),
                      need=("frequency", "vxr", "vxi", "vyr", "vyi"))
-    i = m.read_table(os.path.join(d, f"loop_{place}_i.txt"),
+    i = m.read_table(os.path.join(d, f"{prefix}{place}_i.txt"),
                      need=("frequency", "iyr", "iyi"))
     f = v["frequency"]
     if len(f) != len(i["frequency"]) or np.any(f != i["frequency"]):

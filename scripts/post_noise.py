@@ -44,6 +44,8 @@ GROUPS = (
     ("opamp", re.compile(r"\.xcore\.xa\.")),
     ("bias", re.compile(r"\.xcore\.(xb|xsp[ci]|xif[pn])\.")),
     ("switch", re.compile(r"\.(xcore\.xs3|xs1|xs2|xs4|xs5)\.")),
+    # the extracted core is flat: its devices are numbered, not named by block
+    ("core", re.compile(r"\.xcore\.x\d+\.")),
 )
 
 
@@ -268,7 +270,7 @@ def main(d):
     print("note: vn_in_uvrms is an estimate from .noise in both phases, "
           "the common sources weighted by their two samples 500 ns apart")
     m.emit("vn_in_uvrms", uv(total))
-    for g in ("opamp", "switch", "bias", "other"):
+    for g in ("opamp", "switch", "bias", "core", "other"):
         m.emit(f"vn_{g}_uvrms", uv(groups.get(g, 0.0)))
     m.emit("vn_psi0_uvrms", uv(sum(r["power_psi0"].values())))
     m.emit("vn_indep_uvrms", uv(sum(r["power_indep"].values())))

@@ -39,9 +39,4 @@ XMC2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.
 * it. Kept off the RV chain: tail and sink kicks on NB left 0.8 mV of memory
 XMP3 NB PB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XMN NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wire estimates (to VSS), dropped with the drawn core's extraction
-CW_VR  VR  VSS 3f
-CW_VCM VCM VSS 10f
-CW_NB  NB  VSS 15f
-CW_NB0 NB0 VSS 8f
 .ends sickle_bias

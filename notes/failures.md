@@ -82,28 +82,97 @@ by such a copy.
     at tt, 0.926 V at ss_cold) and the AMP noise reads 134 and 117 uVrms
     (noise bench, CI run at 7896aa9).
 
-## Limits still missed at the first cut
+## Corners step
 
-The first cut closes the stage at typical only; these rows are missed at
-other corners and stand in signoff/pending. None has had an attempt at a fix
-yet (attempts: 0 each); the corners step records each attempt here.
+Runs are `signoff sim` runs on 2026-12-25 of the named benches, on copies of
+spice/ that differ from the committed cells only in the change described
+(scratch configurations, not kept), unless the entry names the committed
+cells. Figures without mismatch unless said.
 
-12. **Residual offset at the ff corners: -3.70 mV** (ff_hot; -3.28 mV at
-    ff_cold; CI run at 7896aa9). Cause, as far as measured: when AZE falls,
-    X steps up 2.2 mV at ff_hot (the offset deck at ff_hot with X saved, a
-    working copy), ~ 4 fC of net positive charge from S3 that its half-size
-    dummies do not cancel at 1.98 V. Mismatch adds only ~ 0.7 mV of spread.
-    Fix: not yet.
-13. **Phase margin at ff: 56.7 deg at ff_hot, 59.7 deg at ff_cold**, both
-    with OUT at 0.5 V (CI run at 7896aa9). Cause not analysed yet. Fix: not
-    yet.
-14. **PSRR: 35.2 dB at ss_cold, 38.9 dB at ff_cold, 39.6 dB at ff_hot** (CI
-    run at 7896aa9). The op-amp's own rejection at 100 kHz is 30 to 35 dB
-    (loop bench, opamp_psrr_db), short of the 45 dB the plan budgets (review
-    R13). Fix: not yet.
-15. **Op-amp saturation margin: 83.6 mV at ss_cold** (M1, OUT at 0.5 V;
-    headroom bench in the CI run at 7896aa9), against the 100 mV of the
-    project's row. VCM is 1.24 V at ss_cold, which leaves M1 little drain
-    room under the LVT mirror. Fix: not yet.
-16. **Noise estimate (stretch): 251 to 352 uVrms against 150** (CI run at
-    7896aa9), most of it the op-amp's noise at X in AZ. Fix: not yet.
+12. **Residual offset at the ff corners: -3.70 mV** (first cut, CI run at
+    7896aa9). Cause: S3's NFET turned off first while the PFET still
+    conducted; the NFET dummy then took its half-charge from the floating
+    X, and that charge grows with VDD - VX - Vt (review of the first cut,
+    C1). Attempts: (1) S3's NFET and NFET dummy deleted, nothing else:
+    -0.26 to -1.18 mV over the five corners at both supply ends (offset
+    bench, --at vdd=1.62,1.98, 0.1 to 1 ns edges); (2) the PFET dummy's well
+    tied to X, to take its junctions off VDD: +7.1 mV at tt on 1.62 V and
+    +11.4 mV on 1.98 V, because the dummy's gate-to-body capacitance then
+    couples GN's whole swing onto X; reverted; (3) S3 as its own cell
+    (sickle_s3): PFET 2 x 8 um, dummy 1 x 8 um, a follower NFET on FOL
+    only, with the new VCM and op-amp: -0.96 to +0.19 mV over 20 mismatch
+    samples at all five corners at both supply ends (offset bench with
+    samples, --at vdd=1.62,1.98, committed cells at 4139563's successor).
+    Met.
+13. **Phase margin at ff: 56.7 deg at ff_hot, 54.8 deg at ff on 1.62 V.**
+    Cause: the mirror's pole. M3/M4 at L 3, W 48 put 1.3 pF on N0 against
+    gm3 = 0.16 mS: a pole at 19 MHz, at the unity-gain frequency (loop
+    bench at ff_hot; gm3 and Cgs from an operating-point deck). Fix: M3/M4
+    at L 2, W 32: 62.2 deg at ff_hot. The later resizing for gain and
+    settling (entries 16 and 17) left 62.7 deg at ff_hot and 63.7 deg at
+    ff on 1.62 V (row phase_margin_ff_low_supply). Met.
+14. **PSRR: 35.2 dB at ss_cold** (first cut). Cause: the five-transistor
+    VCM buffer. Its diode side's drain follows VDD and its mirror's output
+    does not, so VDD reaches INP at -29.6 dB at ss_cold (review of the
+    first cut, C2). Attempts on VDD to INP at 100 kHz (AZ held, an AC
+    source on VDD): (1) 5T buffer at L 4: -38.8 to -44.2 dB; (2) L 8 and VCM
+    lowered to 1.04 V: -42.5 to -46.0 dB; (3) an NFET cascode on the
+    diode-side input device: -43.9 to -45.9 dB; (4) a folded-cascode buffer
+    with its mirror referred to VSS: -63.0 to -65.8 dB with an ideal bias
+    current, -52 to -56 dB with the bench's 20 MOhm bias source. Then the
+    op-amp's own path (about 1/T at 100 kHz, and N0's Cgd onto X) and S3's
+    wells set the stage's figure: 42.6 dB at ss_cold with the pair at W 28
+    (40 gave 41.0 dB). Met at 40 dB; the plan's budget of 46 dB is not
+    (see entry 19).
+15. **Op-amp saturation margin: 83.6 mV at ss_cold** (M1; first cut).
+    Cause: VCM at 1.24 V there. Fix: VCM 1.12 V at ss_cold: M1's margin
+    198 mV. Met.
+16. **Gain 3.9741 at ss_hot** after the wire estimates and source
+    impedances went in (below 3.976). Cause: slow settling, not finite
+    gain: the gain tracks Cc and the Rz zero, not a0 (Cc 3 pF: 3.9715 to
+    3.9832 over three variants; Cc 2.5 pF: 3.9888 to 3.9932). Fix: Cc 2.5
+    pF, M6 and M7 at 200 uA, M8 W 88: 3.9887 at ss_hot, settling 364 ns.
+    Met.
+17. **DC gain at ff, 85 C, 1.62 V: 62.8 dB** (loop bench at that crossing;
+    66 dB asked, row dc_gain_ff_low_supply). Cause: with OUT at 1.3 V, M6 has
+    0.32 V of Vsd and the second stage gives 26.7 dB; the first stage gives
+    only 36 dB there because M4's Vsd equals M6's small Vsg at ff and 85 C
+    (operating-point deck). Attempts: (1) mirror M3/M4 at W 48 and 64: 63.6
+    and 63.9 dB; (2) M6 wider (W 560) or longer (L 1.5, 2): 64.5, 64.5 and
+    65.7 dB, the last with 45 deg of phase margin; (3) M7 at L 4: 63.6 and
+    65.1 dB, with the phase margin at ss_cold down to 39 to 40 deg. Best
+    within the other rows: 62.8 dB. Open, in signoff/pending.
+18. **Noise estimate (stretch): 282 to 418 uVrms against 150** (noise bench
+    with the corrected method, C9). Cause: the op-amp's noise sampled in AZ
+    above 1 MHz, and the bias and VCM path. Attempts: (1) the corrected
+    method itself (the old one counted correlated noise and kT/C twice):
+    347 uVrms at tt; (2) an RC filter (20 kOhm, 5 pF) between VCM and INP:
+    374 to 337 uVrms at tt, but the gain bench's INL rose from 0.01 to 0.34
+    mV and 0.49 mV at ff_hot: INP recovered too slowly from the pair's kicks
+    (the first cut's failure 6 again); reverted; (3) Cc 3 pF to 2.5 pF for
+    settling (entry 16) raised the op-amp's sampled noise. Open, in
+    signoff/pending.
+19. **PSRR budget of 46 dB** (the plan's, not a row): 42.4 to 46.8 dB over
+    the five corners and the crossings. Cause: the op-amp's own rejection
+    (1/T at 100 kHz, 42 to 47 dB in AZ), N0's Cgd onto X and S3's n-wells on
+    X (a bench experiment with S3's dummy well on an ideal supply: +2 to
+    +3 dB). Attempts: (1) a faster op-amp (tail 70 uA): ss_cold 38.0 dB,
+    its phase margin fell; (2) a narrower pair (W 40 to 28): +1.2 to +1.6
+    dB; (3) the dummy's well on X (entry 12): unusable. Best: 42.4 dB at
+    ss_cold on low resistors and capacitors. The row's 40 dB is met.
+
+## Crossings
+
+Each block's shortest bench at the supply ends of the five corners (`signoff
+sim ... --at vdd=1.62,1.98`) and at the four crossing corners ff on 1.62 V,
+ss on 1.98 V at -40 C, ss at -40 C with low resistors and capacitors, and
+ff at 85 C with high ones (a scratch configuration with those corners), on
+the committed cells, 2026-12-25: offset, gain, settle, loop, vcm_loop,
+psrr, headroom and startup. Everything held but the op-amp's DC gain at ff,
+1.62 V, 85 C (62.8 dB, entry 17; row dc_gain_ff_low_supply). The cases that
+failed on the first cut or needed a mend are rows of signoff/sickle.toml:
+offset_supply_ends, phase_margin_ff_low_supply, dc_gain_ff_low_supply.
+Figures at the crossing corners: offset -0.50 to -0.04 mV; gain 3.9893 to
+3.9954; settling 255 to 358 ns; phase margin 63.7 to 79.5 deg; DC gain 62.8
+to 75.2 dB; PSRR 42.4 to 46.8 dB; VCM buffer 85.4 deg; least op-amp margin
+116 mV, VCM buffer 79 mV; start-up 0.00 mV.

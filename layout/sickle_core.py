@@ -467,7 +467,9 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     # X's tracks meet in the middle, a rail beside each; A's lie far off
     cxn = Chan(L, yn + hn + 0.4, [A, "VSS", X])
     Ar = A + "@r"        # the main PFET's right-hand A column: a pad
-    cxp = Chan(L, cxn.top, [X, "VDD", A, Ar])
+    # a VSS track shields X's PFET-side track from VDD's (X floats in AMP:
+    # VDD coupled onto it is supply ripple at the output)
+    cxp = Chan(L, cxn.top, [X, "VSS", "VDD", A, Ar])
     yp = cxp.top + 0.4
     hp = max(SIZES[c + k]["wf"] for k in ("MP", "DP"))
     cgp = Chan(L, yp + hp + 0.9, [GP, GN, "VSS", "VDD"])
@@ -505,7 +507,7 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     # risers to the bus, and GP, GN down to the NFET mains
     L.riser(EN, lane[0], [cge, bus])
     L.riser("VDD", lane[1], [cxp, cgp, cht, bus])
-    L.riser("VSS", lane[2], [cxn, cgp, cht, bus])
+    L.riser("VSS", lane[2], [cxn, cxp, cgp, cht, bus])
     if cell == "s3":
         L.riser(FOL, lane[3], [cgn, bus])
     else:
@@ -527,6 +529,7 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     for ch in (cxn, cxp):
         ch.hit(X, xj)
         L.via1(xj, ch.y[X])
+    cxp.hit("VSS", xj)
     L.box("m1", xj - 0.13, cxn.y[X] - 0.17, xj + 0.13, cxp.y[X] + 0.17)
     return dict(x1=xj + 0.3, ymid=(cxn.y[X] + cxp.y[X]) / 2, xj=xj,
                 lane=lane, chans=(cgn, cxn, cxp, cgp), top=yb4 + 0.3)
@@ -829,7 +832,9 @@ def inverter(L, x0, y0, IN, OUT, bus):
 
 def main(gds, png):
     L = Lay("sickle_core")
-    bus = Chan(L, 0.0, ["VSS", "VDD", "NB", "INP", "VCM", "VCMS", "FOL", "FOLB",
+    # VDD at the bottom, VSS between it and NB: VDD ripple coupled onto NB
+    # (the tail's and sink's gate) reaches the output (PSRR)
+    bus = Chan(L, 0.0, ["VDD", "VSS", "NB", "INP", "VCM", "VCMS", "FOL", "FOLB",
                         "VIN", "AZE", "IBIAS", "OUTS"])
     yb = bus.top + 1.0
     x = 0.0

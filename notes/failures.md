@@ -102,8 +102,8 @@ cells. Figures without mismatch unless said.
     (sickle_s3): PFET 2 x 8 um, dummy 1 x 8 um, a follower NFET on FOL
     only, with the new VCM and op-amp: -0.96 to +0.19 mV over 20 mismatch
     samples at all five corners at both supply ends (offset bench with
-    samples, --at vdd=1.62,1.98, committed cells at 4139563's successor).
-    Met.
+    samples, --at vdd=1.62,1.98, on the schematic). Met, and on the
+    extracted core too (README).
 13. **Phase margin at ff: 56.7 deg at ff_hot, 54.8 deg at ff on 1.62 V.**
     Cause: the mirror's pole. M3/M4 at L 3, W 48 put 1.3 pF on N0 against
     gm3 = 0.16 mS: a pole at 19 MHz, at the unity-gain frequency (loop
@@ -121,8 +121,8 @@ cells. Figures without mismatch unless said.
     with its mirror referred to VSS: -63.0 to -65.8 dB with an ideal bias
     current, -52 to -56 dB with the bench's 20 MOhm bias source. Then the
     op-amp's own path (about 1/T at 100 kHz, and N0's Cgd onto X) and S3's
-    wells set the stage's figure: 42.6 dB at ss_cold with the pair at W 28
-    (40 gave 41.0 dB). Met at 40 dB; the plan's budget of 46 dB is not
+    wells set the stage's figure: 42.6 dB at ss_cold on the schematic with the
+    pair at W 28 (40 gave 41.0 dB). Met at 40 dB; the plan's budget of 46 dB is not
     (see entry 19).
 15. **Op-amp saturation margin: 83.6 mV at ss_cold** (M1; first cut).
     Cause: VCM at 1.24 V there. Fix: VCM 1.12 V at ss_cold: M1's margin
@@ -152,14 +152,50 @@ cells. Figures without mismatch unless said.
     (the first cut's failure 6 again); reverted; (3) Cc 3 pF to 2.5 pF for
     settling (entry 16) raised the op-amp's sampled noise. Open, in
     signoff/pending.
-19. **PSRR budget of 46 dB** (the plan's, not a row): 42.4 to 46.8 dB over
-    the five corners and the crossings. Cause: the op-amp's own rejection
-    (1/T at 100 kHz, 42 to 47 dB in AZ), N0's Cgd onto X and S3's n-wells on
-    X (a bench experiment with S3's dummy well on an ideal supply: +2 to
-    +3 dB). Attempts: (1) a faster op-amp (tail 70 uA): ss_cold 38.0 dB,
-    its phase margin fell; (2) a narrower pair (W 40 to 28): +1.2 to +1.6
-    dB; (3) the dummy's well on X (entry 12): unusable. Best: 42.4 dB at
-    ss_cold on low resistors and capacitors. The row's 40 dB is met.
+19. **PSRR budget of 46 dB** (the plan's, not a row), and the row's margin
+    on the extracted core: 40.0 dB at ss_cold (42.5 dB on the schematic), and
+    39.3 dB at the crossing ss at -40 C with low resistors and capacitors
+    (psrr bench on the extracted core, a scratch configuration with the
+    crossing corners). Cause: charge coupled onto X, which floats in AMP,
+    from nodes that follow VDD: M1's Cgd to N0 (7 fF in the model, 2.3 fF
+    more in the drawing), S3's n-wells (its dummy above all) and its gate
+    line GP (high in AMP); the op-amp's own 1/T at 100 kHz is not the limit.
+    Attempts: (1) a faster op-amp (tail 70 uA): 38.0 dB at ss_cold, its
+    phase margin fell; (2) a narrower pair, W 40 to 28: +1.2 to +1.6 dB,
+    kept; W 20: DC gain 65.9 dB at ss_hot, not kept; (3) S3's dummy well on X:
+    unusable (entry 12); (4) Cc 2.5 to 2.0 pF and M6/M7 at 290 uA (the op-amp's
+    own rejection +1.5 dB): the stage's figure unchanged, 42.4 dB at ss_cold
+    on the schematic; (5) in the drawing, a VSS track between X's and VDD's
+    tracks in S3 and NB kept off VDD in the bus: X to VDD 2.35 to 1.84 fF, NB
+    to VDD 22 fF to none: +0.1 dB; (6) S3's dummy well on VCM: 45.8 to 49.8
+    dB, but the residual offset moved to +1.8 to +4.5 mV and the gain to
+    4.027, the same with the well on an ideal 1.1 V source, so the cause is
+    the well's potential itself (X swings up to ~ 0.45 V above VCM at AMP's
+    start, which forward-biases junctions to a well near VCM; not
+    measured); not kept. A well on a filtered VDD would lag the supply at
+    start-up (the startup row's 0.1 mV). The row's 40 dB is met at the five
+    corners; the crossing and the budget are not.
+
+## Layout
+
+20. **S3's drive chain routed through the block's channels.** The first
+    drawing put 17 to 25 fF on E1 to E3, GP and GN and moved the residual
+    offset by -0.5 mV (tt) and -0.9 mV (ff_hot) against the schematic (offset
+    bench on the extracted core, a scratch configuration). Fix: the chain
+    drawn as stacked inverters beside S3: those nets at 1 to 4 fF.
+21. **X to OUTS: 2.24 fF** (review R8's budget: 0.4 fF). S3's X contact
+    column faces the OUTS diffusion across each 0.35 um gate, 16 um in all.
+    With it, the extracted core gave a gain of 3.961 at tt (3.995 on the
+    schematic). Attempts: (1) OUTS's contacts 1 um off the gate: 2.08 fF
+    (cxo bench); (2) an X column in local interconnect alone: estimated at
+    ~ 200 Ohm more on S3 against review R1's 0.7 kOhm, and still over 1 fF;
+    not drawn; (3) by analysis, the drawn coupling is ~ 0.13 fF per um of
+    S3's width (2.08 fF over 16 um), so 0.4 fF needs S3 under ~ 3 um, whose
+    on-resistance (~ 3.5 kOhm at ss_hot, scaling 654 Ohm at 16 um) breaks
+    review R1 and the phase margin. What stands: Cf drawn 2.1 fF short, so
+    that Cf and this capacitance make 250 fF; the gain rows hold on the
+    extracted core (3.9845 to 3.9975 over the corners and crossings). The
+    0.4 fF budget stays missed (row x_out_capacitance, in signoff/pending).
 
 ## Crossings
 
@@ -172,7 +208,14 @@ psrr, headroom and startup. Everything held but the op-amp's DC gain at ff,
 1.62 V, 85 C (62.8 dB, entry 17; row dc_gain_ff_low_supply). The cases that
 failed on the first cut or needed a mend are rows of signoff/sickle.toml:
 offset_supply_ends, phase_margin_ff_low_supply, dc_gain_ff_low_supply.
-Figures at the crossing corners: offset -0.50 to -0.04 mV; gain 3.9893 to
-3.9954; settling 255 to 358 ns; phase margin 63.7 to 79.5 deg; DC gain 62.8
-to 75.2 dB; PSRR 42.4 to 46.8 dB; VCM buffer 85.4 deg; least op-amp margin
-116 mV, VCM buffer 79 mV; start-up 0.00 mV.
+Figures at the crossing corners on the schematic: offset -0.50 to -0.04 mV;
+gain 3.9893 to 3.9954; settling 255 to 358 ns; phase margin 63.7 to 79.5
+deg; DC gain 62.8 to 75.2 dB; PSRR 42.4 to 46.8 dB; VCM buffer 85.4 deg;
+least op-amp margin 116 mV, VCM buffer 79 mV; start-up 0.00 mV. The same
+benches at the crossing corners with the extracted core (headroom aside,
+which runs on the schematic): offset 0.00 to 0.44 mV; gain 3.9845 to
+3.9975; settling 272 to 367 ns; phase margin 64.1 to 79.0 deg; DC gain
+62.7 to 75.2 dB; PSRR 39.3 dB (ss at -40 C, low resistors and capacitors:
+missed, entry 19) to 43.2 dB; VCM buffer 84.4 deg; start-up 0.00 mV. The
+passive crossings cannot be rows (res and cap are a corner's, not
+parameters that `at` sets); they stand here.

@@ -8,12 +8,12 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * point (vcm_margin_*): vcm_headroom_mv is the least.
 * Switch resistances (review R1, R2): test copies of the cells, each passing
 * 1 uA with both sides at its working level, Ron = dV / 1 uA:
-*   S3 (sickle_swx) with X at the op point of VCM, closed
+*   S3 (sickle_s3, follower NFET off) with X at the op point of VCM, closed
 *   S1 (sickle_sw) with VIN at 0.8, 0.9 and 1.0 V, closed
 * Last, INP's DC output resistance, rout_inp_ohm: the VCM buffer through SP
 * with 100 nA drawn from INP (second review, case 1: the ATB load rule).
 * Device parameters are read as @m.<path>[vds]: this bench runs on the
-* schematic (the drawn core's renumbered devices come with the layout).
+* schematic: signoff/sickle_op.toml (the drawn core's devices are renumbered).
 .param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
 .include spice/sickle.spice
 .include benches/open_fixture.spice

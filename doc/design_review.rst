@@ -134,8 +134,8 @@ The second review of the plan
        INP by its output resistance times that current, reported as offset
      - risk
      - VCM buffered: INP's DC output resistance is 9 to 13 kOhm (headroom
-       bench, rout_inp_ohm); the ATB load must draw under ~ 7 nA (README,
-       "Pins")
+       bench, rout_inp_ohm); the ATB load must draw under ~ 8 nA (README,
+       "Conditions the figures assume")
      - headroom bench, rout_inp_ohm; the azhold bench through the mux
        (pending, azhold_atb_read)
 
@@ -168,13 +168,15 @@ notes/failures.md.
        -35 dB; PSRR 35.2 dB
      - row
      - VCM chain shortened (1.04 V at tt); folded-cascode buffer with its
-       mirror referred to VSS: VDD to INP -52 to -56 dB
+       mirror referred to VSS: VDD to INP -51.0 to -54.7 dB (extracted,
+       CI run at ee6023c)
      - loop bench, vcm_psrr_db (row vcm_psrr); psrr bench (row psrr)
    * - C3
      - phase margin 54.8 deg and DC gain 63.3 dB at ff, 1.62 V, 85 C
      - row
      - mirror pole raised (M3/M4 L 2), M6 and Rz resized: phase margin 63.7
-       deg there; the DC gain is still short (three attempts, notes)
+       deg there (64.1 deg extracted); the DC gain is still short, 62.7
+       dB (three attempts, notes)
      - rows phase_margin_ff_low_supply, dc_gain_ff_low_supply (pending)
    * - C4
      - opamp_headroom 83.6 mV at ss_cold (M1)
@@ -249,13 +251,15 @@ the project did:
      - the benches feed the bias current from 20 MOhm (a cascoded mirror),
        stated as a condition in the README; VCM from VREF was not taken,
        because VREF's pin carries the stage's own switching charge
-     - loop bench, vcm_psrr_db with the source (52 to 56 dB); psrr bench
+     - loop bench, vcm_psrr_db with the source (51.0 to 54.7 dB); psrr bench
    * - F2
      - S3's PFETs couple X to VDD with ~ 14 fF while X floats in AMP
      - risk
      - measured: moving only S3's dummy well to a clean supply (a bench
-       experiment) is worth 2 to 3 dB of PSRR; tying it to X failed
-       (notes); the stage meets 40 dB with 2.4 dB to spare
+       experiment) is worth 2 to 3 dB of PSRR; a well on X or on VCM failed
+       (notes, entries 12 and 19); the stage meets 40 dB at the five
+       corners, with 0.03 dB to spare at ss_cold on the extracted core, and
+       misses it at one passive crossing (39.3 dB)
      - psrr bench (row psrr)
    * - F3
      - VCM noise alone exceeds the 150 uVrms stretch row

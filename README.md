@@ -10,75 +10,198 @@ stage gives VOUT = VREF + 4 (VIN - VREF) with that offset cancelled. VIN
 0.8 to 1.0 V gives VOUT 0.5 to 1.3 V; the frame is 1 us (16 clocks of a
 16 MHz clock).
 
-This is the first cut: every block on transistors, simulated from its
-schematic. Corners and mismatch are being closed; the core is not drawn yet.
-What is not met or not built stands in [signoff/pending](signoff/pending).
+This is the second step: every binding row is closed over the five corners
+and 20 fixed-seed mismatch samples, and the core (bias, op-amp, S3, SP) is
+drawn with a klayout.db script, DRC- and LVS-clean, and simulated extracted
+in every stage bench. What is not met or not built stands in
+[signoff/pending](signoff/pending): the real-number model, the sequencer's
+modes and its flow, the mode benches and the datasheet come next.
+
+## Results
+
+Figures from `.ci/run` in a clean clone of main at commit ee6023c on
+2026-12-25 (17.5 minutes on 8 cores; SIGNOFF PASS for the drawn core and
+the operating points, SIGNOFF OPEN for the stage with everything failed in
+signoff/pending). "Extracted" means the stage's benches with the drawn core
+extracted (capacitance only) and the other cells (switches, capacitors, test
+mux) from their schematics; "schematic" means the whole stage from its
+schematics. The offset rows have 20 fixed-seed mismatch samples at each of
+the five corners. "Worst" is the figure nearest its limit.
+
+| row | limit | worst (where) | range over the runs | netlist | state |
+|---|---|---|---|---|---|
+| residual input offset | -1.5 to 1.5 mV | +0.77 mV (ss_cold, sample 12) | -0.18 to +0.77 mV | extracted | met |
+| raw op-amp offset (printed beside) | none | | -1.21 to +4.14 mV | extracted | printed |
+| closed-loop gain | 3.976 to 4.024 | 3.9862 (ff_hot) | 3.9862 to 3.9950 | extracted | met |
+| settling, 0.1 % of 0.8 V | at most 400 ns | 372 ns (ss_hot) | 241 to 372 ns | extracted | met |
+| phase margin, AZ, 2 pF | at least 60 deg | 63.0 deg (ff_hot) | 63.0 to 75.3 deg | extracted | met |
+| op-amp DC gain | at least 66 dB | 67.0 dB (ss_hot) | 67.0 to 74.9 dB | extracted | met |
+| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 40.03 dB (ss_cold) | 40.03 to 41.64 dB | extracted | met, 0.03 dB to spare (notes, entry 19) |
+| supply current, tt | at most 650 uA | 369.5 uA | | extracted | met |
+| start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.00 mV | 0.00 mV at every corner | extracted | met |
+| model agreement | at most 2 mV | | | | model not built (pending) |
+| logic bench, flow slacks and violations | 0 failures, slack >= 0, 0 violations | | | | not built (pending) |
+| SFDR on the model (stretch) | at least 66 dB | | | | model not built (pending) |
+| input noise, estimate (stretch) | at most 150 uVrms | 447 uVrms (ff_hot) | 303 to 447 uVrms | extracted | missed (pending) |
+| offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | +0.48 mV (ss_cold, 0.1 ns) | 0.00 to +0.48 mV | extracted | met |
+| offset at 1.62 and 1.98 V (own row) | -1.5 to 1.5 mV | +0.27 mV (tt, 1.62 V) | 0.00 to +0.27 mV (tt, ff_hot, ff_cold) | extracted | met |
+| phase margin at ff, 85 C, 1.62 V (own row) | at least 60 deg | 64.1 deg | | extracted | met |
+| DC gain at ff, 85 C, 1.62 V (own row) | at least 66 dB | 62.7 dB | | extracted | missed (pending) |
+| VCM buffer's phase margin (own row) | at least 60 deg | 84.4 deg (ss_hot) | 84.4 to 84.8 deg | extracted | met |
+| VDD to INP rejection at 100 kHz (own row) | at least 50 dB | 51.0 dB (ss_hot) | 51.0 to 54.7 dB | extracted | met |
+| X-to-OUT capacitance, review R8 (own row) | at most 0.4 fF | 2.08 fF | | extracted | missed (pending); taken out of the gain by Cf |
+| S3 on-resistance (own row, sickle_op) | at most 700 Ohm | 654 Ohm (ss_hot) | 534 to 654 Ohm | schematic | met |
+| op-amp saturation margin (own row, sickle_op) | at least 100 mV | 133 mV (ss_hot, M6 at OUT 1.3 V) | 133 to 267 mV | schematic | met |
+| VCM buffer saturation margin (own row, sickle_op) | at least 50 mV | 77 mV (ss_cold) | 77 to 144 mV | schematic | met |
+| core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 61.6 deg (ff_hot) | 61.6 to 69.9 deg (tt, ss_cold, ff_hot) | extracted | met |
+| core alone: Magic DRC, netgen LVS (sickle_core) | zero errors, a match | | | drawn | met |
+
+The crossings that the specification's ranges allow (the supply ends of the
+five corners, ff at 1.62 V, ss at -40 C on 1.98 V, and ss and ff with the
+other passives) were run once on the schematic and again on the extracted
+core; their figures are in notes/failures.md ("Crossings"). Two miss: the
+op-amp's DC gain at ff, 85 C, 1.62 V (62.7 dB, a row of its own) and the
+PSRR at ss, -40 C with low resistors and capacitors (39.3 dB, extracted;
+not a corner a row can name).
 
 ## Block diagram
 
 ```
             S1 (AZ)        Cs = 4 x 250 fF MIM
   VIN  -----o/o-----+-----||-----+
-                    B            |                S3 (AZE), dummies on X
-  VREF -----o/o-----+            X ----+-----o/o------ OUTS --+
+                    B            |                S3 (AZE): PFET + half-size PFET
+  VREF -----o/o-----+            X ----+-----o/o------ OUTS --+   dummy; NFET on FOL
             S2 (AMP)             |     |                      |
             S4 (AZ)        Cf    |    -|\                     |
   VREF -----o/o-----+-----||-----+     |  >---- OUT ----------+---- VOUT --> SAR sampler
-                    F   250 fF     +---|/                     |
+                    F   248 fF     +---|/                     |
   VOUT -----o/o-----+              |     sickle_opamp         +--o/o-- ATB (sickle_tmux:
-            S5 (AMP)              INP <-- SP <-- VCM (sickle_bias, buffered)   VOUT, NB, INP)
+            S5 (AMP)              INP <-- SP <-- VCM <-- folded-cascode buffer (VCMS)
                                              <-- VIN (follower mode)
   rtl/sickle_seq.sv: 16 MHz clock -> AZ (S1, S4), AZE (S3), AMP (S2, S5), SMP (sampler)
 ```
 
 | block | file | what it is |
 |---|---|---|
-| bias | spice/sickle_bias.spice | 10 uA bench current into a resistor chain: NB and a VCM of ~ 1.15 V referred to VSS, copied to INP by a unity-gain buffer |
-| op-amp | spice/sickle_opamp.spice | two-stage Miller op-amp, LVT NFET pair, triode-PFET Rz with a replica of M6, Cc 3 pF MIM |
-| X switch | spice/sickle_swx.spice | PFET-led LVT transmission gate with half-size dummies and delay-matched drives (S3, SP) |
+| bias | spice/sickle_bias.spice | 10 uA into a diode and a res_high_po string: VR ~ 1.04 V referred to VSS; a folded-cascode unity-gain buffer, its mirror referred to VSS, copies it to VCM; NB from a separate diode |
+| op-amp | spice/sickle_opamp.spice | two-stage Miller op-amp: LVT NFET pair, LVT PFET mirror, LVT PFET output at 200 uA, Cc 2.5 pF MIM, triode-PFET Rz with a replica of M6 |
+| S3 | spice/sickle_s3.spice | the summing-node switch: LVT PFET 2 x 8 um with a half-size PFET dummy on the opposite drive, and an NFET gated by FOL only (follower mode) |
+| SP halves | spice/sickle_swx.spice | LVT transmission gate with half-size dummies and matched drives: INP from VCM or VIN |
 | bottom-plate switch | spice/sickle_sw.spice | LVT transmission gate with half-size dummies and matched drives (S1, S2, S4, S5) |
-| capacitors | spice/sickle_caps.spice | five cap_mim_m3_1 units of 250 fF, top plates on X |
+| capacitors | spice/sickle_caps.spice | four 250 fF cap_mim_m3_1 units and a feedback unit drawn 2.1 fF short, so that it and the core's X-to-OUT capacitance make 250 fF |
 | test mux | spice/sickle_tmux.spice | three transmission gates onto the analog test bus |
-| core, stage | spice/sickle_core.spice, spice/sickle.spice | bias, op-amp, S3, SP (OUT and OUTS separate); the whole stage |
+| core, stage | spice/sickle_core.spice, spice/sickle.spice | bias, op-amp, S3, SP; the whole stage with the routing estimates between cells |
+| drawn core | layout/sickle_core.py | klayout.db script: build/layout/sickle_core.gds and doc/sickle_core_layout.png |
 | sequencer | rtl/sickle_seq.sv | frame counter and the four phases; simulated in the benches through ngspice's d_cosim with Icarus |
 
-## Results
+![The drawn core](doc/sickle_core_layout.png)
 
-Figures on the schematic (no layout yet), from `signoff run
-signoff/sickle.toml` in `.ci/run` at commit 7896aa9 on 2026-12-25 (five
-corners; the offset rows with 20 fixed-seed mismatch samples at each).
-"Worst" is the figure nearest its limit.
+The drawn core (332 x 71 um, 23,719 um^2), written by `make layout`: from
+left, the bias (resistor string, filter and decoupling gates, the
+folded-cascode buffer), the FOL inverter, SP's two halves, S3, the input
+pair in common centroid (ABBA over BAAB, dummy fingers at the row ends, a
+guard ring) with the tail and the mirror, the output stage with the Rz
+replica, and Cc. The picture is written by the script; it is committed with
+it.
 
-| row | limit | worst (where) | range over the runs | state |
-|---|---|---|---|---|
-| residual input offset | -1.5 to 1.5 mV | -3.70 mV (ff_hot, sample 10) | -3.70 to -0.24 mV; tt -0.82 to -0.47 | missed at ff_hot and ff_cold (pending) |
-| raw op-amp offset (printed beside) | none | | -0.18 to 3.57 mV | printed |
-| closed-loop gain | 3.976 to 4.024 | 3.9869 (ss_hot) | 3.9869 to 3.9981 | met |
-| settling, 0.1 % of 0.8 V | at most 400 ns | 373 ns (ss_hot) | 256 to 373 ns | met |
-| phase margin, AZ, 2 pF | at least 60 deg | 56.7 deg (ff_hot) | 56.7 to 72.8 deg | missed at ff_hot and ff_cold (pending) |
-| op-amp DC gain | at least 66 dB | 67.6 dB (ff_hot) | 67.6 to 75.6 dB | met |
-| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 35.2 dB (ss_cold) | 35.2 to 51.7 dB | missed at ss_cold, ff_cold, ff_hot (pending) |
-| supply current, tt | at most 650 uA | 253.8 uA | | met |
-| model agreement | at most 2 mV | | | model not built (pending) |
-| input noise, estimate (stretch) | at most 150 uVrms | 352 uVrms (ff_hot) | 251 to 352 uVrms | missed (pending) |
-| typical gain (own row) | 3.976 to 4.024 | 3.9954 (tt) | | met |
-| typical offset (own row) | -1.5 to 1.5 mV | -0.66 mV (tt) | | met |
-| offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | -3.47 mV (ff_hot, 1 ns) | -3.47 to -0.41 mV | missed at ff (pending) |
-| S3 on-resistance (own row) | at most 700 Ohm | 644 Ohm (ss_hot) | 205 to 644 Ohm | met |
-| op-amp saturation margin (own row) | at least 100 mV | 83.6 mV (ss_cold, M1) | 83.6 to 363 mV | missed at ss_cold (pending) |
+## Pins
+
+The stage (spice/sickle.spice):
+
+| pin | direction | what it is |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | in | 0.9 V reference |
+| IBIAS | in | 10 uA bias current |
+| VIN | in | 0.8 to 1.0 V |
+| VOUT | out | VREF + 4 (VIN - VREF), 0.5 to 1.3 V, to the SAR sampler |
+| ATB | analog | test bus (open in normal operation) |
+| AZ, AZE, AMP | in, logic | phases from the sequencer: AZ closes S1, S4; AZE closes S3 and opens half a clock before AZ; AMP closes S2, S5 after one clock of non-overlap |
+| FOL | in, logic | follower select: INP from VIN, S3's follower NFET on |
+| TE1, TE2, TE3 | in, logic | test-bus selects: VOUT, NB, INP onto ATB |
+
+The core (spice/sickle_core.spice), beside VDD, VSS, IBIAS, VIN, AZE, FOL:
+
+| pin | what it is |
+|---|---|
+| X | summing node: op-amp inverting input, MIM top plates |
+| OUT, OUTS | op-amp output and S3's far side; the stage joins them, the loop benches open the auto-zero loop between them (review R7) |
+| VCM, VCMS | VCM buffer's output and its feedback input; the stage joins them, the vcm_loop bench opens the buffer's loop between them |
+| INP | op-amp non-inverting input: VCM, or VIN in follower mode |
+| NB | NFET bias gate, brought out for the test bus |
+
+## Conditions the figures assume
+
+Every transient bench drives the stage as the channel does
+(benches/stage_fixture.spice); the small-signal benches use the same source
+impedances (benches/open_fixture.spice).
+
+| condition | value |
+|---|---|
+| VIN source | 1 kOhm |
+| VREF source | 0.9 V through 100 Ohm, 10 pF at the pin |
+| bias current | 10 uA from a source of 20 MOhm (a cascoded PFET mirror), 50 fF at the pin, drawn from the stage's VDD |
+| supply | 10 Ohm source in the psrr bench; 1 mOhm elsewhere |
+| SAR sampler | 100 Ohm switch on SMP, 2 pF holding its last sample |
+| phase edges | 200 ps (also 0.1 and 1 ns: row offset_edge_rate) |
+| test bus load, azhold reads of INP | INP's DC output resistance is 9 to 13 kOhm (headroom bench, rout_inp_ohm): a load drawing under ~ 8 nA (above ~ 150 MOhm at VCM up to 1.12 V) moves it by less than 0.1 mV |
+
+## Noise estimate
+
+The noise row is a stretch row and an estimate. benches/noise.sp freezes the
+stage in each phase; scripts/post_noise.py combines them. Charge
+conservation at X gives the held error, input-referred, as e = -Q/Cs +
+OUT/4. Q is the X island's charge when AZE falls (capacitor top plates, the
+pair's gate, S3's X side), read as the current into S3 divided by j2 pi f.
+OUT is the AMP-phase error at the SAR's hold, dt = 8 clocks = 500 ns later.
+Cs is measured in the same run (VIN's charge per volt in AZ), so corners
+with high or low capacitors refer correctly.
+
+.noise with a points-per-summary argument gives every generator's spectrum,
+10 Hz to 100 GHz. The switches' kT/C is their channel noise over this band,
+so no kT/C term is added; a run with over 2 % in the top decade is refused.
+
+A generator present in both phases (op-amp, bias, VCM buffer, SP) adds
+(sqrt S_az - sqrt S_amp)^2 + 4 sqrt(S_az S_amp) sin^2((2 pi f dt - psi)/2),
+which is |H_az + H_amp e^{j 2 pi f dt}|^2 S. psi is the phase between the
+two transfers beyond their opposite sign, taken from an AC run with a
+current into INP in each phase. A generator in one phase only (S1, S4, S3 in
+AZ; S2, S5 in AMP) adds as independent. The oscillating weight is
+integrated in closed form on each grid interval. psi = 0 holds below about
+300 kHz (psi <= 5 deg) and fails above about 1 MHz, where the AMP loop lags
+(17 deg at 1 MHz, 38 deg at 3 MHz at tt); there cos(2 pi f dt) winds every
+2 MHz and the cross term averages out, so psi moves the figure by 0.1 %
+(vn_psi0_uvrms).
+
+Loads are as in the stage: nothing on OUT in AZ; the SAR's 100 Ohm and 2 pF
+in AMP, its resistor noiseless (its kT/C is the ADC's). Source impedances
+are noiseless. X has a noiseless DC path: an inductor that is a short at DC
+and open in band. The frame samples the error once a microsecond, so all of
+it folds into 0 to 500 kHz; the row's 10 Hz lower edge drops a negligible
+part. On the extracted core the core's devices are numbered, not named by
+block, so the breakdown groups them as vn_core_uvrms; on the schematic
+(`signoff sim ... noise --schematic`) they split into op-amp and bias.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, beside ngspice 45 (with d_cosim), Icarus Verilog, Yosys and the
-sky130A kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+machine, beside ngspice 45 (with d_cosim), Icarus Verilog, Yosys, Magic,
+netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A kit under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The stage's main job, every bench at every corner judged against the
-specification:
+The stage's main job:
 
     make signoff
+
+draws the core (`make layout`) and runs `signoff run` on three
+configurations: signoff/sickle_core.toml (the drawn core alone: Magic DRC,
+netgen LVS, extraction, and the auto-zero loop's phase margin on the
+extracted core), signoff/sickle_op.toml (operating-point margins and switch
+resistances on the schematic, which need device names) and
+signoff/sickle.toml (every bench at every corner with the extracted core,
+judged against the specification). Each writes its verdict as its last
+line, and build/signoff-NAME.log keeps it.
 
 The tests (the measurement scripts' cases in tests/cases/ and the
 sequencer's self-checking testbench):
@@ -92,12 +215,16 @@ pending list.
 ## Where things are
 
 - spice/: one block a file, sizes with their reasons beside the devices.
+- layout/: the drawn core's klayout.db script.
 - rtl/, tb/: the sequencer and its testbench.
 - benches/: plain ngspice decks, one a row of the specification, and the
   fixtures they share; scripts/: the Python that turns their waveforms into
   figures (numpy, scipy).
-- signoff/: the configuration (signoff/sickle.toml), the locked limits
+- signoff/: the three configurations, the locked limits
   (signoff/sickle.limits.toml) and the pending list.
-- docs/review.md: the design review's findings R1 to R15 and what covers
-  each; doc/design_review.rst: cases from the second review.
-- notes/failures.md: each design failure, its cause and its fix.
+- tests/: the measurement scripts' tests, their cases (tests/cases/, written
+  by tests/cases/make_cases.py) and the planted faults (tests/faults/).
+- doc/design_review.rst: the one review table, every case with what covers
+  it; doc/sickle_core_layout.png: the drawn core.
+- notes/failures.md: each design failure, its cause and its fix, with the
+  attempts at the limits still missed and the crossing runs.

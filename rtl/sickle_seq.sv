@@ -1,6 +1,7 @@
 // sickle_seq: phase sequencer of the sickle-zero auto-zeroed SC gain-of-4 stage.
 //
-// 16 MHz clk, 62.5 ns; one frame = 16 clocks = 1 us, count 0..15:
+// 16 MHz clk, 62.5 ns; one frame = 16 clocks = 1 us, count 0..15.
+// Normal mode:
 //
 //   count          0..5   6                 7   8..13  14                15
 //   az  (S1, S4)   1      1                 0   0      0                 0
@@ -11,38 +12,60 @@
 // aze falls half a clock before az (bottom-plate order: S3 opens first), and
 // smp half a clock before amp (R9: the ADC holds before S2/S5 open).
 //
-// Glitch-free outputs: az and amp are flops on the rising edge, decoded from
-// the next count. aze = az_q & aze_n and smp = amp_q & smp_n, where aze_n and
-// smp_n are flops on the falling edge: the two inputs of each AND never change
-// on the same edge, and on reset both only move the same way (aze: both rise,
-// smp: both fall), so no hazard.
+// Modes, mode[1:0]:
+//   00 normal     the frame above
+//   01 azhold     az = aze = 1, amp = 0: VOUT = VCM + Vos (raw offset)
+//   10 follower   as azhold, with fol = 1: SP puts VIN on INP, VOUT = VIN + Vos
+//   11 reserved   as azhold (output parked)
+// smp keeps its frame in every mode, so the channel's ADC goes on converting
+// VOUT in the held modes. mode passes a two-flop synchroniser and is taken
+// only at the frame boundary (count 15 to 0), and only if the synchronised
+// pair equals its copy one clock older: the two bits are synchronised apart,
+// so a change that meets the boundary could otherwise give one frame of a
+// third mode (00 to 11 through 10, follower); such a change waits a frame.
+// az, amp and fol change at the boundary together, with count 15 of the old
+// frame having az = amp = 0 in normal mode.
 //
-// Reset: rst_n low asserts asynchronously and gives the held auto-zero state
+// Test bus, tsel[1:0] (through its own two-flop synchroniser, taken at any
+// clock): 00 open, 01 VOUT (te1), 10 NB (te2), 11 INP (te3). A change opens
+// every gate for one clock before the new one closes (break before make on
+// the bus).
+//
+// Reset: rst_n low asserts asynchronously and gives azhold with the bus open:
 // az = aze = 1, amp = smp = 0, fol = 0, te = 0. Release is synchronised by two
-// flops on the rising edge; the counter is parked at 15 in reset, so count 0
-// (the first frame) starts at the third rising edge of clk after rst_n rises
-// (rst_n rising more than the setup time before the first of those edges).
+// flops; the counter is parked at 15 in reset, so count 0 of the first frame
+// starts at the third rising edge of clk after rst_n rises, in the mode that
+// the pins held at the first of those edges and the last edge before it
+// (else in azhold, the reset mode, for one frame). rst_n must be low for
+// three clocks or more: the mode synchroniser has no reset and fills then.
 //
-// Not built in this issue: the modes and the test-bus decode. mode and tsel
-// are kept as ports but unused; fol and te are tied to 0 (bus open). A later
-// issue adds them: mode 00 normal, 01 azhold, 10 follower, 11 as azhold, each
-// through a two-flop synchroniser acting at the frame boundary (count 15 to
-// 0); tsel 00 open, 01 VOUT (te1), 10 NB (te2), 11 INP (te3).
+// Glitch-free outputs: az and amp are flops on the rising edge, decoded from
+// the next count and mode. aze = az & aze_n and smp = smp_q & smp_n, where
+// aze_n and smp_n are flops on the falling edge: the two inputs of each AND
+// never change on the same edge, and on reset both only move the same way.
+// az = az_q & ~amp_q: the two are never 1 together in a frame, so az is
+// az_q, except when a reset comes during AMP: then amp_q falls and az_q rises
+// at once, and az (so aze) rises only after amp has fallen (break before make
+// between S2/S5 and S1/S4, by a gate).
 
 `timescale 1ns/1ps
 
 module sickle_seq (
     input  logic       clk,
     input  logic       rst_n,   // asynchronous assert, synchronous release
-    input  logic [1:0] mode,    // unused in this issue (see above)
-    input  logic [1:0] tsel,    // unused in this issue (see above)
+    input  logic [1:0] mode,    // 00 normal, 01 azhold, 10 follower, 11 reserved
+    input  logic [1:0] tsel,    // 00 open, 01 VOUT, 10 NB, 11 INP
     output logic       az,      // S1, S4
     output logic       aze,     // S3, early auto-zero
     output logic       amp,     // S2, S5
     output logic       smp,     // SAR sampler tracks; holds on its fall
-    output logic       fol,     // follower mode: tied 0 in this issue
-    output logic [3:1] te       // test-bus enables: tied 0 in this issue
+    output logic       fol,     // SP: VIN onto INP (follower mode)
+    output logic [3:1] te       // test-bus gates: VOUT, NB, INP
 );
+
+    localparam logic [1:0] NORMAL   = 2'b00;
+    localparam logic [1:0] AZHOLD   = 2'b01;
+    localparam logic [1:0] FOLLOWER = 2'b10;
 
     // Reset synchroniser: asynchronous assert, release on the second rising edge.
     logic rst_m, rst_s;
@@ -56,51 +79,98 @@ module sickle_seq (
         end
     end
 
-    // Frame counter, parked at 15 in reset so the first rising edge after the
-    // synchronised release begins count 0.
-    logic [3:0] cnt;
-    logic [3:0] cnt_nx;
-    assign cnt_nx = cnt + 4'd1;
+    // Mode synchroniser: free-running, no reset, so that it holds the pins
+    // by the first frame (rst_n must stay low for three clocks or more).
+    logic [1:0] mode_m, mode_s, mode_d;
+    always_ff @(posedge clk) begin
+        mode_m <= mode;
+        mode_s <= mode_m;
+        mode_d <= mode_s;
+    end
 
-    // Rising-edge phase flops, decoded from the count about to begin.
-    logic az_q, amp_q;
+    // Test-select synchroniser, held at 00 (bus open) while rst_n is low.
+    logic [1:0] tsel_m, tsel_s, tsel_d;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tsel_m <= 2'b00;
+            tsel_s <= 2'b00;
+            tsel_d <= 2'b00;
+        end else begin
+            tsel_m <= tsel;
+            tsel_s <= tsel_m;
+            tsel_d <= tsel_s;
+        end
+    end
+
+    // Frame counter, parked at 15 in reset so the first rising edge after the
+    // synchronised release begins count 0. The mode is taken at that boundary.
+    logic [3:0] cnt, cnt_nx;
+    logic [1:0] mode_q, mode_nx;
+    logic       held_nx;
+    assign cnt_nx  = cnt + 4'd1;
+    assign mode_nx = (cnt == 4'd15 && mode_s == mode_d) ? mode_s : mode_q;
+    assign held_nx = (mode_nx != NORMAL);
+
+    // Rising-edge phase flops, decoded from the count and mode about to begin.
+    logic az_q, amp_q, fol_q;
     always_ff @(posedge clk or negedge rst_s) begin
         if (!rst_s) begin
-            cnt   <= 4'd15;
-            az_q  <= 1'b1;   // held auto-zero
-            amp_q <= 1'b0;
+            cnt    <= 4'd15;
+            mode_q <= AZHOLD;
+            az_q   <= 1'b1;   // held auto-zero
+            amp_q  <= 1'b0;
+            fol_q  <= 1'b0;
         end else begin
-            cnt   <= cnt_nx;
-            az_q  <= (cnt_nx <= 4'd6);
-            amp_q <= (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
+            cnt    <= cnt_nx;
+            mode_q <= mode_nx;
+            az_q   <= held_nx || (cnt_nx <= 4'd6);
+            amp_q  <= !held_nx && (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
+            fol_q  <= (mode_nx == FOLLOWER);
         end
     end
 
     // Falling-edge early-end flops: low for the half clock that cuts aze in
-    // count 6 and smp in count 14. aze_n resets high and smp_n low, so that on
-    // reset each AND sees both its inputs move the same way.
+    // count 6 (normal mode only) and smp in count 14. aze_n resets high and
+    // smp_n low, so that on reset each AND sees both its inputs move the same
+    // way.
     logic aze_n, smp_n;
     always_ff @(negedge clk or negedge rst_s) begin
         if (!rst_s) begin
             aze_n <= 1'b1;
             smp_n <= 1'b0;
         end else begin
-            aze_n <= (cnt != 4'd6);
+            aze_n <= !((cnt == 4'd6) && (mode_q == NORMAL));
             smp_n <= (cnt != 4'd14);
         end
     end
 
-    assign az  = az_q;
-    assign aze = az_q & aze_n;
+    // Held modes frame smp too: the sampler's own frame, counts 8 to 14.
+    logic smp_q;
+    always_ff @(posedge clk or negedge rst_s) begin
+        if (!rst_s) smp_q <= 1'b0;
+        else        smp_q <= (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
+    end
+
+    // Test-bus gates: one clock all open whenever the synchronised tsel moves.
+    logic [3:1] te_q;
+    always_ff @(posedge clk or negedge rst_s) begin
+        if (!rst_s) te_q <= 3'b000;
+        else if (tsel_s != tsel_d) te_q <= 3'b000;
+        else begin
+            case (tsel_s)
+                2'b01:   te_q <= 3'b001;   // VOUT
+                2'b10:   te_q <= 3'b010;   // NB
+                2'b11:   te_q <= 3'b100;   // INP
+                default: te_q <= 3'b000;   // open
+            endcase
+        end
+    end
+
+    assign az  = az_q & ~amp_q;
+    assign aze = az & aze_n;
     assign amp = amp_q;
-    assign smp = amp_q & smp_n;
-
-    // Modes and test bus not built in this issue (see the header).
-    assign fol = 1'b0;
-    assign te  = 3'b000;
-
-    // mode and tsel are read by a later issue.
-    logic unused_ok;
-    assign unused_ok = ^{mode, tsel};
+    assign smp = smp_q & smp_n;
+    assign fol = fol_q;
+    assign te  = te_q;
 
 endmodule

@@ -1,0 +1,54 @@
+"""Sfdr bench: the real-number model with a 0.8 Vpp output sine.
+
+A command bench (signoff/sickle.toml, stretch row sfdr, every corner). In its
+run folder it characterises the stage at the corner (scripts/model_char.py,
+the extracted stage through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs the
+model (tb/tb_model.sv) on a coherent sine, VIN = VREF + 0.1 V sin, CYCLES
+periods in FRAMES frames of 1 us, and prints from the held outputs
+(scripts/sfdr_meas.py):
+  sfdr_db        spurious-free dynamic range, dBc
+  model_gain     the model's gain, the least-squares slope of the held
+                 outputs against VIN as S1 opened (row model_gain)
+  model_vos_mv   its input-referred offset from the same fit
+  model_inl_mv   the largest departure from that line, at the output
+and the characterised parameters that a designer checks beside them.
+"""
+import os
+import subprocess
+
+import agree
+import model_char as mc
+import sickle_meas as m
+import sfdr_meas as s
+
+FRAMES = 1024
+CYCLES = 67
+AMPLITUDE = 0.1          # V at VIN: 0.8 Vpp at the output
+
+
+def main():
+    d = m.run_dir()
+    p, info, params = mc.characterise(d)
+    agree.run_model(d, params, [f"+sine={AMPLITUDE}", f"+cycles={CYCLES}",
+                                f"+frames={FRAMES}"], "model_sine.txt")
+    vin, held = s.frames(*s.read_record(os.path.join(d, "model_sine.txt")),
+                         FRAMES)
+    sfdr, a1 = s.sfdr_db(held, CYCLES)
+    g, vos, inl = s.line_fit(vin, held)
+    m.emit("sfdr_db", sfdr)
+    m.emit("model_gain", g)
+    m.emit("model_vos_mv", vos)
+    m.emit("model_inl_mv", inl)
+    m.emit("model_vos_raw_mv", 1e3 * p["vos_raw"])
+    m.emit("model_sr_v_per_us", 1e3 * p["sr"])
+    m.emit("model_tau_ns", p["tau"])
+    m.emit("char_fit_resid_uv", info["fit_resid_uv"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (mc.CharError, m.MeasureError, subprocess.CalledProcessError,
+            KeyError) as exc:
+        print(f"measurement refused: {exc}")
+        raise SystemExit(1)

@@ -1,0 +1,642 @@
+# sickle-zero datasheet
+
+An auto-zeroed switched-capacitor gain-of-4 stage on SKY130, the precision
+front of a data-acquisition channel that drives your chip's SAR ADC sampler.
+This guide is for you if you drop the stage beside a SAR ADC on a chip (the
+integrator), or if you write its production test (the test engineer).
+
+The figures in the text are from the CI run at ee6023c (`.ci/run` in a clean
+clone of main, 2026-12-25: `signoff run` of signoff/sickle.toml,
+signoff/sickle_op.toml and signoff/sickle_core.toml), with the drawn core
+extracted (capacitance only) unless a figure says "schematic". The table of
+rows, the curves and the tester's limits are generated from that run's
+folders by scripts/datasheet.py (`make datasheet`); the rest of this file is
+written by hand. Section 11 says what is an estimate and what is not covered.
+
+## 1. What the stage is
+
+The stage amplifies VIN about a 0.9 V reference:
+
+    VOUT = VREF + 4 (VIN - VREF)        VIN 0.8 to 1.0 V -> VOUT 0.5 to 1.3 V
+
+once a frame of 1 us (16 clocks of a 16 MHz clock), non-inverting, with its
+op-amp's offset removed by offset memorization:
+
+- **AZ** (auto-zero, counts 0 to 6): the op-amp sits in unity feedback through
+  S3; its offset lands on the input capacitors, and the input units sample
+  VIN.
+- **AMP** (amplify, counts 8 to 14): the input units' bottom plates go to VREF
+  and the feedback unit to VOUT; the charge kept on the summing node X gives
+  VOUT = VREF + 4 (VIN - VREF), free of the op-amp's offset.
+- Your SAR sampler tracks VOUT while SMP is high and **holds at SMP's fall**,
+  406 ns after AMP begins. VOUT is valid only there: in AZ it sits at VCM
+  plus the op-amp's offset.
+
+What is left of the offset (the residual offset) is the charge that S3
+leaves on X when it opens; there is no trim. A sequencer (rtl/sickle_seq.sv,
+synthesised beside the stage) makes the phases and, from two mode pins,
+selects normal operation or one of the held modes used by the production
+test; a three-way analog test multiplexer puts VOUT, NB or INP onto a test
+bus (ATB).
+
+In the CI run at ee6023c the residual offset lies within -0.18 to +0.77 mV
+(limit 1.5 mV) over 20 mismatch samples at each of five corners, the gain
+within 3.9862 to 3.9950 (limit 4.00 within 0.6 %), the 0.8 V step settles
+to 0.1 % in at most 372 ns (limit 400 ns), the supply rejection is at least
+40.03 dB (limit 40 dB) and the supply current is 369.5 uA at tt (limit
+650 uA). Section 6 has every row at every corner.
+
+## 2. Block diagram
+
+```
+            S1 (AZ)        Cs = 4 x 250 fF MIM
+  VIN  -----o/o-----+-----||-----+
+                    B            |                S3 (AZE): PFET + half-size PFET
+  VREF -----o/o-----+            X ----+-----o/o------ OUTS --+   dummy; NFET on FOL
+            S2 (AMP)             |     |                      |
+            S4 (AZ)        Cf    |    -|\                     |
+  VREF -----o/o-----+-----||-----+     |  >---- OUT ----------+---- VOUT --> SAR sampler
+                    F   248 fF     +---|/                     |     (SMP, 100 Ohm, 2 pF)
+  VOUT -----o/o-----+              |     op-amp               +--o/o-- ATB (test mux:
+            S5 (AMP)              INP <-- SP <-- VCM <-- bias, VCM buffer   VOUT, NB, INP)
+                                             <-- VIN (follower mode, FOL)
+
+  sequencer: CLK 16 MHz, rst_n, mode[1:0], tsel[1:0]
+             -> AZ (S1, S4), AZE (S3), AMP (S2, S5), SMP (your sampler),
+                FOL (SP, S3's follower NFET), TE1..TE3 (test mux)
+```
+
+| block | what it is |
+|---|---|
+| bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.97 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at ee6023c) |
+| op-amp | two-stage Miller op-amp: LVT NFET pair, LVT PFET mirror, LVT PFET output stage at 200 uA, Cc 2.5 pF, a triode-PFET nulling resistor that tracks the output stage |
+| S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive; an NFET closed by FOL only, for the follower mode |
+| SP | two transmission gates: INP from VCM, or from VIN in follower mode |
+| S1, S2, S4, S5 | bottom-plate switches: LVT transmission gates with half-size dummies and delay-matched drives |
+| capacitors | four 250 fF MIM input units (Cs = 1 pF) and a feedback unit drawn 2.1 fF short (248 fF), so that it and the drawn core's X-to-OUT capacitance make 250 fF |
+| test mux | three transmission gates onto ATB, all open in normal operation |
+| sequencer | frame counter, the four phases, the mode and test-bus decode (section 9) |
+
+The core (bias, op-amp, S3 and SP) is drawn and extracted; the capacitors,
+the bottom-plate switches and the test mux are schematics with estimated
+wire loads (section 11).
+
+## 3. Pins
+
+The stage (spice/sickle.spice):
+
+| pin | direction | what it is |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | in | 0.9 V reference; the stage draws switching charge from it (decouple it: section 5) |
+| IBIAS | in | 10 uA bias current, sunk by the stage; from a source of high output resistance (section 5) |
+| VIN | in | 0.8 to 1.0 V |
+| VOUT | out | VREF + 4 (VIN - VREF), 0.5 to 1.3 V, to your SAR sampler; valid at SMP's fall |
+| ATB | analog | the test bus; open in normal operation |
+| AZ, AZE, AMP | in, logic | the phases, from the sequencer's az, aze, amp |
+| FOL | in, logic | follower select, from the sequencer's fol |
+| TE1, TE2, TE3 | in, logic | test-bus gates (VOUT, NB, INP onto ATB), from the sequencer's te[1], te[2], te[3] |
+
+The sequencer (rtl/sickle_seq.sv), in the 1.8 V logic beside the stage:
+
+| pin | direction | what it is |
+|---|---|---|
+| clk | in | 16 MHz (62.5 ns), 50 % duty |
+| rst_n | in | asynchronous assert, synchronised release (section 4.4) |
+| mode[1:0] | in | 00 normal, 01 azhold, 10 follower, 11 reserved (as azhold); asynchronous to clk, synchronised inside |
+| tsel[1:0] | in | 00 open, 01 VOUT, 10 NB, 11 INP onto ATB; asynchronous to clk, synchronised inside |
+| az, aze, amp | out | to the stage's AZ, AZE, AMP |
+| smp | out | to your SAR sampler's track switch: tracks while high, holds on its fall |
+| fol | out | to the stage's FOL |
+| te[3:1] | out | to the stage's TE3, TE2, TE1 |
+
+## 4. Timing
+
+Counts are of clk's rising edges: count k of a frame begins at a rising edge,
+and its first half is clk high. Times are from the frame's start (count 0).
+
+### 4.1 Normal frame (mode 00)
+
+```
+count          0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
+CLK            ==__==__==__==__==__==__==__==__==__==__==__==__==__==__==__==__==
+AZ   (S1, S4)  ============================____________________________________==
+AZE  (S3)      ==========================______________________________________==
+AMP  (S2, S5)  ________________________________============================______
+SMP  (sampler) ________________________________==========================________
+```
+
+| edge | count | time from the frame's start |
+|---|---|---|
+| AZ and AZE rise | 0 | 0 |
+| AZE falls (S3 opens first: bottom-plate order) | 6, at clk's fall | 406.25 ns |
+| AZ falls (S1, S4 open) | 7 | 437.5 ns |
+| AMP and SMP rise (one clock of non-overlap) | 8 | 500 ns |
+| SMP falls: your sampler holds | 14, at clk's fall | 906.25 ns |
+| AMP falls (S2, S5 open, half a clock after the hold) | 15 | 937.5 ns |
+| next frame | 16 = 0 | 1000 ns |
+
+AZ and AMP are never high together. Each switch regenerates its phase's
+edge itself: phase edges of 0.1 ns and 1 ns instead of the benches' 200 ps
+move the residual offset by at most 0.07 mV at any corner (row
+offset_edge_rate against the startup bench's steady offset, without
+mismatch, CI run at ee6023c).
+
+### 4.2 Held modes (01 azhold, 10 follower, 11 reserved)
+
+```
+count          0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
+AZ, AZE        ====================================================================
+AMP            ____________________________________________________________________
+SMP            ________________________________==========================________
+FOL            ==================================================================== (10 only)
+```
+
+AZ and AZE stay high through the frame and AMP stays low: the op-amp sits in
+unity feedback through S3, so VOUT = INP + Vos, where Vos is the op-amp's own
+(raw) offset. In azhold and reserved INP is VCM; in follower FOL is high, SP
+puts VIN on INP and VOUT = VIN + Vos. SMP keeps its frame in every mode, so
+your ADC goes on converting VOUT.
+
+### 4.3 A mode change
+
+The mode pins pass a two-flop synchroniser and act only at a frame boundary
+(count 15 to 0); az, amp and fol change there together. By the RTL as read,
+and an Icarus run of it on 2026-12-25 (a scratch testbench, not a project
+bench): a change that the synchroniser's first flop takes at or before the
+rising edge that begins count 14 acts at the coming boundary, a later one at
+the boundary after (so between about 2 clocks and a frame and 2 clocks after
+the pins move). In this example the pins go to azhold in count 10 of a normal frame
+and back to normal in count 10 of the held frame (counts 0 to 15 as 0 to f,
+one character a count; AZE and SMP fall half a clock before AZ and AMP):
+
+```
+frame          normal (00)      azhold (01)      normal (00)
+count          0123456789abcdef 0123456789abcdef 0123456789abcdef
+mode pins      0000000000111111 1111111111000000 0000000000000000   (mode[0])
+AZ             =======_________ ================ =======_________
+AMP            ________=======_ ________________ ________=======_
+SMP            ________=======_ ________=======_ ________=======_
+```
+
+Count 15 of a normal frame has AZ = AMP = 0, so leaving normal mode never
+overlaps S2/S5 with S1/S4. Entering normal mode from a held mode continues
+the auto-zero that the held frame began: the first normal frame's AZ is
+already closed at count 0. Whether the first normal frame after a change
+lies within 0.1 mV of the steady output is the mode-change bench's question,
+not yet run (section 11).
+
+### 4.4 Reset
+
+| when | az | aze | amp | smp | fol | te[3:1] |
+|---|---|---|---|---|---|---|
+| rst_n low (at once, asynchronous) | 1 | 1 | 0 | 0 | 0 | 000 |
+| rst_n high, until the third rising clk edge after it rises | 1 | 1 | 0 | 0 | 0 | 000 |
+
+From that third edge the first frame begins (count 0), in the mode that the
+pins held at the first of those three edges. A reset is azhold with the bus
+open. A reset that comes during AMP lets az (and so aze) rise only after amp
+has fallen: S2/S5 open before S1/S4 close. In the benches rst_n rises at
+850 ns and the first frame begins at 1 us. The startup row ramps VDD and
+the bias current up from zero over 10 us: three frames after the release
+the residual offset equals its steady value (0.00 mV difference at every
+corner, CI run at ee6023c).
+
+## 5. Operating conditions
+
+Every figure in this datasheet assumes these conditions; the transient
+benches drive the stage with them (benches/stage_fixture.spice) and the
+small-signal benches use the same source impedances
+(benches/open_fixture.spice).
+
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V; 1 mOhm source, 10 Ohm in the PSRR row |
+| temperature | -40 to 85 C |
+| corners | tt (1.8 V, 27 C); ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), both with high resistors and capacitors; ff_hot (1.98 V, 85 C), ff_cold (1.98 V, -40 C), both low |
+| VREF | 0.9 V through 100 Ohm, with 10 pF at the pin |
+| VIN | 0.8 to 1.0 V from 1 kOhm |
+| bias current | 10 uA from a source of 20 MOhm (a cascoded PFET mirror), 50 fF at the pin, drawn from the stage's VDD |
+| SAR sampler | 2 pF through a 100 Ohm switch on SMP, holding its last sample between conversions |
+| clock | 16 MHz, frames of 1 us |
+| phase edges | 200 ps (0.1 and 1 ns in row offset_edge_rate) |
+| test bus | open (TE1 to TE3 low) in every row |
+
+What follows for your chip:
+
+- **Bias current source.** A source of lower output resistance carries VDD
+  ripple into the VCM chain: with 2 to 3 MOhm the fresh review found VDD
+  reaching the VCM path at -31 to -39 dB (design review table, case F1),
+  against the 51.0 to 54.7 dB that the vcm_psrr row shows with 20 MOhm.
+  Use a cascoded mirror.
+- **VREF** carries the stage's switching charge; the figures assume 10 pF at
+  the pin behind 100 Ohm.
+- **Load on VOUT**: the phase-margin row is for 2 pF; the stage's own wiring
+  adds about 30 fF (its estimate in spice/sickle.spice). Do not load VOUT
+  further, and keep tsel at 00 in normal operation (no row covers a loaded
+  test bus in normal mode).
+- **X**, the summing node, is inside the stage between the capacitors and the
+  core. Each femtofarad from X to OUT adds to Cf (-0.4 % of gain per fF,
+  design review R8); the stage's estimate is 8 fF from X to VSS. If you draw
+  the capacitors and switches, route X alone and shielded.
+
+## 6. The rows: every row at every corner
+
+The table below is generated from the report.json and spec/values.csv of
+each run folder. For each row: the least and greatest figure over every
+corner, mismatch sample and setting it was run at; the typical figure (tt;
+for a sampled row the mean of its tt samples); the worst (the figure nearest
+its limit) and where; the limit; which cells the bench simulated extracted
+(read from each run's cells.spice; the rest from their schematics); and the
+state that signoff gave it. A row with no figure in the run says so, with
+the report's reason. Below it, each corner's figures; then the run's other
+checks (lock, DRC, LVS, extraction, the planted faults).
+
+<!-- datasheet.py rows begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25); edit the script or rerun it, not these lines -->
+
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25).*
+
+**signoff/sickle.toml**: SIGNOFF OPEN, CI run at ee6023c, 2026-12-25; run folder build/signoff/sickle.
+
+| row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
+|---|---|---|---|---|---|---|---|---|---|
+| offset | residual input offset after auto-zero, without trim, each of 20 mismatch samples | -0.18 | 0.30 (mean of 20 samples) | 0.77 | 0.77 (ss_cold sample 12) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| offset_raw | raw op-amp input offset of the same samples, printed beside the residual (stretch row) | -1.21 | 1.03 (mean of 20 samples) | 4.14 | 4.14 (ff_hot sample 18) | none (printed) | mV | extracted: sickle_core | printed (stretch) |
+| gain | closed-loop gain 4.00 within 0.6% | 3.9862 | 3.9930 | 3.9950 | 3.9862 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| settling | settling to 0.1% of a 0.8 V output step | 241 | 324 | 372 | 372 (ss_hot) | at most 400 | ns | extracted: sickle_core | met |
+| phase_margin | unity-feedback auto-zero configuration, 2 pF load | 63.0 | 70.5 | 75.3 | 63.0 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+| dc_gain | op-amp DC gain | 67.01 | 73.70 | 74.89 | 67.01 (ss_hot) | at least 66 | dB | extracted: sickle_core | met |
+| psrr | input-referred rejection of a 50 mVpp 100 kHz tone on VDD through a real source impedance | 40.03 | 41.64 | 41.64 | 40.03 (ss_cold) | at least 40 | dB | extracted: sickle_core | met |
+| supply_current | supply current in normal operation | 369.5 | 369.5 | 369.5 | 369.5 (tt) | at most 650 | uA | extracted: sickle_core | met |
+| model_agreement | real-number model against transistors, settled output, 20 input steps | no figure | no figure | no figure | no figure | at most 2 | mV |  | not built (pending): there is no [[bench]] named agree yet |
+| startup | residual offset three frames after a 10 us ramp of supply and bias current from zero, less the steady offset | 0.00 | 0.00 | 0.00 | 0.00 (tt) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
+| logic_bench | self-checking bench of the sequencer around the stage model, with a reset test that fails on any unknown output | no figure | no figure | no figure | no figure | at most 0 | failures |  | not built (pending): there is no [[bench]] named logic yet |
+| flow_setup_slack | worst setup slack of the routed sequencer at the slow corner with a 5 % derate | no figure | no figure | no figure | no figure | at least 0 | ns |  | not built (pending): there is no [[bench]] named flow yet |
+| flow_hold_slack | worst hold slack of the routed sequencer at the fast corner with a 5 % derate | no figure | no figure | no figure | no figure | at least 0 | ns |  | not built (pending): there is no [[bench]] named flow yet |
+| flow_violations | routing and DRC violations of the sequencer after the stock flow | no figure | no figure | no figure | no figure | at most 0 | violations |  | not built (pending): there is no [[bench]] named flow yet |
+| sfdr | 0.8 Vpp output sine, on the real-number model (stretch row) | no figure | no figure | no figure | no figure | at least 66 | dB |  | not built (stretch): there is no [[bench]] named sfdr yet |
+| noise | integrated input noise 10 Hz to 500 kHz; an estimate from .noise plus sampled kT/C (stretch row) | 303 | 373 | 447 | 447 (ff_hot) | at most 150 | uVrms | extracted: sickle_core | missed (stretch) |
+| offset_edge_rate | residual offset with 0.1 ns and 1 ns phase edges (review R11) | 0.00 | 0.26 at tedge=100p; 0.24 at tedge=1n | 0.48 | 0.48 (ss_cold tedge=100p) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| vcm_buffer_pm | phase margin of the VCM buffer's loop | 84.4 | 84.5 | 84.8 | 84.4 (ss_hot) | at least 60 | deg | extracted: sickle_core | met |
+| vcm_psrr | rejection of a 100 kHz VDD tone at INP, auto-zero phase held | 51.02 | 53.07 | 54.69 | 51.02 (ss_hot) | at least 50 | dB | extracted: sickle_core | met |
+| offset_supply_ends | residual offset without mismatch at 1.62 V and 1.98 V (S3's charge followed VDD on the first cut) | 0.00 | 0.27 at vdd=1.62; 0.26 at vdd=1.98 | 0.27 | 0.27 (tt vdd=1.62) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| phase_margin_ff_low_supply | auto-zero loop's phase margin at ff, 85 C, 1.62 V, low resistors and capacitors | 64.1 | not run at tt | 64.1 | 64.1 (ff_hot vdd=1.62) | at least 60 | deg | extracted: sickle_core | met |
+| dc_gain_ff_low_supply | op-amp DC gain at ff, 85 C, 1.62 V, OUT up to 1.3 V | 62.70 | not run at tt | 62.70 | 62.70 (ff_hot vdd=1.62) | at least 66 | dB | extracted: sickle_core | missed (pending) |
+| x_out_capacitance | X to OUT and OUTS in the extracted core (review R8) | 2.08 | 2.08 | 2.08 | 2.08 (tt) | at most 0.4 | fF | extracted: sickle_core | missed (pending) |
+
+Each corner, signoff/sickle.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold | unit |
+|---|---|---|---|---|---|---|
+| offset | 0.09 to 0.60 (20 samples) | 0.27 to 0.72 (20 samples) | 0.32 to 0.77 (20 samples) | -0.18 to 0.41 (20 samples) | -0.02 to 0.56 (20 samples) | mV |
+| offset_raw | -1.07 to 3.69 (20 samples) | -1.02 to 3.91 (20 samples) | -1.21 to 3.62 (20 samples) | -0.55 to 4.14 (20 samples) | -1.11 to 3.44 (20 samples) | mV |
+| gain | 3.9930 | 3.9882 | 3.9950 | 3.9862 | 3.9903 | V/V |
+| settling | 324 | 372 | 339 | 310 | 241 | ns |
+| phase_margin | 70.5 | 74.7 | 75.3 | 63.0 | 66.1 | deg |
+| dc_gain | 73.70 | 67.01 | 70.81 | 69.48 | 74.89 | dB |
+| psrr | 41.64 | 41.54 | 40.03 | 41.11 | 41.11 | dB |
+| supply_current | 369.5 | not asked | not asked | not asked | not asked | uA |
+| model_agreement | no figure | not asked | not asked | not asked | not asked | mV |
+| startup | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | mV |
+| logic_bench | no figure | not asked | not asked | not asked | not asked | failures |
+| flow_setup_slack | no figure | not asked | not asked | not asked | not asked | ns |
+| flow_hold_slack | no figure | not asked | not asked | not asked | not asked | ns |
+| flow_violations | no figure | not asked | not asked | not asked | not asked | violations |
+| sfdr | no figure | no figure | no figure | no figure | no figure | dB |
+| noise | 373 | 374 | 303 | 447 | 355 | uVrms |
+| offset_edge_rate | 0.26 at tedge=100p; 0.24 at tedge=1n | 0.42 at tedge=100p; 0.40 at tedge=1n | 0.48 at tedge=100p; 0.46 at tedge=1n | 0.04 at tedge=100p; 0.00 at tedge=1n | 0.19 at tedge=100p; 0.14 at tedge=1n | mV |
+| vcm_buffer_pm | 84.5 | 84.4 | 84.4 | 84.6 | 84.8 | deg |
+| vcm_psrr | 53.07 | 51.02 | 52.78 | 53.45 | 54.69 | dB |
+| offset_supply_ends | 0.27 at vdd=1.62; 0.26 at vdd=1.98 | not asked | not asked | 0.00 at vdd=1.62; 0.02 at vdd=1.98 | 0.19 at vdd=1.62; 0.20 at vdd=1.98 | mV |
+| phase_margin_ff_low_supply | not asked | not asked | not asked | 64.1 at vdd=1.62 | not asked | deg |
+| dc_gain_ff_low_supply | not asked | not asked | not asked | 62.70 at vdd=1.62 | not asked | dB |
+| x_out_capacitance | 2.08 | not asked | not asked | not asked | not asked | fF |
+
+The run's other checks, signoff/sickle.toml:
+
+| check | status | what the report says |
+|---|---|---|
+| lock: files | pass | 0 of 1 locked files are missing or changed |
+| lock: limits | pass | 0 locked limits files of this name are not included |
+| faults: s3_dummy_on_main_drive | pass | caught by spec:offset_supply_ends: -30.2728 mV (at least -1.5, at most 1.5) at ff_hot vdd=1.62; 6 values from -30.273 to -19.277, 6 outside |
+| faults: cf_without_cxo | pass | caught by spec:gain: 3.95428 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9543 to 3.9636, 5 outside |
+
+Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals.
+
+**signoff/sickle_op.toml**: SIGNOFF PASS, CI run at ee6023c, 2026-12-25; run folder build/signoff/sickle_op.
+
+| row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
+|---|---|---|---|---|---|---|---|---|---|
+| s3_on_resistance | S3's on-resistance at VCM, the pole inside the auto-zero loop (review R1) | 534 | 605 | 654 | 654 (ss_hot) | at most 700 | Ohm | schematic | met |
+| opamp_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices, OUT at 0.5 V and 1.3 V (review R3, R4) | 133.01 | 266.97 | 266.97 | 133.01 (ss_hot) | at least 100 | mV | schematic | met |
+| vcm_headroom | least \|Vds\| - \|Vdsat\| of the VCM buffer's saturated devices | 77.37 | 112.58 | 144.01 | 77.37 (ss_cold) | at least 50 | mV | schematic | met |
+
+Each corner, signoff/sickle_op.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold | unit |
+|---|---|---|---|---|---|---|
+| s3_on_resistance | 605 | 654 | 574 | 639 | 534 | Ohm |
+| opamp_headroom | 266.97 | 133.01 | 185.72 | 168.02 | 258.39 | mV |
+| vcm_headroom | 112.58 | 110.36 | 77.37 | 144.01 | 110.38 | mV |
+
+The run's other checks, signoff/sickle_op.toml:
+
+| check | status | what the report says |
+|---|---|---|
+| lock: files | pass | 0 of 1 locked files are missing or changed |
+
+Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals, faults.
+
+**signoff/sickle_core.toml**: SIGNOFF PASS, CI run at ee6023c, 2026-12-25; run folder build/signoff/sickle_core.
+
+| row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
+|---|---|---|---|---|---|---|---|---|---|
+| core_phase_margin | auto-zero loop of the extracted core, unity feedback through S3, fixed 2 pF on OUT | 61.6 | 69.9 | 69.9 | 61.6 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+
+Each corner, signoff/sickle_core.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
+
+| row | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| core_phase_margin | 69.9 | 65.1 | 61.6 | deg |
+
+The run's other checks, signoff/sickle_core.toml:
+
+| check | status | what the report says |
+|---|---|---|
+| lock: files | pass | 0 of 1 locked files are missing or changed |
+| drc: sickle_core | pass | no violation |
+| lvs: sickle_core | pass | 78 devices and 13 ports match |
+| pex: sickle_core | pass | 1315 fF and 0 resistors of wiring in build/signoff/sickle_core/netlists/sickle_core.spice |
+| spec: corners | pass | tt, ss_cold, ff_hot |
+| faults: pair_drain_on_n1 | pass | caught by lvs:sickle_core: nfet_01v8_lvt: 10 in the layout, 9 in the schematic (parallel ones as one); in the layout, port VSS also has 1 nfet_01v8_lvt ... |
+
+Not applicable in this configuration: lef, rebuilt, goals.
+
+<!-- datasheet.py rows end -->
+
+## 7. Main curves
+
+Each curve is made by scripts/datasheet.py from the waveform files of the
+run named in its caption, read as the benches' own post scripts read them
+(scripts/sickle_meas.py); the gain, settling time and PSRR that the curves
+show are checked against the run's values.csv (the script warns of any
+difference). Each corner has one colour in every plot: tt
+black, ss_hot red, ss_cold blue, ff_hot orange, ff_cold green.
+
+<!-- datasheet.py curves begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25); edit the script or rerun it, not these lines -->
+
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25).*
+
+![Gain error over VIN](plots/gain_error.png)
+
+*Figure 1. Gain error over VIN.* Held output of each frame of the gain bench (VIN 0.80, 1.00, 0.85, 0.95, 0.90 V, one a frame) less a line of slope 4 through the fitted output at VIN = VREF, so that what is left is the gain error (a slope) and the nonlinearity; the dashed lines are the gain row's limits. Fitted gain tt 3.9930, ss_hot 3.9882, ss_cold 3.9950, ff_hot 3.9862, ff_cold 3.9903. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at ee6023c, 2026-12-25); 19 kB.
+
+![Settling of the 0.8 V output step](plots/settling.png)
+
+*Figure 2. Settling of the 0.8 V output step.* Output error against its final value (the next frame's output for the same input) from AMP's rise, both directions; the settling time is the last exit from the 0.8 mV band: tt 324 ns, ss_hot 372 ns, ss_cold 339 ns, ff_hot 310 ns, ff_cold 241 ns (worse direction). The sampler holds 406 ns after AMP's rise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at ee6023c, 2026-12-25); 28 kB.
+
+![Auto-zero loop gain and phase](plots/loop.png)
+
+*Figure 3. Auto-zero loop gain and phase.* Loop gain of the auto-zero loop through S3 (Tian's probe between OUT and OUTS), AZ held, 2 pF on OUT, OUT at VCM; phase margin and unity-gain frequency tt 72.6 deg at 17.5 MHz, ss_hot 77.2 deg at 13.9 MHz, ss_cold 80.5 deg at 28.0 MHz, ff_hot 64.3 deg at 16.4 MHz, ff_cold 67.9 deg at 23.9 MHz. The phase_margin row takes the least of three placements of OUT (0.5 V, VCM, 1.3 V). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at ee6023c, 2026-12-25); 17 kB.
+
+![Supply rejection at 100 kHz](plots/psrr.png)
+
+*Figure 4. Supply rejection at 100 kHz.* Left: the psrr row at each corner against its 40 dB limit. Right: the held outputs (one a frame, the first two frames dropped) with 50 mVpp at 100 kHz on VDD through 10 Ohm, VIN = VREF, and the fitted 100 kHz part; PSRR = 20 log (VDD's ripple at the pin / (that part / 4)). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at ee6023c, 2026-12-25); 20 kB.
+
+![Residual and raw offset over mismatch](plots/offset.png)
+
+*Figure 5. Residual and raw offset over mismatch.* Filled: the residual input offset after auto-zero (held VOUT - VREF)/4; hollow: the op-amp's raw offset (VOUT - INP in AZ, printed beside), each fixed-seed mismatch sample at each corner, VIN = VREF; dashed: the offset row's limits. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at ee6023c, 2026-12-25); 11 kB.
+
+<!-- datasheet.py curves end -->
+
+![The drawn core](sickle_core_layout.png)
+
+*The drawn core.* Written by `make layout` (layout/sickle_core.py, with
+klayout.db), not by scripts/datasheet.py. 332 x 71 um (23,718.6 um^2 in the
+CI run at ee6023c): from the left, the bias (resistor string, filter and
+decoupling gates, the folded-cascode buffer), the FOL inverter, SP's two
+halves, S3, the input pair in common centroid (ABBA over BAAB, dummy fingers
+at the row ends, a guard ring) with the tail and the mirror, the output stage
+with the nulling resistor's replica, and Cc. Magic DRC and netgen LVS are
+clean in that run (section 6, signoff/sickle_core.toml).
+
+## 8. Real-number model (model/sickle_model.sv)
+
+*Placeholder: the lead writes this section with the model (gain, offset,
+output nonlinearity, settling and supply coupling from the corner benches;
+its agreement row and the SFDR stretch row). Until then both rows show "not
+built" in section 6.*
+
+## 9. The sequencer's modes and the test bus
+
+| mode[1:0] | mode | phases | INP | VOUT | use |
+|---|---|---|---|---|---|
+| 00 | normal | framed AZ / AMP (4.1) | VCM | VREF + 4 (VIN - VREF) at SMP's fall | the product |
+| 01 | azhold | AZ, AZE held (4.2) | VCM | VCM + Vos | raw offset: ATB(VOUT) - ATB(INP) |
+| 10 | follower | AZ, AZE held, FOL high | VIN | VIN + Vos | the op-amp and the input path over the input range |
+| 11 | reserved | as azhold | VCM | VCM + Vos | output parked |
+
+| tsel[1:0] | gate closed | ATB carries |
+|---|---|---|
+| 00 | none | nothing (open) |
+| 01 | TE1 | VOUT |
+| 10 | TE2 | NB, the NFET bias gate |
+| 11 | TE3 | INP, the op-amp's non-inverting input |
+
+- The mode is taken only at a frame boundary, after its synchroniser
+  (section 4.3). Reset gives azhold with the bus open (section 4.4).
+- tsel passes its own two-flop synchroniser and acts at any clock. Every
+  change opens all three gates for one clock before the new one closes
+  (break before make on the bus). In the Icarus run of section 4.3 the new
+  gate closed 3 to 4 clocks after the pins moved.
+- The modes and the test-bus decode are in rtl/sickle_seq.sv since this
+  issue. The CI run at ee6023c had an earlier sequencer that held FOL and
+  TE1 to TE3 low: its rows are all in normal mode, and no bench of that run
+  exercises a held mode, a mode change or the test bus on transistors
+  (section 11).
+
+## 10. Production test
+
+### 10.1 Set-up
+
+Power the stage as in section 5 (the test may also run at 1.62 and 1.98 V).
+Force VIN and VREF from sources whose values you measure at the pins, run the
+16 MHz clock, and release rst_n. Read VOUT with the channel's own SAR ADC
+(its codes, converted to volts with the ADC's own gain and offset from its
+test); read ATB with a DC voltmeter. In normal mode ATB(VOUT) is of no use
+to a DC meter (VOUT is at VCM for half of each frame), and loading VOUT
+through the bus disturbs the stage: read normal mode through the ADC only.
+
+### 10.2 Gain and offset (normal mode, two input levels)
+
+1. mode = 00, tsel = 00.
+2. VIN = VIN1 = 0.8 V. Let three frames pass, then average the ADC's reading
+   of VOUT over N = 128 frames: V1.
+3. VIN = VIN2 = 1.0 V; the same: V2.
+4. Compute, with VREF as measured at its pin:
+
+       G   = (V2 - V1) / (VIN2 - VIN1)
+       Vos = ((V1 + V2)/2 - VREF) / G - ((VIN1 + VIN2)/2 - VREF)
+
+   Vos is the residual input offset as the offset row defines it ((held
+   VOUT - VREF)/4 at VIN = VREF) and G the gain as the gain row fits it, over
+   the same input range (VOUT 0.5 to 1.3 V).
+
+Three frames: the gain bench takes each level in the frame after the input
+moves, and the startup row shows the offset steady by the third frame after
+release. 128 frames: the noise estimate gives at most 447 uVrms
+input-referred in one held sample (ff_hot, CI run at ee6023c), so one level
+reads to about 40 uV rms (if the frames' noise is independent, which the
+estimate's low-frequency part is not quite); section 10.5 turns this into
+guard bands. The test takes about 0.3 ms.
+
+### 10.3 Raw offset in azhold, through the test bus
+
+1. mode = 01. The stage is held in auto-zero from a frame boundary at most
+   a frame and two clocks later (section 4.3): VOUT = VCM + Vos_raw.
+2. tsel = 01 (ATB = VOUT). Wait for the bus to settle, then read ATB:
+   V_A.
+3. tsel = 11 (ATB = INP). Wait, then read ATB: V_B.
+4. Vos_raw = V_A - V_B.
+
+**The load rule.** INP is VCM, the output of the VCM buffer, and its DC
+output resistance is 9.3 to 12.5 kOhm over the corners (headroom bench,
+rout_inp_ohm, CI run at ee6023c, schematic). A load that draws I from INP
+moves it by I times that resistance, and the shift reads as offset. Your
+meter and everything on the bus must draw **under about 8 nA** from INP (a
+DC input resistance **above about 150 MOhm** at VCM up to 1.12 V): then INP
+moves by less than 0.1 mV. A 1 GOhm meter draws about 1.1 nA. Read VOUT and
+INP with the same meter and range, so its own offset cancels in V_A - V_B.
+
+**Waiting.** The bus settles through the closed gate and INP's 9 to 13 kOhm
+into the bus's capacitance; with 50 pF of bus and probe that is a time
+constant near 1 us if the gate adds a few kOhm (an estimate, not simulated).
+Waiting 100 us after each tsel change and integrating the reading over a
+whole number of frames leaves a wide margin. The bench that reads ATB
+through the mux with the tester's load (azhold_atb_read in signoff/pending)
+is not yet run.
+
+### 10.4 Follower check (mode 10)
+
+1. mode = 10: from a frame boundary (section 4.3) FOL is high, SP puts VIN
+   on INP, and VOUT = VIN + Vos.
+2. For VIN = 0.8, 0.9 and 1.0 V, read VOUT (the ADC, or ATB with tsel = 01
+   and the load rule above): V_k.
+3. Check V_k - VIN_k against the limit of section 10.5, and that V_k follows
+   VIN_k with a slope of about 1.
+
+The check shows that the op-amp drives VOUT over its range in unity
+feedback and that INP reaches VIN through SP. The follower bench on
+transistors (review R15, fresh review F6: the tail's margin and S3's
+resistance at VIN = 0.8 V, ss_cold) is not yet run, so its limit is
+provisional.
+
+### 10.5 The limits a tester applies
+
+How each limit is derived from the rows:
+
+- **Residual offset and gain** (rows offset and gain): the row's limit,
+  tightened on each side by a guard band of three standard deviations of
+  the measurement (K = 3), so that a part read inside the test limit is
+  inside the row's limit despite the reading's noise. With n the input
+  noise of one held sample (the noise row's worst corner, an estimate) and
+  N frames averaged at each level, one level reads to s = n / sqrt(N); the
+  offset (the mean of two levels) to s / sqrt(2); the gain to
+  4 sqrt(2) s / (VIN2 - VIN1), at the output over the input step. Your
+  tester's own accuracy (its VIN and VREF sources, the ADC's calibration)
+  adds to each guard band.
+- **Raw offset** (row offset_raw): the row has no limit; it is printed
+  beside the residual. The test limit is a screen for gross defects (a
+  broken input pair, a stuck switch), not a specification: the mean of the
+  run's mismatch samples plus and minus 4.5 standard deviations, rounded
+  outward to 0.1 mV.
+- **Follower** (no row yet): the raw-offset screen, widened on the low side
+  by the finite-gain error VIN / A0 at VIN = 1.0 V with the dc_gain row's
+  least A0. Provisional until the follower bench runs; it does not cover the
+  offset's change with INP's level from VCM to VIN.
+- **Supply current** (row supply_current): the row's limit, at tt only.
+
+The table is generated from the same run folders as section 6:
+
+<!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25); edit the script or rerun it, not these lines -->
+
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at ee6023c, 2026-12-25).*
+
+Inputs, from CI run at ee6023c, 2026-12-25: input noise of one held sample at most 447 uVrms (the noise row's worst corner, an estimate); 128 frames averaged at each input level, so one level reads to 40 uV rms input-referred; guard band 3 of those standard deviations. The tester's own accuracy (its source for VIN and VREF, and the readout's gain and offset) adds to each guard band and is not in these figures.
+
+| test | row and its limit | the run's range | guard band | limit the tester applies |
+|---|---|---|---|---|
+| residual offset, normal mode, from VIN = 0.8 and 1.0 V | offset, -1.5 to 1.5 mV | -0.18 to 0.77 mV (100 samples) | 84 uV | -1.42 to 1.42 mV |
+| gain, the same two readings | gain, 3.976 to 4.024 | 3.9862 to 3.9950 | 0.0034 | 3.9794 to 4.0206 |
+| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, none (printed) | -1.21 to 4.14 mV, mean 1.11, standard deviation 1.28 (100 samples) | a screen, not a specification: mean +- 4.5 standard deviations | -4.7 to 6.9 mV |
+| follower, mode 10, VOUT - VIN at VIN = 0.8, 0.9, 1.0 V | none yet (pending: the follower bench) | not run | the raw-offset screen, less VIN/A0 = 0.45 mV (A0 the dc_gain row's least, 67.0 dB) | provisional: -5.1 to 6.9 mV |
+| supply current, normal mode | supply_current, at most 650 uA (tt) | 369.5 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
+
+<!-- datasheet.py tester end -->
+
+## 11. What is estimated and what is not covered
+
+**Estimated.** The input-noise row is an estimate, and a stretch row: .noise
+in each phase with the sources present in both phases weighted by their two
+samples 500 ns apart (README, "Noise estimate"). It gives 303 to 447 uVrms
+(CI run at ee6023c) against the stretch bound of 150 uVrms: missed. Its
+main parts are the op-amp's noise sampled in AZ above 1 MHz and the bias
+and VCM path (notes/failures.md, entry 18). The tester's guard bands in
+10.5 lean on it.
+
+**Not met or not built** (signoff/pending and notes/failures.md, CI run at
+ee6023c):
+
+- the real-number model and its agreement row, and the SFDR stretch row on
+  it: not built;
+- the sequencer's self-checking bench (row logic_bench) and its OpenROAD
+  flow (setup and hold slack, violations): not built; the sequencer's
+  timing at 16 MHz is not signed off;
+- the modes on transistors: no bench of the run exercises azhold, follower,
+  reserved, a mode change, a reset in mid-frame or the test bus (review
+  R15, second review S1, fresh review F6 and F7, among them SP's two halves
+  switching together on FOL); the tester's procedure in sections 10.3 and
+  10.4 rests on the RTL and on analysis until they run;
+- the op-amp's DC gain at ff, 85 C, 1.62 V with OUT at 1.3 V: 62.7 dB
+  against 66 dB (row dc_gain_ff_low_supply; entry 17); the five corners
+  hold (67.0 dB least);
+- the X-to-OUT capacitance: 2.08 fF against the 0.4 fF budget (design
+  review R8; entry 21); its effect on the gain is taken out by drawing Cf
+  2.1 fF short, and the gain rows hold on the extracted core;
+- the PSRR row holds with 0.03 dB to spare at ss_cold (40.03 dB), and is
+  missed at a crossing that no row can name, ss at -40 C with low resistors
+  and capacitors: 39.3 dB (entry 19, "Crossings"); the plan's 46 dB budget
+  is not reached.
+
+**Not covered by any row:**
+
+- only the core is drawn; the capacitor array, the bottom-plate switches and
+  the test mux are schematics with estimated wire loads, and the extraction
+  is of capacitance only (no wire resistance);
+- mismatch: 20 fixed-seed samples a corner in the offset rows; the gain,
+  settling and PSRR rows run without mismatch, so the capacitor ratio's
+  mismatch is not in the gain figures; the offset's mismatch samples run at
+  each corner's own supply, the supply ends without mismatch (row
+  offset_supply_ends);
+- the SAR sampler is an ideal 100 Ohm switch onto 2 pF: the ADC's
+  comparator kick-back and its reference are not modelled;
+- the supply is clean but for the PSRR row's single 100 kHz tone: no
+  ground bounce, no substrate or coupling noise from the digital logic
+  beside the stage;
+- leakage of the test mux onto VOUT and INP at the hot corners with the
+  bus loaded, and the bus load's effect on the held loop;
+- operation outside 1.62 to 1.98 V or -40 to 85 C, a bias current other
+  than 10 uA from 20 MOhm, ageing, ESD and the pads.
+
+## 12. Documents cited
+
+- sickle-zero specification (the project's specification; its rows are
+  those of section 6).
+- sickle-zero: architecture and budgets, sections "Timing", "Modes
+  (sequencer)" and "Budgets".
+- README.md, sections "Results", "Conditions the figures assume" and
+  "Noise estimate".
+- doc/design_review.rst, the design review table: cases R1 to R15, S1, C1 to
+  C11, F1 to F8.
+- notes/failures.md, entries 17 to 21 and "Crossings".
+- signoff/pending, the project's list of what is not met or not built.

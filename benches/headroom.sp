@@ -10,8 +10,10 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * 1 uA with both sides at its working level, Ron = dV / 1 uA:
 *   S3 (sickle_s3, follower NFET off) with X at the op point of VCM, closed
 *   S1 (sickle_sw) with VIN at 0.8, 0.9 and 1.0 V, closed
-* Last, INP's DC output resistance, rout_inp_ohm: the VCM buffer through SP
+* Then INP's DC output resistance, rout_inp_ohm: the VCM buffer through SP
 * with 100 nA drawn from INP (second review, case 1: the ATB load rule).
+* Last, follower mode at VIN 0.8 and 1.0 V: the same margins of M1 to M7
+* (margin_f080_*, margin_f100_*); fol_headroom_mv is the least.
 * Device parameters are read as @m.<path>[vds]: this bench runs on the
 * schematic: signoff/sickle_op.toml (the drawn core's devices are renumbered).
 .param paz=1 paze=1 pamp=0 pfol=0 dprobe=0
@@ -118,6 +120,49 @@ alter ild dc = 100n
 op
 let rout = ($vinp0s - v(inp)) / 100n
 echo "rout_inp_ohm = $&rout"
+* Follower placements (review R3, fresh review F6): FOL high (SP puts VIN
+* on INP, S3's follower NFET on), AZ and AZE held, the loop closed through
+* the probe, nothing drawn from INP; VIN at 0.8 and 1.0 V, so OUT = VIN + Vos
+alter ild dc = 0
+alter @vprb[dc] = 0
+let vddv = v(vdd)
+alter vfol dc = $&vddv
+alter vin dc = 0.8
+op
+echo "fol_out_080_v = $&v(out)"
+echo "fol_inp_080_v = $&v(inp)"
+let mg_m1 = 1000 * (abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m2 = 1000 * (abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m3 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m4 = 1000 * (abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m5 = 1000 * (abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg_m6 = 1000 * (abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m7 = 1000 * (abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_f080_m1_mv = $&mg_m1"
+echo "margin_f080_m2_mv = $&mg_m2"
+echo "margin_f080_m3_mv = $&mg_m3"
+echo "margin_f080_m4_mv = $&mg_m4"
+echo "margin_f080_m5_mv = $&mg_m5"
+echo "margin_f080_m6_mv = $&mg_m6"
+echo "margin_f080_m7_mv = $&mg_m7"
+alter vin dc = 1.0
+op
+echo "fol_out_100_v = $&v(out)"
+echo "fol_inp_100_v = $&v(inp)"
+let mg_m1 = 1000 * (abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m2 = 1000 * (abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_m3 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m4 = 1000 * (abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m5 = 1000 * (abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg_m6 = 1000 * (abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mg_m7 = 1000 * (abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_f100_m1_mv = $&mg_m1"
+echo "margin_f100_m2_mv = $&mg_m2"
+echo "margin_f100_m3_mv = $&mg_m3"
+echo "margin_f100_m4_mv = $&mg_m4"
+echo "margin_f100_m5_mv = $&mg_m5"
+echo "margin_f100_m6_mv = $&mg_m6"
+echo "margin_f100_m7_mv = $&mg_m7"
 echo sickle_bench_done
 .endc
 .end

@@ -10,10 +10,11 @@
 *   clk              16 MHz, 62.5 ns, 50 % duty, 50 ps edges; held high
 *                    after .param tclk_hold (default: never)
 *   rst_n            low from t = 0, rises at .param trst (850 ns)
-*   mode1 mode0      mode[1:0] from .param mode (0..3)
-*   tsel1 tsel0      tsel[1:0] from .param tsel (0..3)
+*   mode1 mode0      mode[1:0] from .param mode (0..3), then up to three
+*                    scheduled changes (below)
+*   tsel1 tsel0      tsel[1:0] from .param tsel (0..3), likewise
 *   az aze amp smp   phases (S1/S4, S3, S2/S5, sampler)
-*   fol te1 te2 te3  tied low by the RTL in this issue
+*   fol te1 te2 te3  follower mode and the test-bus gates (mode, tsel)
 *
 * Timing: clk's 50 % crossings rise at k x 62.5 ns (k >= 1). rst_n releases
 * at 850 ns; the RTL's two-flop synchroniser lets count 0 of the first frame
@@ -32,6 +33,16 @@
 * the corner header), mode and tsel (default 0 here; a bench overrides them
 * with its own .param line AFTER this .include: in ngspice the last .param
 * of a name wins everywhere in the deck).
+*
+* Scheduled pin changes (the mode benches): at mode_t1 the mode pins take
+* mode_v1, at mode_t2 mode_v2, at mode_t3 mode_v3, each over 50 ps (times
+* rising); tsel_t1..3 and tsel_v1..3 likewise for tsel. The defaults put the
+* changes at 1, 2 and 3 s, past the end of any run, so a bench that sets
+* none holds .param mode and tsel from t = 0 as before. The pins pass the
+* RTL's synchronisers: set a change on a falling clk edge (k x 62.5 ns +
+* 31.25 ns), away from the rising edges that sample it. A mode change in
+* mid-frame (count 8, as benches/modes.sp sets it) acts at the next frame
+* boundary.
 *
 * The d_cosim model names $ROOT/build/rtl/sickle_seq_cosim.vvp; signoff
 * copies that image into each run folder and points sim_args at the copy.
@@ -58,11 +69,25 @@ Bseq_clk clk 0 V = time < tclk_hold ? V(seq_clkp) : vdd
 .param trst=850n
 Vseq_rst rst_n 0 PWL(0 0 {trst-25p} 0 {trst+25p} {vdd})
 
-* Mode and test-select pins, one bit each.
-Vseq_mode1 mode1 0 {vdd*floor(mode/2)}
-Vseq_mode0 mode0 0 {vdd*(mode-2*floor(mode/2))}
-Vseq_tsel1 tsel1 0 {vdd*floor(tsel/2)}
-Vseq_tsel0 tsel0 0 {vdd*(tsel-2*floor(tsel/2))}
+* Mode and test-select pins, one bit each, with their scheduled changes.
+.param mode_t1=1 mode_v1=0 mode_t2=2 mode_v2=0 mode_t3=3 mode_v3=0
+.param tsel_t1=1 tsel_v1=0 tsel_t2=2 tsel_v2=0 tsel_t3=3 tsel_v3=0
+Vseq_mode1 mode1 0 PWL(0 {vdd*floor(mode/2)}
++ {mode_t1} {vdd*floor(mode/2)} {mode_t1+50p} {vdd*floor(mode_v1/2)}
++ {mode_t2} {vdd*floor(mode_v1/2)} {mode_t2+50p} {vdd*floor(mode_v2/2)}
++ {mode_t3} {vdd*floor(mode_v2/2)} {mode_t3+50p} {vdd*floor(mode_v3/2)})
+Vseq_mode0 mode0 0 PWL(0 {vdd*(mode-2*floor(mode/2))}
++ {mode_t1} {vdd*(mode-2*floor(mode/2))} {mode_t1+50p} {vdd*(mode_v1-2*floor(mode_v1/2))}
++ {mode_t2} {vdd*(mode_v1-2*floor(mode_v1/2))} {mode_t2+50p} {vdd*(mode_v2-2*floor(mode_v2/2))}
++ {mode_t3} {vdd*(mode_v2-2*floor(mode_v2/2))} {mode_t3+50p} {vdd*(mode_v3-2*floor(mode_v3/2))})
+Vseq_tsel1 tsel1 0 PWL(0 {vdd*floor(tsel/2)}
++ {tsel_t1} {vdd*floor(tsel/2)} {tsel_t1+50p} {vdd*floor(tsel_v1/2)}
++ {tsel_t2} {vdd*floor(tsel_v1/2)} {tsel_t2+50p} {vdd*floor(tsel_v2/2)}
++ {tsel_t3} {vdd*floor(tsel_v2/2)} {tsel_t3+50p} {vdd*floor(tsel_v3/2)})
+Vseq_tsel0 tsel0 0 PWL(0 {vdd*(tsel-2*floor(tsel/2))}
++ {tsel_t1} {vdd*(tsel-2*floor(tsel/2))} {tsel_t1+50p} {vdd*(tsel_v1-2*floor(tsel_v1/2))}
++ {tsel_t2} {vdd*(tsel_v1-2*floor(tsel_v1/2))} {tsel_t2+50p} {vdd*(tsel_v2-2*floor(tsel_v2/2))}
++ {tsel_t3} {vdd*(tsel_v2-2*floor(tsel_v2/2))} {tsel_t3+50p} {vdd*(tsel_v3-2*floor(tsel_v3/2))})
 
 * Analog to digital, threshold at {vdd}/2.
 Aseq_in [clk rst_n mode1 mode0 tsel1 tsel0]

@@ -3,8 +3,9 @@ sickle-zero: design review table
 
 The project's one table of review cases: the plan's design review (R1 to
 R15), the second review of the plan (S1), the review of the first cut (C1 to
-C11) and the fresh review of the changed plan in the corners step (F1 to
-F8). Each row gives the failing case, its severity, the fix or the reason for
+C11), the fresh review of the changed plan in the corners step (F1 to
+F8) and the cases found while the model, the modes and the flow were built
+(M1 to M5). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. "Runs" means the bench runs at all
 five corners in ``signoff run signoff/sickle.toml``; whether its row is met
 is in that run's report and, where not, in signoff/pending. A case whose
@@ -44,9 +45,8 @@ The plan's design review
        VIN = 0.8 V
      - row
      - LVT pair; VCM lowered to 1.04 V (tt), 1.12 V (ss_cold)
-     - headroom bench (row opamp_headroom) at OUT 0.5 and 1.3 V; the
-       follower placements come with the sequencer's modes (pending,
-       follower_bench)
+     - headroom bench (row opamp_headroom) at OUT 0.5 and 1.3 V, and its
+       follower placements at VIN 0.8 and 1.0 V (row follower_headroom)
    * - R4
      - M6 leaves saturation at VOUT = 1.3 V on 1.62 V; gain measured only at
        mid-range
@@ -114,8 +114,9 @@ The plan's design review
    * - R15
      - follower mode had no bench
      - risk
-     - none yet: the mode comes with the sequencer's modes
-     - follower bench (pending, follower_bench)
+     - the sequencer's follower mode (FOL: SP on VIN, S3's follower NFET)
+     - follower bench at VIN 0.8, 0.9, 1.0 V, every corner (row
+       follower_error)
 
 The second review of the plan
 -----------------------------
@@ -136,8 +137,8 @@ The second review of the plan
      - VCM buffered: INP's DC output resistance is 9 to 13 kOhm (headroom
        bench, rout_inp_ohm); the ATB load must draw under ~ 8 nA (README,
        "Conditions the figures assume")
-     - headroom bench, rout_inp_ohm; the azhold bench through the mux
-       (pending, azhold_atb_read)
+     - headroom bench, rout_inp_ohm; the azhold bench through the mux with
+       the tester's load (row azhold_read_error)
 
 The review of the first cut
 ---------------------------
@@ -281,17 +282,74 @@ the project did:
    * - F6
      - follower mode at VIN = 0.8 V, ss_cold: tail margin and S3's Ron
      - risk
-     - none yet: the follower mode comes with the sequencer's modes
-     - follower bench (pending, follower_bench)
+     - none needed: the tail keeps its margin (follower bench, fol_tail_v)
+     - follower bench (row follower_error); headroom bench's follower
+       placements (row follower_headroom)
    * - F7
      - reset in mid-frame and mode changes: overlapping switches; SP is not
        break-before-make (FOL and its inverse switch together)
      - risk
-     - none yet: the sequencer's modes and SP's drive come with the modes
-     - logic bench and mode-change benches (pending, sequencer_modes)
+     - the sequencer changes modes only at a frame boundary, where count 15
+       had AZ = AMP = 0; a reset during AMP lets AZ rise only after AMP has
+       fallen (az = az_q & ~amp_q); SP's halves overlap for one inverter's
+       delay at a mode change, VIN's 1 kOhm against the VCM buffer, inside
+       a held frame whose output does not count: left as drawn, and the
+       first normal frame after each change is measured
+     - logic bench (row logic_bench: every mode change, resets in
+       mid-frame); mode-change bench on transistors (row
+       mode_change_first_frame)
    * - F8
      - new rows must stay out of the locked limits
      - risk
      - the project's rows are in signoff/sickle.toml; the limits file is an
        equal copy of the lock
      - ``signoff run`` (lock check)
+
+The model, the modes and the flow
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - the mode pins' two bits pass the synchroniser apart: a change of both
+       that meets the frame boundary gives one frame of a third mode (00 to
+       11 through 10: follower)
+     - risk
+     - a mode is taken only when the synchronised pins equal their copy one
+       clock older (notes, entry 23)
+     - logic bench (row logic_bench)
+   * - M2
+     - tsel = 01 in normal mode hangs the bus and the tester's load on VOUT
+       while the sampler takes it
+     - risk
+     - the bus gates close in the held modes only
+     - logic bench (row logic_bench)
+   * - M3
+     - leaving follower mode, INP moves by up to 0.3 V back to VCM inside
+       the first normal frame's auto-zero: that frame's output is off by
+       more than the 0.1 mV the mode changes are held to
+     - budget
+     - one azhold frame between follower and normal (notes, entry 25)
+     - mode-change bench (row mode_change_first_frame); logic bench
+   * - M4
+     - the model's supply coupling fitted from VDD ramps inside AMP was ten
+       times short of the psrr bench's answer, and of the other sign
+     - risk
+     - fitted on the specification's 100 kHz tone itself; other
+       frequencies not characterised (notes, entry 22; datasheet, section 8)
+     - agree bench (row model_agreement); the characterisation's own fit
+   * - M5
+     - a reset during AMP: S2/S5 and S1/S4 switch at the same edge
+     - risk
+     - az = az_q & ~amp_q, so AZ rises after AMP falls, by a gate; a
+       zero-delay bench cannot show the order, so it rests on the RTL as
+       read and the flow's netlist
+     - logic bench checks that AZ and AMP are never high together for more
+       than 1 ps

@@ -24,12 +24,16 @@
 // so a change that meets the boundary could otherwise give one frame of a
 // third mode (00 to 11 through 10, follower); such a change waits a frame.
 // az, amp and fol change at the boundary together, with count 15 of the old
-// frame having az = amp = 0 in normal mode.
+// frame having az = amp = 0 in normal mode. From follower to normal, one
+// azhold frame comes between: SP is back on VCM for a whole frame before
+// the first auto-zero whose output counts (INP moves by up to 0.3 V).
 //
 // Test bus, tsel[1:0] (through its own two-flop synchroniser, taken at any
-// clock): 00 open, 01 VOUT (te1), 10 NB (te2), 11 INP (te3). A change opens
+// clock): 00 open, 01 VOUT (te1), 10 NB (te2), 11 INP (te3), in the held
+// modes only: in normal mode every gate stays open, so the bus and the
+// tester's load never hang on VOUT while the sampler takes it. A change opens
 // every gate for one clock before the new one closes (break before make on
-// the bus).
+// the bus); a change of mode opens or closes them at the frame boundary.
 //
 // Reset: rst_n low asserts asynchronously and gives azhold with the bus open:
 // az = aze = 1, amp = smp = 0, fol = 0, te = 0. Release is synchronised by two
@@ -108,7 +112,9 @@ module sickle_seq (
     logic [1:0] mode_q, mode_nx;
     logic       held_nx;
     assign cnt_nx  = cnt + 4'd1;
-    assign mode_nx = (cnt == 4'd15 && mode_s == mode_d) ? mode_s : mode_q;
+    logic [1:0] mode_take;
+    assign mode_take = (mode_q == FOLLOWER && mode_s == NORMAL) ? AZHOLD : mode_s;
+    assign mode_nx   = (cnt == 4'd15 && mode_s == mode_d) ? mode_take : mode_q;
     assign held_nx = (mode_nx != NORMAL);
 
     // Rising-edge phase flops, decoded from the count and mode about to begin.
@@ -151,11 +157,12 @@ module sickle_seq (
         else        smp_q <= (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
     end
 
-    // Test-bus gates: one clock all open whenever the synchronised tsel moves.
+    // Test-bus gates, held modes only: one clock all open whenever the
+    // synchronised tsel moves.
     logic [3:1] te_q;
     always_ff @(posedge clk or negedge rst_s) begin
         if (!rst_s) te_q <= 3'b000;
-        else if (tsel_s != tsel_d) te_q <= 3'b000;
+        else if (tsel_s != tsel_d || !held_nx) te_q <= 3'b000;
         else begin
             case (tsel_s)
                 2'b01:   te_q <= 3'b001;   // VOUT

@@ -7,6 +7,12 @@ Reads the figures that benches/headroom.sp echoes into run.log
   vcm_headroom_mv  the same margin, least over the VCM buffer's devices
   ron_s3_ohm   S3 at VCM (as printed by the deck)
   ron_s1_ohm   S1, the most over VIN 0.8, 0.9 and 1.0 V
+  fol_headroom_mv  the least |Vds| - |Vdsat| of M1 to M7 in follower mode
+               at VIN 0.8 and 1.0 V (review R3), with the device that sets it
+  fol_tail_headroom_mv  the tail M5's margin there, the lesser of the two
+               (fresh review F6)
+A follower placement whose OUT is not VIN within FOL_TOL_V is no follower:
+refused.
 Every expected figure must be in the log exactly once; a missing or
 unparsed one is refused.
 """
@@ -18,6 +24,8 @@ import sickle_meas as m
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7")
 VCM_DEVICES = ("ma1", "ma2", "ma5", "mp1", "mp2", "mc3", "mc4", "mn2", "mp3")
 PLACES = ("050", "130")
+FOL_PLACES = {"f080": 0.8, "f100": 1.0}   # follower mode, VIN
+FOL_TOL_V = 0.02                        # OUT - VIN, far above any offset
 _LINE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
 
 
@@ -58,6 +66,25 @@ def main(d):
         if not fig[n] > 0:
             raise m.MeasureError(f"{n} = {fig[n]}: not a resistance")
     m.emit("ron_s1_ohm", max(fig[n] for n in need[-3:]))
+    follower(fig)
+
+
+def follower(fig):
+    fneed = [f"margin_{p}_{dev}_mv" for p in FOL_PLACES for dev in DEVICES]
+    outs = {p: (f"fol_out_{p[1:]}_v", vin) for p, vin in FOL_PLACES.items()}
+    missing = [n for n in fneed + [o for o, _ in outs.values()]
+               if n not in fig]
+    if missing:
+        raise m.MeasureError(f"run.log lacks {', '.join(missing)}")
+    for name, vin in outs.values():
+        if abs(fig[name] - vin) > FOL_TOL_V:
+            raise m.MeasureError(f"{name} = {fig[name]:.4f} V with VIN at "
+                                 f"{vin} V: not follower mode")
+    least = min(fneed, key=lambda n: fig[n])
+    m.emit("fol_headroom_mv", fig[least])
+    print(f"fol_headroom set by {least}")
+    m.emit("fol_tail_headroom_mv",
+           min(fig[f"margin_{p}_m5_mv"] for p in FOL_PLACES))
 
 
 if __name__ == "__main__":

@@ -5,9 +5,11 @@
 // worked out from the pins as sampled at each rising clock edge: counting
 // edges from rst_n's rise (edge 1 is the first), frame f begins at edge
 // 3 + 16 f in the mode the pins held at its edges minus 2 and minus 3 if
-// the two agree, else in the mode of the frame before (azhold for frame 0);
-// the test bus after edge k closes the gate of the pins held at edge k - 2
-// if they equal those of edge k - 3, else none (00 for edges in reset).
+// the two agree, else in the mode of the frame before (azhold for frame 0),
+// with one azhold frame between follower and normal;
+// the test bus after edge k, in a held mode, closes the gate of the pins
+// held at edge k - 2 if they equal those of edge k - 3, else none (00 for
+// edges in reset); in normal mode, none.
 //
 // Checks, every quarter clock (an eighth of a clock off the edges), from
 // 10 ns on, in reset too:
@@ -89,7 +91,8 @@ module tb_sickle;
             if (edges == 1) base = abs_edges - 1;
             if (edges >= 3 && (edges - 3) % 16 == 0 &&
                 mode_at[abs_edges - 2] == mode_at[abs_edges - 3])
-                ref_mode = mode_at[abs_edges - 2];
+                ref_mode = (ref_mode == 2'b10 && mode_at[abs_edges - 2] == 2'b00)
+                           ? 2'b01 : mode_at[abs_edges - 2];
         end
     end
     always @(negedge rst_n) begin
@@ -133,7 +136,7 @@ module tb_sickle;
         else begin
             ts2 = pins_tsel(edges - 2);
             ts3 = pins_tsel(edges - 3);
-            if (ts2 != ts3) e_te = 3'b000;
+            if (ts2 != ts3 || ref_mode == 2'b00) e_te = 3'b000;
             else case (ts2)
                 2'b01:   e_te = 3'b001;
                 2'b10:   e_te = 3'b010;

@@ -161,12 +161,15 @@ your ADC goes on converting VOUT.
 ### 4.3 A mode change
 
 The mode pins pass a two-flop synchroniser and act only at a frame boundary
-(count 15 to 0); az, amp and fol change there together. By the RTL as read,
-and an Icarus run of it on 2026-12-25 (a scratch testbench, not a project
-bench): a change that the synchroniser's first flop takes at or before the
-rising edge that begins count 14 acts at the coming boundary, a later one at
-the boundary after (so between about 2 clocks and a frame and 2 clocks after
-the pins move). In this example the pins go to azhold in count 10 of a normal frame
+(count 15 to 0); az, amp and fol change there together. The two bits are
+synchronised apart, so the sequencer takes a new mode only if the
+synchronised pins have held it for two clocks by the boundary's edge: a
+change of both bits that meets the boundary waits one frame rather than
+passing through a third mode. Pins that move before the rising edge that
+begins count 13 act at the coming boundary; later ones at the boundary
+after (rtl/sickle_seq.sv, checked by the logic bench).
+
+In this example the pins go to azhold in count 10 of a normal frame
 and back to normal in count 10 of the held frame (counts 0 to 15 as 0 to f,
 one character a count; AZE and SMP fall half a clock before AZ and AMP):
 
@@ -422,10 +425,57 @@ clean in that run (section 6, signoff/sickle_core.toml).
 
 ## 8. Real-number model (model/sickle_model.sv)
 
-*Placeholder: the lead writes this section with the model (gain, offset,
-output nonlinearity, settling and supply coupling from the corner benches;
-its agreement row and the SFDR stretch row). Until then both rows show "not
-built" in section 6.*
+For your chip-level simulation, model/sickle_model.sv is a real-number
+SystemVerilog model of the stage with its SAR sampler, frame by frame on
+the phases that rtl/sickle_seq.sv makes. Its ports are the stage's (VDD,
+VREF and VIN as `real`; AZ, AZE, AMP, SMP, FOL, TE[3:1]) and its outputs
+are VOUT, the sampler's held value, and ATB with a flag that a test-bus
+gate is closed. It runs in Icarus (`iverilog -g2012`) and needs
+`+sickle_params=FILE`.
+
+What it does, in its own terms:
+
+| phase | VOUT moves towards |
+|---|---|
+| AZ (AZE high) | vcm + vos_raw; in follower mode VIN + vos_raw |
+| AMP | VREF + gain (d + vos + psr_az (VDD_az - vdd0) + psr_amp (VDD - VDD_az)) + a2 d^2 + a3 d^3, with d = VIN - VREF as S1 opened and VDD_az the supply as S3 opened |
+| between | holds |
+
+Each move slews at `sr` until it is `sr x tau` from its target, then closes
+with time constant `tau`; AMP's move starts `vstart` of the way from the AZ
+level to the sampler's last held value (the sampler's 2 pF sharing charge
+with OUT). The sampler follows VOUT while SMP is high and holds at its
+fall. TE1 puts VOUT on ATB, TE2 NB, TE3 INP.
+
+Its parameters are never typed in: scripts/model_char.py writes the file
+from one transistor transient of the stage (the drawn core extracted, the
+other cells from their schematics) at the corner you name. It runs seven
+VIN levels (0.81 to 0.99 V) for the gain, offset and the quadratic and cubic
+terms, reads the raw offset, VCM and NB in AZ and the slew rate and time
+constant from two 0.6 to 0.72 V moves of the output, and fits the supply
+terms on the specification's tone (25 mV at 100 kHz). Every bench that
+runs the model characterises first, in its own run folder; you can do the
+same with `signoff sim signoff/sickle.toml sfdr --corner CORNER` and take
+sickle_model.params from the run folder.
+
+What it is good for, and what it is not:
+
+- The agree bench runs the model and the transistor stage on 20 input
+  steps over VIN 0.8 to 1.0 V (none of them a characterisation level): the
+  largest difference of the held outputs is the row model_agreement, limit
+  2 mV (section 6).
+- Its supply terms hold the stage's answer at 100 kHz only: they are the
+  in-phase and quadrature parts of that answer, not two mechanisms measured
+  apart. A slow VDD ramp inside AMP gave ten times less and of the other
+  sign (notes/failures.md, entry 22). Other frequencies are not
+  characterised.
+- It has no noise, no mismatch (one characterisation is one netlist), no
+  leakage droop over a held frame longer than the benches', and in follower
+  mode no finite-gain or common-mode term (VOUT = VIN + vos_raw).
+- The sfdr bench drives it with a coherent 0.8 Vpp output sine (67 periods
+  in 1024 frames) and reports the SFDR (stretch row sfdr, limit 66 dB) and
+  the model's own gain, offset and INL from the same run (row model_gain
+  holds its gain to the specification's 3.976 to 4.024 at every corner).
 
 ## 9. The sequencer's modes and the test bus
 
@@ -445,15 +495,16 @@ built" in section 6.*
 
 - The mode is taken only at a frame boundary, after its synchroniser
   (section 4.3). Reset gives azhold with the bus open (section 4.4).
+- The bus gates close in the held modes only: in normal mode every gate
+  stays open whatever tsel says, so the bus and your tester's load never
+  hang on VOUT while your sampler takes it. Select the mode first; the gate
+  closes at the held frame's first clock, or 3 to 4 clocks after tsel moves.
 - tsel passes its own two-flop synchroniser and acts at any clock. Every
   change opens all three gates for one clock before the new one closes
-  (break before make on the bus). In the Icarus run of section 4.3 the new
-  gate closed 3 to 4 clocks after the pins moved.
-- The modes and the test-bus decode are in rtl/sickle_seq.sv since this
-  issue. The CI run at ee6023c had an earlier sequencer that held FOL and
-  TE1 to TE3 low: its rows are all in normal mode, and no bench of that run
-  exercises a held mode, a mode change or the test bus on transistors
-  (section 11).
+  (break before make on the bus).
+- The logic bench (row logic_bench) checks all of this in Icarus around the
+  model: every change between two of the four modes, tsel's codes in each,
+  and resets in the middle of frames, failing on any unknown output.
 
 ## 10. Production test
 

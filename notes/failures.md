@@ -197,6 +197,52 @@ cells. Figures without mismatch unless said.
     extracted core (3.9845 to 3.9975 over the corners and crossings). The
     0.4 fF budget stays missed (row x_out_capacitance, in signoff/pending).
 
+## Model and sequencer step
+
+22. **The model's supply coupling, fitted from VDD ramps, was ten times
+    short and of the wrong sign.** The first characterisation stepped VDD by
+    50 mV in ramps placed between S3's opening and the hold (and held
+    across whole frames): that gave 0.0026 V/V input-referred for the move
+    inside AMP and 8e-5 V/V for the level at S3's opening, which predict
+    about 61 dB at 100 kHz. The psrr bench's own waveforms (tt, CI run at
+    ee6023c) fit -0.0031 and -0.026 V/V, and a 100 kHz tone put into the
+    characterisation deck gave the same with 10 Ohm or 1 mOhm behind VDD
+    (two runs at tt, 2026-12-25): the stage answers the tone through a path
+    that the ramps inside AMP do not excite, with the held output following
+    the slope of VDD. Fix: the characterisation fits the two terms on the
+    specification's tone itself (ten frames, one period), so the model holds
+    the stage's answer at 100 kHz; its two coefficients are the in-phase and
+    quadrature parts of that answer, not two mechanisms measured apart, and
+    other frequencies are not characterised (the datasheet says so).
+23. **The mode pins' two bits were synchronised apart** (found in the flow
+    review of the first RTL with modes). A change of both bits that met the
+    frame boundary could give one frame of a third mode (00 to 11 through
+    10: follower, SP on VIN). Fix: the mode is taken at the boundary only if
+    the synchronised pair equals its copy one clock older; the mode
+    synchroniser has no reset (it fills while rst_n is low), so the first
+    frame after a reset still takes the pins' mode. The logic bench checks
+    the rule, and a copy without it fails that bench (169 failures, Icarus,
+    2026-12-25).
+24. **First agreement run: 0.59 mV, with a steady +0.46 mV between model and
+    transistors** (agree bench at tt, 2026-12-25). The characterisation ran
+    the stage behind 10 Ohm (the psrr bench's) and the 20 steps behind the
+    gain bench's 1 mOhm; the stage's own current through 10 Ohm moved the
+    held outputs. Fix: both runs behind 1 mOhm (the tone is fitted at the
+    pin, so its amplitude does not depend on it): 0.17 mV (agree bench at
+    tt, 2026-12-25), under the plan's 0.5 mV aim.
+
+25. **First normal frame after follower mode: -0.120 mV at ss_hot** (modes
+    bench, sequence 1, against the 0.1 mV that mode changes are held to;
+    tt -0.075, ss_cold -0.090 mV; 2026-12-25). In follower mode INP sits at
+    VIN (0.8 V), and the first normal frame's auto-zero began with SP's
+    switch back to VCM, 0.29 V away: INP was still 16 uV off when S3
+    opened. Fix: the sequencer puts one azhold frame between follower and
+    normal, so SP is back on VCM for a whole frame first. Then both
+    sequences give -0.070 mV at worst (ss_hot; the same bench, 2026-12-25);
+    what is left is the sampler's memory: it holds VCM + Vos from the held
+    frames, so the first AMP moves the 2 pF by 0.59 V where a steady frame
+    starts near its final value.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

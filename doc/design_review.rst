@@ -5,7 +5,7 @@ The project's one table of review cases: the plan's design review (R1 to
 R15), the second review of the plan (S1), the review of the first cut (C1 to
 C11), the fresh review of the changed plan in the corners step (F1 to
 F8) and the cases found while the model, the modes and the flow were built
-(M1 to M5). Each row gives the failing case, its severity, the fix or the reason for
+(M1 to M10; M6 to M10 from a fresh review of this step). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. "Runs" means the bench runs at all
 five corners in ``signoff run signoff/sickle.toml``; whether its row is met
 is in that run's report and, where not, in signoff/pending. A case whose
@@ -353,3 +353,42 @@ The model, the modes and the flow
        read and the flow's netlist
      - logic bench checks that AZ and AMP are never high together for more
        than 1 ps
+   * - M6
+     - the model took VIN as S1 opened; the stage fixes X's charge as S3
+       opens, 31 ns earlier: 40 mV apart at the output when VIN moves in
+       between
+     - budget
+     - the model, its drivers and the characterisation take VIN at AZE's
+       fall (notes, entry 26)
+     - agree bench, two frames with VIN moved between the two openings (row
+       model_sampling_instant)
+   * - M7
+     - the model counted the stage's settling twice: static terms fitted to
+       held outputs, then the model's own residual added
+     - budget
+     - the model's sampler holds the AMP target; settling shapes VOUT
+       before the hold (notes, entry 27)
+     - agree bench (rows model_agreement, model_agreement_aim)
+   * - M8
+     - the 2 mV agreement row cannot fail a model on the ideal transfer
+       (gain 4, no offset: about 1.5 mV)
+     - budget
+     - a project row at the plan's 0.5 mV aim, and a fault that writes the
+       ideal transfer
+     - agree bench (row model_agreement_aim; fault model_unfitted)
+   * - M9
+     - the quadratic and cubic terms sit near the fit's noise, over a
+       narrower range than the sine: the SFDR figure is not resolved above
+       about 85 dB
+     - risk
+     - thirteen levels over 0.801 to 0.999 V; standard errors written; the
+       row reads the SFDR with both terms moved two standard errors
+     - sfdr bench (stretch row sfdr; sfdr_fit_db printed beside)
+   * - M10
+     - the tester's follower limit assumes the follower's own part stays
+       under 0.1 mV, shown without mismatch only
+     - risk
+     - none in CI (20 mismatch samples of the follower at two corners cost
+       about 20 CPU-minutes): the datasheet says so, and the screen's 4.5
+       standard deviations cover it
+     - datasheet, section 10.5; not simulated with mismatch

@@ -6,7 +6,8 @@
 // scripts/model_char.py writes from a transistor run of the extracted stage
 // at the bench's corner; none is typed in here):
 //   gain, vos            VOUT = VREF + gain (d + vos) + a2 d^2 + a3 d^3,
-//   a2, a3               d = VIN - VREF, VIN sampled as S1 opens (AZ falls)
+//   a2, a3               d = VIN - VREF, VIN sampled as S3 opens (AZE falls:
+//                        bottom-plate sampling fixes X's charge then)
 //   vos_raw, vcm, vnb    the op-amp's raw offset (VOUT - INP in AZ), INP, NB
 //   psr_az, psr_amp      input-referred offset per volt of VDD: at S3's
 //                        opening (against vdd0), and moved from then to now
@@ -22,8 +23,12 @@
 //   between phases       OUT holds its target
 // Each move slews at sr until it is sr tau from its target, then closes
 // exponentially with tau (both memoryless, so a new target mid-move starts a
-// new move from where OUT is). The sampler follows OUT while smp is high and
-// holds on its fall. The test bus: te[1] VOUT, te[2] NB, te[3] INP; atb_on is
+// new move from where OUT is). The sampler follows OUT while smp is high; at
+// its fall in AMP it holds the AMP target: the transfer's terms are fitted
+// to the transistors' held outputs, which carry the stage's settling at the
+// hold already (a single time constant would not: the hold sits far down
+// the tail, where it misses the residual by a factor of ten either way). In
+// the held modes it holds OUT. The test bus: te[1] VOUT, te[2] NB, te[3] INP; atb_on is
 // low with the bus open (atb then holds its last value).
 
 `timescale 1ns/1ps
@@ -151,8 +156,11 @@ module sickle_model #(
 
     // Phase events.
     always @(posedge aze) if (ready) move_to(az_level(), now_value());
-    always @(negedge aze) if (ready) vdd_az = vdd;
-    always @(negedge az)  if (ready) begin vin_s = vin; vref_s = vref; end
+    always @(negedge aze) if (ready) begin
+        vdd_az = vdd;
+        vin_s  = vin;
+        vref_s = vref;
+    end
     always @(posedge amp) if (ready) begin
         real va;
         va = now_value();
@@ -166,6 +174,9 @@ module sickle_model #(
             if (amp_level() != vt) move_to(amp_level(), now_value());
         end
     end
+
+    // The hold.
+    always @(negedge smp) if (ready && amp === 1'b1) vsamp = amp_level();
 
     // Outputs, every TSTEP.
     always begin

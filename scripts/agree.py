@@ -8,7 +8,9 @@ its run folder it
   2. runs the model (model/sickle_model.sv under rtl/sickle_seq.sv, driven by
      tb/tb_model.sv, in Icarus) on the same 20 steps;
   3. prints max_err_mv, the largest difference of the two held outputs (the
-     SAR sampler's value) over the 20 frames, and rms_err_mv.
+     SAR sampler's value) over the 20 frames, and rms_err_mv; and
+     window_err_mv, the same over two frames more in which VIN moves
+     between S3's opening and S1's (the sampling instant).
 The 20 steps cover VIN 0.8 to 1.0 V in 20 levels, in a fixed shuffled order
 so that each frame's output also carries a step from the last; none is a
 level of the characterisation.
@@ -24,26 +26,36 @@ import sickle_meas as m
 # VIN = 0.8 + 0.2 k / 19, k in a fixed shuffled order.
 ORDER = (7, 19, 0, 12, 4, 16, 9, 2, 18, 11, 5, 14, 1, 17, 8, 3, 15, 10, 13, 6)
 STEPS = tuple(round(0.8 + 0.2 * k / 19, 6) for k in ORDER)
+# Two frames more, after the 20: the second's level is set at count 6.75 of
+# the first, after S3 opens (AZE falls at 6.5) and before S1 does (AZ at
+# 7), so the first holds its own level and the second the new one: a model
+# that sampled VIN as S1 opens would read the first 0.48 V high.
+WINDOW = (0.85, 0.97)
+WINDOW_COUNT = 6.75
+ALL = STEPS + WINDOW
+COUNTS = (10,) * len(STEPS) + (10, WINDOW_COUNT)
 
 
 def steps_deck(run_dir):
     return mc.deck(os.path.join(run_dir, "steps.sp"), run_dir,
                    "sickle agree bench: the transistor stage on 20 steps",
-                   mc.vin_pwl(STEPS), mc.TF0 + (len(STEPS) + 1) * mc.TFRAME
-                   + 0.1e-6, out="steps.txt")
+                   mc.vin_pwl(ALL, counts=COUNTS),
+                   mc.TF0 + (len(ALL) + 1) * mc.TFRAME + 0.1e-6,
+                   out="steps.txt")
 
 
 def transistor_held(path):
     tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp", "samp",
                                    "vin"))
     frs = m.frames(tab)
-    if len(frs) < len(STEPS):
+    if len(frs) < len(ALL):
         raise m.MeasureError(f"{len(frs)} framed frames, the bench needs "
-                             f"{len(STEPS)}")
-    frs = frs[:len(STEPS)]
-    vin = np.array([m.value_at(tab["time"], tab["vin"], f["az_f"])
+                             f"{len(ALL)}")
+    frs = frs[:len(ALL)]
+    vin = np.array([m.value_at(tab["time"], tab["vin"], f["aze_f"])
                     for f in frs])
-    if np.max(np.abs(vin - np.array(STEPS))) > 1e-4:
+    want = np.array(ALL)
+    if np.max(np.abs(vin - want)) > 1e-4:
         raise m.MeasureError("the transistor frames do not carry the steps "
                              "in order")
     return np.array([m.held(tab, f) for f in frs])
@@ -101,24 +113,28 @@ def main():
     p, info, params = mc.characterise(d, p_char)
     mc.finish(p_steps, os.path.join(d, "steps.log"))
     held_t = transistor_held(os.path.join(d, "steps.txt"))
+    want = np.array(ALL)
     steps_file = os.path.join(d, "steps.in")
     with open(steps_file, "w") as f:
-        f.write("".join(f"{v:.6f}\n" for v in STEPS))
+        f.write("".join(f"{v:.6f} {c:g}\n" for v, c in zip(ALL, COUNTS)))
     rows = run_model(d, params, [f"+steps={steps_file}"], "model_steps.txt")
-    missing = [k for k in range(1, len(STEPS) + 1) if k not in rows]
+    missing = [k for k in range(1, len(ALL) + 1) if k not in rows]
     if missing:
         raise m.MeasureError(f"the model's record lacks frames {missing}")
-    held_m = np.array([rows[k][3] for k in range(1, len(STEPS) + 1)])
-    vin_m = np.array([rows[k][2] for k in range(1, len(STEPS) + 1)])
-    if np.max(np.abs(vin_m - np.array(STEPS))) > 1e-6:
+    held_m = np.array([rows[k][3] for k in range(1, len(ALL) + 1)])
+    vin_m = np.array([rows[k][2] for k in range(1, len(ALL) + 1)])
+    if np.max(np.abs(vin_m - want)) > 1e-6:
         raise m.MeasureError("the model's frames do not carry the steps")
-    err = 1e3 * (held_m - held_t)
+    err_all = 1e3 * (held_m - held_t)
+    err, err_w = err_all[:len(STEPS)], err_all[len(STEPS):]
     with open(os.path.join(d, "agree.txt"), "w") as f:
         f.write("frame vin held_transistor held_model err_mv\n")
-        for k, (v, a, b, e) in enumerate(zip(STEPS, held_t, held_m, err), 1):
+        for k, (v, a, b, e) in enumerate(zip(want, held_t, held_m, err_all),
+                                         1):
             f.write(f"{k} {v:.6f} {a:.6f} {b:.6f} {e:.4f}\n")
     m.emit("max_err_mv", float(np.max(np.abs(err))))
     m.emit("rms_err_mv", float(np.sqrt(np.mean(err ** 2))))
+    m.emit("window_err_mv", float(np.max(np.abs(err_w))))
     m.emit("model_gain", p["gain"])
     m.emit("model_vos_mv", 1e3 * p["vos"])
 

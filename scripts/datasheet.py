@@ -81,6 +81,7 @@ N_AVG = 128
 K_GUARD = 3.0
 # Raw-offset screen: mean +- K_SCREEN standard deviations of the samples.
 K_SCREEN = 4.5
+FOL_OWN = 0.1       # mV: the follower's own part beside the raw offset
 VIN_LO, VIN_HI = 0.8, 1.0
 
 
@@ -961,15 +962,20 @@ def tester_section(runs, label):
                    f"deviation {sd:.2f} ({len(raw)} samples) | a screen, not "
                    f"a specification: mean +- {K_SCREEN:g} standard "
                    f"deviations | {lo:.1f} to {hi:.1f} mV |")
-        if a0:
-            a = 10 ** (min(a0) / 20)
-            dg = 1e3 * VIN_HI / a
+        fol, _ = vals("follower_error")
+        if fol:
             out.append(f"| follower, mode 10, VOUT - VIN at VIN = {VIN_LO}, "
-                       f"0.9, {VIN_HI} V | none yet (pending: the follower "
-                       f"bench) | not run | the raw-offset screen, less "
-                       f"VIN/A0 = {dg:.2f} mV (A0 the dc_gain row's least, "
-                       f"{min(a0):.1f} dB) | provisional: "
-                       f"{lo - dg:.1f} to {hi:.1f} mV |")
+                       f"0.9, {VIN_HI} V | follower_error, -2 to 2 mV "
+                       f"(without mismatch) | {fmt(min(fol), 'mV')} to "
+                       f"{fmt(max(fol), 'mV')} mV | the raw-offset screen, "
+                       f"widened by {FOL_OWN:g} mV each side for the "
+                       f"follower's own part (INP from VCM to VIN, finite "
+                       f"gain: under 0.1 mV without mismatch, follower "
+                       f"against azhold bench) | {lo - FOL_OWN:.1f} to "
+                       f"{hi + FOL_OWN:.1f} mV |")
+        else:
+            out.append("| follower | follower_error | no figure | | "
+                       "not derived |")
     else:
         out.append("| raw offset | offset_raw | no figure | | not derived |")
     ri = rowdef(r_idd, "supply_current")

@@ -8,23 +8,29 @@ extracted), with the stage's own wiring (spice/sickle.spice), the phase frame
 (benches/seq_frame.spice) and the stage fixture (benches/stage_fixture.spice)
 read from the project at run time, so that they stay the benches' own.
 
-The characterisation transient (normal mode, 17 framed frames):
-  frames 1 to 7   VIN = 0.90, 0.99, 0.81, 0.96, 0.84, 0.93, 0.87 V: gain,
-                  residual offset and output nonlinearity from the held
-                  outputs; slew rate and settling time constant from the
-                  0.72 V fall of frame 3 and the 0.6 V rise of frame 4; raw
-                  offset, VCM and NB in count 5 of frame 7
-  frames 8 to 17  VIN = VREF, and the specification's supply tone on VDD
+The characterisation transient (normal mode, 23 framed frames):
+  frames 1 to 13  VIN = 0.90, 0.999, 0.801, 0.96, 0.84, 0.93, 0.87, 0.98,
+                  0.82, 0.95, 0.86, 0.91, 0.885 V: gain, residual offset
+                  and output nonlinearity from the held outputs (the cubic
+                  fit's standard errors are printed); slew rate and settling
+                  time constant from the 0.79 V fall of frame 3 and the
+                  0.64 V rise of frame 4; raw offset, VCM and NB in count 5
+                  of frame 13
+  frames 14 to 23 VIN = VREF, and the specification's supply tone on VDD
                   (25 mV, 100 kHz; the source resistance is the gain and
                   offset benches' 1 mOhm, and the tone at the pin is what
-                  the fit uses), from just
-                  after frame 7's hold: one period over ten frames, fitted
-                  at the VDD pin as S3 opens and at the hold
-None of these levels is one of the agree bench's 20 steps.
+                  the fit uses), from just after frame 13's hold: one period
+                  over ten frames, fitted at the VDD pin as S3 opens and at
+                  the hold
+VIN is sampled as S3 opens (AZE falls). None of these levels is one of the
+agree bench's 20 steps.
 
 fit() turns the waveforms into the model's parameters (model/sickle_model.sv
 reads them by name):
-  gain      V/V   slope of VOUT - VREF against VIN - VREF (with the terms below)
+  gain      V/V   slope of VOUT - VREF against VIN - VREF (with the terms
+                  below), fitted to the held outputs: these carry the
+                  stage's settling at the hold, and the model's sampler
+                  holds its target, so that settling counts once
   vos       V     residual offset, input-referred
   a2, a3    V/V^2, V/V^3   output nonlinearity in (VIN - VREF)
   vos_raw   V     VOUT - INP with the loop closed (AZ)
@@ -56,7 +62,9 @@ VREF = 0.9
 TF0 = 1e-6                     # count 0 of the first frame (seq_frame)
 TFRAME = 1e-6
 TCLK = 62.5e-9
-LEVELS = (0.90, 0.99, 0.81, 0.96, 0.84, 0.93, 0.87)
+LEVELS = (0.90, 0.999, 0.801, 0.96, 0.84, 0.93, 0.87, 0.98, 0.82, 0.95,
+          0.86, 0.91, 0.885)
+SETTLE_FRAMES = (2, 3)         # the 0.79 V fall and the 0.64 V rise
 VRIP = 0.025                   # supply tone, V (the psrr bench's)
 FTONE = 100e3
 TONE_FRAMES = 10
@@ -104,11 +112,13 @@ def _frame_text(vvp):
     return text.replace(key, vvp)
 
 
-def vin_pwl(levels, first=VREF):
-    """VIN for frame j (j >= 1) set at count 10 of frame j - 1, in 5 ns."""
+def vin_pwl(levels, first=VREF, counts=None):
+    """VIN for frame j (j >= 1) set at count 10 of frame j - 1 (or at the
+    count that `counts` gives for it), in 5 ns."""
     pts = [(0.0, first)]
     for j, v in enumerate(levels, start=1):
-        t = TF0 + (j - 1) * TFRAME + 10 * TCLK
+        c = counts[j - 1] if counts else 10
+        t = TF0 + (j - 1) * TFRAME + c * TCLK
         pts.append((t, pts[-1][1]))
         pts.append((t + 5e-9, v))
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
@@ -179,7 +189,7 @@ def finish(proc, log_path):
 
 
 def char_deck(run_dir):
-    """The characterisation deck; the supply tone from frame 7's hold on."""
+    """The characterisation deck; the supply tone from the last level's hold."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise CharError("$SIGNOFF_VDD is not set")
@@ -241,67 +251,84 @@ def _settle_fit(tab, fr, vt, vprev, vaz):
     return sr, tau, share, abs(step)
 
 
+def _static(d, y):
+    """gain, vos, a2, a3 by least squares, with their standard errors."""
+    a = np.vstack([d, np.ones_like(d), d ** 2, d ** 3]).T
+    c, *_ = np.linalg.lstsq(a, y, rcond=None)
+    resid = y - a @ c
+    dof = max(len(y) - 4, 1)
+    cov = (resid @ resid / dof) * np.linalg.inv(a.T @ a)
+    se = np.sqrt(np.diag(cov))
+    g, c0, a2, a3 = (float(x) for x in c)
+    if abs(g / 4.0 - 1.0) > 0.25:
+        raise CharError(f"fitted gain {g:.4f} is no gain of 4")
+    return (g, c0 / g, a2, a3), (float(se[2]), float(se[3])), resid
+
+
 def fit(tab, frs):
     if len(frs) < FRAMES - 1:
         raise CharError(f"{len(frs)} framed frames, the characterisation "
                         f"needs {FRAMES - 1}")
-    fr = frs[:FRAMES - 1]               # frames 1 .. 12
-    held = [m.held(tab, f) for f in fr]
-    vin = [m.value_at(tab["time"], tab["vin"], f["az_f"]) for f in fr]
-    vdd_az = [m.value_at(tab["time"], tab["vdd"], f["aze_f"]) for f in fr]
-    vdd_h = [m.value_at(tab["time"], tab["vdd"], f["smp_f"]) for f in fr]
+    fr = frs[:FRAMES - 1]
+    t = tab["time"]
+    held = np.array([m.held(tab, f) for f in fr])
+    vin = np.array([m.value_at(t, tab["vin"], f["aze_f"]) for f in fr])
+    vdd_az = np.array([m.value_at(t, tab["vdd"], f["aze_f"]) for f in fr])
+    vdd_h = np.array([m.value_at(t, tab["vdd"], f["smp_f"]) for f in fr])
     p = {}
-    # static transfer, frames 1 to 7 (VDD flat)
     n = len(LEVELS)
-    d = np.array(vin[:n]) - VREF
-    y = np.array(held[:n]) - VREF
-    a = np.vstack([d, np.ones_like(d), d ** 2, d ** 3]).T
-    (g, c0, a2, a3), *_ = np.linalg.lstsq(a, y, rcond=None)
-    if abs(g / 4.0 - 1.0) > 0.25:
-        raise CharError(f"fitted gain {g:.4f} is no gain of 4")
-    resid = y - a @ np.array([g, c0, a2, a3])
-    p.update(gain=float(g), vos=float(c0 / g), a2=float(a2), a3=float(a3))
     p["vdd0"] = float(np.mean(vdd_az[:n]))
-    # AZ levels, frame 7 count 5
-    f7 = fr[n - 1]
-    w0, w1 = f7["az_r"] + 5 * TCLK, f7["az_r"] + 6 * TCLK
-    p["vos_raw"] = 1e-3 * m.raw_offset_mv(tab, f7)
+    # AZ levels: count 5 of the last level frame
+    fl = fr[n - 1]
+    w0, w1 = fl["az_r"] + 5 * TCLK, fl["az_r"] + 6 * TCLK
+    p["vos_raw"] = 1e-3 * m.raw_offset_mv(tab, fl)
     p["vcm"] = _mean(tab, "inp", w0, w1)
     p["vnb"] = _mean(tab, "nb", w0, w1)
     vaz = p["vcm"] + p["vos_raw"]
-    # supply tone, frames 8 to 17: held = base + gain (psr_az (vdd_az - vdd0)
-    # + psr_amp (vdd_hold - vdd_az))
+
+    def target(k, q):
+        d = vin[k] - VREF
+        return VREF + q[0] * (d + q[1]) + q[2] * d ** 2 + q[3] * d ** 3
+
+    # The static terms are fitted to the held outputs, which carry the
+    # stage's own settling at the hold; the model's sampler holds its target
+    # (model/sickle_model.sv), so that settling is counted once. The
+    # settling terms shape VOUT's move before the hold.
+    d = vin[:n] - VREF
+    q, se, resid = _static(d, held[:n] - VREF)
+    fits = [_settle_fit(tab, fr[k], target(k, q), held[k - 1], vaz)
+            for k in SETTLE_FRAMES]
+    p.update(gain=q[0], vos=q[1], a2=q[2], a3=q[3],
+             sr=float(np.mean([f[0] for f in fits])) * 1e-9,      # V/ns
+             tau=float(np.mean([f[1] for f in fits])) * 1e9,      # ns
+             vstart=float(np.mean([f[2] for f in fits])))
+    # supply tone: held = base + gain (psr_az (vdd_az - vdd0)
+    # + psr_amp (vdd_hold - vdd_az)), on the held outputs
     k = slice(n, n + TONE_FRAMES)
-    va = np.array(vdd_az[k])
-    vh = np.array(vdd_h[k])
+    va, vh = vdd_az[k], vdd_h[k]
     if np.ptp(va) < VRIP:
         raise CharError("the supply tone did not reach the stage")
+    g = p["gain"]
     a = np.vstack([np.ones_like(va), g * (va - p["vdd0"]), g * (vh - va)]).T
-    (_, k_az, k_amp), *_ = np.linalg.lstsq(a, np.array(held[k]), rcond=None)
+    (_, k_az, k_amp), *_ = np.linalg.lstsq(a, held[k], rcond=None)
     p["psr_az"] = float(k_az)
     p["psr_amp"] = float(k_amp)
-    # settling: the fall of frame 3 and the rise of frame 4
-    fits = []
-    for k in (2, 3):
-        vt = VREF + g * (vin[k] - VREF + p["vos"]) + a2 * (vin[k] - VREF) ** 2 \
-            + a3 * (vin[k] - VREF) ** 3
-        fits.append(_settle_fit(tab, fr[k], vt, held[k - 1], vaz))
-    p["sr"] = float(np.mean([f[0] for f in fits])) * 1e-9      # V/ns
-    p["tau"] = float(np.mean([f[1] for f in fits])) * 1e9      # ns
-    p["vstart"] = float(np.mean([f[2] for f in fits]))
     info = {"fit_resid_uv": float(1e6 * np.max(np.abs(resid))),
+            "a2_se": se[0], "a3_se": se[1],
             "sr_fall": fits[0][0] * 1e-6, "sr_rise": fits[1][0] * 1e-6,
             "tau_fall_ns": fits[0][1] * 1e9, "tau_rise_ns": fits[1][1] * 1e9}
     return p, info
 
 
-def write_params(p, path, corner):
+def write_params(p, path, corner, info=None):
     missing = [k for k in PARAM_NAMES if k not in p or not math.isfinite(p[k])]
     if missing:
         raise CharError(f"no value for {', '.join(missing)}")
     with open(path, "w") as f:
         f.write(f"# sickle_model parameters, generated by scripts/model_char.py"
                 f" from the characterisation transient at {corner}\n")
+        for k, v in (info or {}).items():
+            f.write(f"# {k} = {v:.6g}\n")
         for k in PARAM_NAMES:
             f.write(f"{k} = {p[k]:.9g}\n")
     return path
@@ -318,7 +345,7 @@ def characterise(run_dir, proc=None):
     except m.MeasureError as exc:
         raise CharError(str(exc)) from exc
     path = write_params(p, os.path.join(run_dir, "sickle_model.params"),
-                        os.environ.get("SIGNOFF_CORNER", "?"))
+                        os.environ.get("SIGNOFF_CORNER", "?"), info)
     return p, info, path
 
 

@@ -1,7 +1,7 @@
 """SFDR of the model's held outputs for a coherent sine (the sfdr bench).
 
 The record is tb/tb_model.sv's: one line a frame (frame, time of the hold,
-az and amp at the hold, VIN as S1 opened, the held value). The bench's
+az and amp at the hold, VIN as S3 opened, the held value). The bench's
 tone is coherent: CYCLES periods in FRAMES frames, so no window is needed
 and the fundamental sits in one bin. Refused, never reported: a record that
 does not parse, a hold taken outside AMP (a swapped phase), a record of the

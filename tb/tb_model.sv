@@ -6,14 +6,15 @@
 //   +vdd=V               the corner's supply
 //   +steps=FILE          VIN for frames 1, 2, ... one value a line; each is
 //                        set at count 10 of the frame before, as the
-//                        transistor benches do
+//                        transistor benches do, or at the count given as a
+//                        second number on its line
 //   +sine=A +cycles=M +frames=N
 //                        VIN = VREF + A sin(2 pi M k / N), k the frame from 1,
 //                        moved at every falling clock edge (coherent:
 //                        M cycles in N frames of 1 us)
 //   +out=FILE            one line a frame (0, from reset, and 1 to N):
 //                        frame, time of the hold
-//                        (ns), az and amp at the hold, VIN as S1 opened,
+//                        (ns), az and amp at the hold, VIN as S3 opened,
 //                        the sampler's held value
 //
 // The clock and reset follow benches/seq_frame.spice: rising edges at
@@ -55,6 +56,7 @@ module tb_model;
 
     // Stimulus.
     real    steps[$];
+    real    at_count[$];
     real    amp_sine;
     integer cycles, nframes, fd_out;
     logic   sine;
@@ -62,7 +64,7 @@ module tb_model;
 
     initial begin
         integer fd, n;
-        real v;
+        real v, c;
         string line;
         if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tb_model: no +vdd");
         vin = VREF;
@@ -74,9 +76,11 @@ module tb_model;
                 line = "";
                 n = $fgets(line, fd);
                 if (n <= 1) continue;
-                if ($sscanf(line, "%f", v) != 1)
+                n = $sscanf(line, "%f %f", v, c);
+                if (n < 1)
                     $fatal(1, "tb_model: unparsed step %s", line);
                 steps.push_back(v);
+                at_count.push_back((n == 2) ? c : 10.0);
             end
             $fclose(fd);
             nframes = steps.size();
@@ -94,13 +98,13 @@ module tb_model;
         #(849.0) rst_n = 1'b1;
     end
 
-    // VIN steps: frame j's level at count 10 of frame j - 1.
+    // VIN steps: frame j's level at count 10 (or its own) of frame j - 1.
     initial begin
         #(1.0);
         wait (sine === 1'b0 || sine === 1'b1);
         if (!sine) begin
             for (int j = 1; j <= steps.size(); j++) begin
-                #(1000.0 + (j - 1) * 1000.0 + 10 * TCLK - $realtime);
+                #(1000.0 + (j - 1) * 1000.0 + at_count[j - 1] * TCLK - $realtime);
                 vin = steps[j - 1];
             end
         end
@@ -116,7 +120,7 @@ module tb_model;
     // The record: at each hold (smp falls), 5 ns after.
     integer frame = -1;
     real    vin_az;
-    always @(negedge az) vin_az = vin;
+    always @(negedge aze) vin_az = vin;
     logic   smp_was = 1'b0;
     always @(smp) begin
         if (smp_was === 1'b1 && smp === 1'b0) record();

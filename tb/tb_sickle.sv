@@ -21,7 +21,7 @@
 //     its frame.
 // And of the model, in each mode:
 //   - normal: the sampler's held value within 2 mV of the model's transfer
-//     (its parameters, VIN as S1 opened; 2 mV is the agreement bound);
+//     (its parameters, VIN as S3 opened; 2 mV is the agreement bound);
 //   - azhold and reserved: VOUT = vcm + vos_raw; follower: VOUT = VIN +
 //     vos_raw (each within 10 uV, read at count 12 of a held frame);
 //     the raw offset through the bus within 1 uV;
@@ -214,7 +214,7 @@ module tb_sickle;
     // The model in each mode.
     real vin_az;
     integer held_checks = 0, mode_checks = 0, bus_checks = 0;
-    always @(negedge az) vin_az = vin;
+    always @(negedge aze) vin_az = vin;
     always @(negedge smp) if (started && rst_n && e_mode == 2'b00 && count == 14) begin
         real d, want;
         #(5.0);

@@ -10,12 +10,19 @@ stage gives VOUT = VREF + 4 (VIN - VREF) with that offset cancelled. VIN
 0.8 to 1.0 V gives VOUT 0.5 to 1.3 V; the frame is 1 us (16 clocks of a
 16 MHz clock).
 
-This is the second step: every binding row is closed over the five corners
-and 20 fixed-seed mismatch samples, and the core (bias, op-amp, S3, SP) is
-drawn with a klayout.db script, DRC- and LVS-clean, and simulated extracted
-in every stage bench. What is not met or not built stands in
-[signoff/pending](signoff/pending): the real-number model, the sequencer's
-modes and its flow, the mode benches and the datasheet come next.
+Every part of the specification is built: the five analog blocks with the
+core (bias, op-amp, S3, SP) drawn by a klayout.db script, DRC- and
+LVS-clean and simulated extracted in every stage bench; corners and
+fixed-seed mismatch; the sequencer with its modes and test bus, taken
+through the stock OpenROAD flow; a real-number model characterised from the
+extracted stage at each corner; the mode benches on transistors; and the
+datasheet with the tester procedure (doc/datasheet.md). What is not met
+stands in [signoff/pending](signoff/pending), each with three recorded
+attempts in notes/failures.md.
+
+The project needs `signoff`, the sign-off command on the design machine, to
+judge it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list.
 
 ## Results
 

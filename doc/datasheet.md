@@ -185,9 +185,15 @@ SMP            ________=======_ ________=======_ ________=======_
 Count 15 of a normal frame has AZ = AMP = 0, so leaving normal mode never
 overlaps S2/S5 with S1/S4. Entering normal mode from a held mode continues
 the auto-zero that the held frame began: the first normal frame's AZ is
-already closed at count 0. Whether the first normal frame after a change
-lies within 0.1 mV of the steady output is the mode-change bench's question,
-not yet run (section 11).
+already closed at count 0. From follower to normal, the sequencer puts one
+azhold frame between, so that SP has held INP on VCM for a whole frame
+before the first auto-zero whose output counts (INP moves by up to 0.3 V).
+The mode-change bench (row mode_change_first_frame, section 6) runs normal,
+azhold, follower, normal and normal, follower, azhold, normal at VIN = 0.8 V
+at every corner: the first normal frame lies within 0.07 mV of the steady
+output at worst (ss_hot), against the 0.1 mV the changes are held to. What
+is left is your sampler's memory: it held VCM + Vos in the held frames, so
+the first AMP moves its 2 pF by 0.59 V.
 
 ### 4.4 Reset
 
@@ -197,8 +203,15 @@ not yet run (section 11).
 | rst_n high, until the third rising clk edge after it rises | 1 | 1 | 0 | 0 | 0 | 000 |
 
 From that third edge the first frame begins (count 0), in the mode that the
-pins held at the first of those three edges. A reset is azhold with the bus
-open. A reset that comes during AMP lets az (and so aze) rise only after amp
+pins held at the first of those edges and at the last edge in reset (else
+one azhold frame comes first). Set the mode pins before you release rst_n,
+and hold rst_n low for three clocks or more: the mode synchroniser has no
+reset and fills then. A reset is azhold with the bus
+open. A reset out of follower mode into normal skips the azhold frame that
+a mode change puts between (section 4.3), but the reset itself holds SP on
+VCM: after a three-clock reset at ss_hot, VIN = 0.8 V, the first normal
+frame lay 0.038 mV from the steady output (a scratch run of the design
+review, 2026-12-25, not a row). A reset that comes during AMP lets az (and so aze) rise only after amp
 has fallen: S2/S5 open before S1/S4 close. In the benches rst_n rises at
 850 ns and the first frame begins at 1 us. The startup row ramps VDD and
 the bias current up from zero over 10 us: three frames after the release
@@ -438,21 +451,28 @@ What it does, in its own terms:
 | phase | VOUT moves towards |
 |---|---|
 | AZ (AZE high) | vcm + vos_raw; in follower mode VIN + vos_raw |
-| AMP | VREF + gain (d + vos + psr_az (VDD_az - vdd0) + psr_amp (VDD - VDD_az)) + a2 d^2 + a3 d^3, with d = VIN - VREF as S1 opened and VDD_az the supply as S3 opened |
+| AMP | VREF + gain (d + vos + psr_az (VDD_az - vdd0) + psr_amp (VDD - VDD_az)) + a2 d^2 + a3 d^3, with d = VIN - VREF and VDD_az the supply as S3 opened (bottom-plate sampling fixes the charge on X then) |
 | between | holds |
 
 Each move slews at `sr` until it is `sr x tau` from its target, then closes
 with time constant `tau`; AMP's move starts `vstart` of the way from the AZ
 level to the sampler's last held value (the sampler's 2 pF sharing charge
-with OUT). The sampler follows VOUT while SMP is high and holds at its
-fall. TE1 puts VOUT on ATB, TE2 NB, TE3 INP.
+with OUT). The sampler follows VOUT while SMP is high; at its fall in AMP it
+holds the AMP target itself. The transfer's terms are fitted to the
+transistors' held outputs, which already carry the stage's settling at the
+hold; a single time constant, read from the tail between 10 and 0.3 mV,
+would put the hold's residual anywhere within a factor of ten, so it only
+shapes VOUT before the hold. In the held modes the sampler holds VOUT. TE1
+puts VOUT on ATB, TE2 NB, TE3 INP. VIN is taken as S3 opens (AZE falls),
+where bottom-plate sampling fixes the charge on X.
 
 Its parameters are never typed in: scripts/model_char.py writes the file
 from one transistor transient of the stage (the drawn core extracted, the
-other cells from their schematics) at the corner you name. It runs seven
-VIN levels (0.81 to 0.99 V) for the gain, offset and the quadratic and cubic
-terms, reads the raw offset, VCM and NB in AZ and the slew rate and time
-constant from two 0.6 to 0.72 V moves of the output, and fits the supply
+other cells from their schematics) at the corner you name. It runs
+thirteen VIN levels (0.801 to 0.999 V) for the gain, offset and the
+quadratic and cubic terms (their standard errors are written beside them),
+reads the raw offset, VCM and NB in AZ and the slew rate and time constant
+from a 0.79 V fall and a 0.64 V rise of the output, and fits the supply
 terms on the specification's tone (25 mV at 100 kHz). Every bench that
 runs the model characterises first, in its own run folder; you can do the
 same with `signoff sim signoff/sickle.toml sfdr --corner CORNER` and take
@@ -463,7 +483,10 @@ What it is good for, and what it is not:
 - The agree bench runs the model and the transistor stage on 20 input
   steps over VIN 0.8 to 1.0 V (none of them a characterisation level): the
   largest difference of the held outputs is the row model_agreement, limit
-  2 mV (section 6).
+  2 mV, and the project's row model_agreement_aim holds it to the plan's
+  0.5 mV (a model on the ideal transfer, gain 4 and no offset, reads about
+  1.5 mV: a planted fault shows the aim row refuses it). Two frames more
+  move VIN between S3's opening and S1's (row model_sampling_instant).
 - Its supply terms hold the stage's answer at 100 kHz only: they are the
   in-phase and quadrature parts of that answer, not two mechanisms measured
   apart. A slow VDD ramp inside AMP gave ten times less and of the other
@@ -476,6 +499,13 @@ What it is good for, and what it is not:
   in 1024 frames) and reports the SFDR (stretch row sfdr, limit 66 dB) and
   the model's own gain, offset and INL from the same run (row model_gain
   holds its gain to the specification's 3.976 to 4.024 at every corner).
+  The quadratic and cubic terms sit near the fit's own noise (a few uV of
+  harmonic at tt), so sfdr_db is a bound: the SFDR with both terms moved
+  two standard errors away from zero; sfdr_fit_db, with the fitted terms,
+  is printed beside it.
+- The agree bench runs at typical only, and with VDD flat: the supply
+  terms, the held modes and the test bus are checked by the logic bench
+  against the model's own equations, not against transistors.
 
 ## 9. The sequencer's modes and the test bus
 
@@ -512,11 +542,11 @@ What it is good for, and what it is not:
 
 Power the stage as in section 5 (the test may also run at 1.62 and 1.98 V).
 Force VIN and VREF from sources whose values you measure at the pins, run the
-16 MHz clock, and release rst_n. Read VOUT with the channel's own SAR ADC
-(its codes, converted to volts with the ADC's own gain and offset from its
-test); read ATB with a DC voltmeter. In normal mode ATB(VOUT) is of no use
-to a DC meter (VOUT is at VCM for half of each frame), and loading VOUT
-through the bus disturbs the stage: read normal mode through the ADC only.
+16 MHz clock, and release rst_n after three clocks or more. Read VOUT with
+the channel's own SAR ADC (its codes, converted to volts with the ADC's own
+gain and offset from its test); read ATB with a DC voltmeter. In normal mode
+the bus gates stay open whatever tsel says (section 9): read normal mode
+through the ADC only.
 
 ### 10.2 Gain and offset (normal mode, two input levels)
 
@@ -543,44 +573,53 @@ guard bands. The test takes about 0.3 ms.
 
 ### 10.3 Raw offset in azhold, through the test bus
 
-1. mode = 01. The stage is held in auto-zero from a frame boundary at most
-   a frame and two clocks later (section 4.3): VOUT = VCM + Vos_raw.
+1. mode = 01. The stage is held in auto-zero from the next frame boundary
+   (section 4.3): VOUT = VCM + Vos_raw.
 2. tsel = 01 (ATB = VOUT). Wait for the bus to settle, then read ATB:
    V_A.
 3. tsel = 11 (ATB = INP). Wait, then read ATB: V_B.
 4. Vos_raw = V_A - V_B.
 
+Read VOUT first: the op-amp charges the bus from 0 V, and INP then moves it
+only by the offset. The other order charges the bus through INP's
+9 to 13 kOhm, which is slower.
+
 **The load rule.** INP is VCM, the output of the VCM buffer, and its DC
 output resistance is 9.3 to 12.5 kOhm over the corners (headroom bench,
-rout_inp_ohm, CI run at ee6023c, schematic). A load that draws I from INP
-moves it by I times that resistance, and the shift reads as offset. Your
-meter and everything on the bus must draw **under about 8 nA** from INP (a
-DC input resistance **above about 150 MOhm** at VCM up to 1.12 V): then INP
-moves by less than 0.1 mV. A 1 GOhm meter draws about 1.1 nA. Read VOUT and
-INP with the same meter and range, so its own offset cancels in V_A - V_B.
+rout_inp_ohm, schematic; the run of section 6). A load that draws I from
+INP moves it by I times that resistance, and the shift reads as offset.
+Your meter and everything on the bus must draw **under about 8 nA** from
+INP (a DC input resistance **above about 150 MOhm** at VCM up to 1.12 V):
+then INP moves by less than 0.1 mV. Read VOUT and INP with the same meter
+and range, so its own offset cancels in V_A - V_B.
 
-**Waiting.** The bus settles through the closed gate and INP's 9 to 13 kOhm
-into the bus's capacitance; with 50 pF of bus and probe that is a time
-constant near 1 us if the gate adds a few kOhm (an estimate, not simulated).
-Waiting 100 us after each tsel change and integrating the reading over a
-whole number of frames leaves a wide margin. The bench that reads ATB
-through the mux with the tester's load (azhold_atb_read in signoff/pending)
-is not yet run.
+**What the azhold bench shows** with a 1 GOhm meter beside 50 pF of bus and
+probe on ATB, through the test mux, at every corner (rows
+azhold_read_error and azhold_tester_error, section 6): the bus reads
+V(OUT) - V(INP) to better than 1 uV, and the whole procedure reads the
+op-amp's own offset to within +9 to +11 uV (INP sags by that under the
+meter while it is read). The bus settles to 10 uV within 2.5 us of TE1
+closing and 3.8 us of TE3 closing (the slowest corner, ss_hot). Wait
+100 us after each tsel change and average over a whole number of frames:
+a wide margin.
 
 ### 10.4 Follower check (mode 10)
 
-1. mode = 10: from a frame boundary (section 4.3) FOL is high, SP puts VIN
-   on INP, and VOUT = VIN + Vos.
+1. mode = 10: from the next frame boundary (section 4.3) FOL is high, SP
+   puts VIN on INP, and VOUT = VIN + Vos.
 2. For VIN = 0.8, 0.9 and 1.0 V, read VOUT (the ADC, or ATB with tsel = 01
    and the load rule above): V_k.
 3. Check V_k - VIN_k against the limit of section 10.5, and that V_k follows
    VIN_k with a slope of about 1.
 
 The check shows that the op-amp drives VOUT over its range in unity
-feedback and that INP reaches VIN through SP. The follower bench on
-transistors (review R15, fresh review F6: the tail's margin and S3's
-resistance at VIN = 0.8 V, ss_cold) is not yet run, so its limit is
-provisional.
+feedback and that INP reaches VIN through SP. The follower bench (row
+follower_error, without mismatch) gives VOUT - VIN of 0.71 to 1.43 mV over
+the corners and the three inputs: the op-amp's own offset (0.80 to
+1.43 mV in the azhold bench at the same corners) with the follower's own
+part under 0.1 mV. The tail keeps at least 40 mV of drain margin at
+VIN = 0.8 V (headroom bench, row follower_headroom). Leaving follower mode
+for normal, the sequencer puts one azhold frame between (section 4.3).
 
 ### 10.5 The limits a tester applies
 
@@ -601,10 +640,13 @@ How each limit is derived from the rows:
   broken input pair, a stuck switch), not a specification: the mean of the
   run's mismatch samples plus and minus 4.5 standard deviations, rounded
   outward to 0.1 mV.
-- **Follower** (no row yet): the raw-offset screen, widened on the low side
-  by the finite-gain error VIN / A0 at VIN = 1.0 V with the dc_gain row's
-  least A0. Provisional until the follower bench runs; it does not cover the
-  offset's change with INP's level from VCM to VIN.
+- **Follower** (row follower_error, without mismatch): the raw-offset
+  screen, widened by 0.1 mV each side for the follower's own part (INP's
+  level from VCM to VIN and the finite gain, under 0.1 mV beside the raw
+  offset in the follower and azhold benches). That part was simulated
+  without mismatch only: its spread with mismatch (the pair's random
+  common-mode rejection over INP's 0.17 to 0.32 V move) is not simulated,
+  and the screen's 4.5 standard deviations are what cover it.
 - **Supply current** (row supply_current): the row's limit, at tt only.
 
 The table is generated from the same run folders as section 6:
@@ -630,24 +672,14 @@ Inputs, from CI run at ee6023c, 2026-12-25: input noise of one held sample at mo
 **Estimated.** The input-noise row is an estimate, and a stretch row: .noise
 in each phase with the sources present in both phases weighted by their two
 samples 500 ns apart (README, "Noise estimate"). It gives 303 to 447 uVrms
-(CI run at ee6023c) against the stretch bound of 150 uVrms: missed. Its
+(the run of section 6) against the stretch bound of 150 uVrms: missed. Its
 main parts are the op-amp's noise sampled in AZ above 1 MHz and the bias
 and VCM path (notes/failures.md, entry 18). The tester's guard bands in
 10.5 lean on it.
 
-**Not met or not built** (signoff/pending and notes/failures.md, CI run at
-ee6023c):
+**Not met** (signoff/pending and notes/failures.md; figures from the run of
+section 6 unless named):
 
-- the real-number model and its agreement row, and the SFDR stretch row on
-  it: not built;
-- the sequencer's self-checking bench (row logic_bench) and its OpenROAD
-  flow (setup and hold slack, violations): not built; the sequencer's
-  timing at 16 MHz is not signed off;
-- the modes on transistors: no bench of the run exercises azhold, follower,
-  reserved, a mode change, a reset in mid-frame or the test bus (review
-  R15, second review S1, fresh review F6 and F7, among them SP's two halves
-  switching together on FOL); the tester's procedure in sections 10.3 and
-  10.4 rests on the RTL and on analysis until they run;
 - the op-amp's DC gain at ff, 85 C, 1.62 V with OUT at 1.3 V: 62.7 dB
   against 66 dB (row dc_gain_ff_low_supply; entry 17); the five corners
   hold (67.0 dB least);
@@ -656,8 +688,9 @@ ee6023c):
   2.1 fF short, and the gain rows hold on the extracted core;
 - the PSRR row holds with 0.03 dB to spare at ss_cold (40.03 dB), and is
   missed at a crossing that no row can name, ss at -40 C with low resistors
-  and capacitors: 39.3 dB (entry 19, "Crossings"); the plan's 46 dB budget
-  is not reached.
+  and capacitors: 39.3 dB (entry 19, "Crossings", a run on 2026-12-25); the
+  plan's 46 dB budget is not reached;
+- the noise stretch row (above).
 
 **Not covered by any row:**
 
@@ -674,8 +707,15 @@ ee6023c):
 - the supply is clean but for the PSRR row's single 100 kHz tone: no
   ground bounce, no substrate or coupling noise from the digital logic
   beside the stage;
-- leakage of the test mux onto VOUT and INP at the hot corners with the
-  bus loaded, and the bus load's effect on the held loop;
+- the test bus loaded while the stage runs in normal mode (the gates are
+  open then; their leakage onto VOUT with a load on the bus is not
+  simulated); the azhold bench loads it in azhold only;
+- resets in the middle of a frame on transistors: the logic bench covers
+  them in zero-delay simulation, where the order "AMP falls before AZ
+  rises" (section 4.4) cannot show; mode changes at VIN other than 0.8 V;
+- the model's supply coupling at frequencies other than 100 kHz (section 8);
+- mismatch beyond CI's 20 samples a corner: `make mc` runs 100 a corner
+  outside CI, recorded in doc/offset_mc.md;
 - operation outside 1.62 to 1.98 V or -40 to 85 C, a bias current other
   than 10 uA from 20 MOhm, ageing, ESD and the pads.
 

@@ -243,6 +243,30 @@ cells. Figures without mismatch unless said.
     frames, so the first AMP moves the 2 pF by 0.59 V where a steady frame
     starts near its final value.
 
+26. **The model took VIN as S1 opened; the stage takes it as S3 opens**, 31 ns
+    earlier (found in the design review of this step). With bottom-plate
+    sampling the charge on X is fixed when AZE falls: a VIN step between the
+    two falls gave 0.901018 V held on transistors and 0.940995 V in the
+    model (tt, a scratch run of the review, 2026-12-25). No bench moved VIN
+    in that window. Fix: the model, its drivers and the characterisation
+    take VIN at AZE's fall; the agree bench adds two frames that move VIN
+    there (row model_sampling_instant: 0.21 mV, the transistors' own
+    disturbance from X moving while it floats; agree bench at tt,
+    2026-12-25).
+27. **The model counted the stage's settling twice** (the same review). The
+    gain, offset and nonlinearity were fitted to held outputs, which carry
+    the stage's settling at the hold, and the model then added its own
+    single-time-constant residual: agree read 0.156 mV at tt, and the
+    added term spanned -0.16 to +0.33 mV at ss_hot. A pass that fitted the
+    static terms to the held outputs less the model's residual made it
+    worse (fit residual 25 uV against 6): the hold lies far down the tail,
+    where the fitted time constant (42 ns falling, 56 ns rising) puts the
+    residual anywhere within a factor of ten. Fix: the model's sampler
+    holds the AMP target; the settling terms shape VOUT before the hold.
+    Agree: 0.017 mV at tt (2026-12-25). The quadratic and cubic terms are
+    fitted over 13 levels from 0.801 to 0.999 V with their standard errors,
+    and the SFDR row reads a bound with both moved two standard errors.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

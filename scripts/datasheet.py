@@ -97,6 +97,8 @@ def fmt(value, unit):
     d = DECIMALS.get(unit)
     if d is None:
         return f"{value:.4g}"
+    if value != 0 and abs(value) < 10.0 ** (2 - d):
+        return f"{value:.3g}"           # small beside the unit's usual step
     s = f"{value:.{d}f}"
     return "0" + s[2:] if s.startswith("-0") and float(s) == 0 else s
 
@@ -270,6 +272,8 @@ class Run:
                         mt = re.match(r"\*\s+(\S+), extracted by", line)
                         if mt:
                             cells.add(mt.group(1))
+        if bench == "flow":
+            return "gate level (sky130hd, routed)"
         if found:
             return ("extracted: " + ", ".join(sorted(cells))) if cells \
                 else "schematic"

@@ -64,9 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (mc.CharError, m.MeasureError, subprocess.CalledProcessError,
-            KeyError) as exc:
-        print(f"measurement refused: {exc}")
-        raise SystemExit(1)
+    mc.command(main)

@@ -9,13 +9,15 @@ extracted), with the stage's own wiring (spice/sickle.spice), the phase frame
 read from the project at run time, so that they stay the benches' own.
 
 The characterisation transient (normal mode, 23 framed frames):
-  frames 1 to 13  VIN = 0.90, 0.999, 0.801, 0.96, 0.84, 0.93, 0.87, 0.98,
-                  0.82, 0.95, 0.86, 0.91, 0.885 V: gain, residual offset
+  frames 1 to 13  VIN = 0.90, 0.801, 0.999, 0.84, 0.96, 0.87, 0.93, 0.82,
+                  0.98, 0.86, 0.95, 0.885, 0.91 V: gain, residual offset
                   and output nonlinearity from the held outputs (the cubic
                   fit's standard errors are printed); slew rate and settling
-                  time constant from the 0.79 V fall of frame 3 and the
-                  0.64 V rise of frame 4; raw offset, VCM and NB in count 5
-                  of frame 13
+                  time constant from frame 2's fall to 0.5 V and frame 3's
+                  rise to 1.3 V (each AMP move starts near the AZ level,
+                  VCM + Vos, pulled towards the sampler's last value: a
+                  rise that ends near VCM would leave no tail to fit); raw
+                  offset, VCM and NB in count 5 of frame 13
   frames 14 to 23 VIN = VREF, and the specification's supply tone on VDD
                   (25 mV, 100 kHz; the source resistance is the gain and
                   offset benches' 1 mOhm, and the tone at the pin is what
@@ -62,9 +64,9 @@ VREF = 0.9
 TF0 = 1e-6                     # count 0 of the first frame (seq_frame)
 TFRAME = 1e-6
 TCLK = 62.5e-9
-LEVELS = (0.90, 0.999, 0.801, 0.96, 0.84, 0.93, 0.87, 0.98, 0.82, 0.95,
-          0.86, 0.91, 0.885)
-SETTLE_FRAMES = (2, 3)         # the 0.79 V fall and the 0.64 V rise
+LEVELS = (0.90, 0.801, 0.999, 0.84, 0.96, 0.87, 0.93, 0.82, 0.98, 0.86,
+          0.95, 0.885, 0.91)
+SETTLE_FRAMES = (1, 2)         # the fall to 0.5 V, the rise to 1.3 V from it
 VRIP = 0.025                   # supply tone, V (the psrr bench's)
 FTONE = 100e3
 TONE_FRAMES = 10
@@ -229,17 +231,18 @@ def _settle_fit(tab, fr, vt, vprev, vaz):
     k = np.searchsorted(tt, 3e-9)
     share = float((vv[k] - vaz) / (vprev - vaz)) if abs(vprev - vaz) > 0.05 \
         else 0.0
-    # linear tail: |e| from 10 mV down to 0.3 mV, after the slewing
+    # linear tail: the points after the last one 10 mV or more from the end
+    # that are still 0.3 mV or more from it (a ring that crosses the end
+    # only drops the points near the crossing)
     ae = np.abs(e)
     last_big = np.nonzero(ae > 0.010)[0]
     if not len(last_big):
         raise CharError("the AMP move is never 10 mV from its end")
     i0 = last_big[-1] + 1
-    tail = np.nonzero(ae[i0:] < 3e-4)[0]
-    i1 = i0 + (tail[0] if len(tail) else len(ae) - i0)
-    if i1 - i0 < 10:
+    sel_t = np.nonzero(ae[i0:] > 3e-4)[0] + i0
+    if len(sel_t) < 10:
         raise CharError("too few points in the linear settling tail")
-    slope, _ = np.polyfit(tt[i0:i1], np.log(ae[i0:i1]), 1)
+    slope, _ = np.polyfit(tt[sel_t], np.log(ae[sel_t]), 1)
     if slope >= 0:
         raise CharError("the settling tail does not decay")
     tau = -1.0 / slope
@@ -358,9 +361,16 @@ def main():
         m.emit(k, v)
 
 
-if __name__ == "__main__":
+def command(main):
+    """Run a command bench's main(); a refused measurement exits 1, saying
+    why, and prints no figure after it."""
     try:
         main()
-    except (CharError, m.MeasureError) as exc:
-        print(f"characterisation refused: {exc}")
+    except (CharError, m.MeasureError, subprocess.CalledProcessError,
+            KeyError, OSError) as exc:
+        print(f"measurement refused: {exc}")
         raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    command(main)

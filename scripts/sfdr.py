@@ -18,7 +18,6 @@ periods in FRAMES frames of 1 us, and prints from the held outputs
 and the characterised parameters that a designer checks beside them.
 """
 import os
-import subprocess
 
 import agree
 import model_char as mc
@@ -64,9 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (mc.CharError, m.MeasureError, subprocess.CalledProcessError,
-            KeyError) as exc:
-        print(f"measurement refused: {exc}")
-        raise SystemExit(1)
+    mc.command(main)

@@ -472,7 +472,7 @@ other cells from their schematics) at the corner you name. It runs
 thirteen VIN levels (0.801 to 0.999 V) for the gain, offset and the
 quadratic and cubic terms (their standard errors are written beside them),
 reads the raw offset, VCM and NB in AZ and the slew rate and time constant
-from a 0.79 V fall and a 0.64 V rise of the output, and fits the supply
+from the output's fall to 0.5 V and its rise to 1.3 V, and fits the supply
 terms on the specification's tone (25 mV at 100 kHz). Every bench that
 runs the model characterises first, in its own run folder; you can do the
 same with `signoff sim signoff/sickle.toml sfdr --corner CORNER` and take

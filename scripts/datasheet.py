@@ -944,7 +944,7 @@ def tester_section(runs, label):
         lo, hi = ro.get("min", -ro["max"]), ro["max"]
         out.append(f"| residual offset, normal mode, from VIN = {VIN_LO} and "
                    f"{VIN_HI} V | offset, {lo:g} to {hi:g} mV | {fmt(min(off), 'mV')} to {fmt(max(off), 'mV')} mV "
-                   f"({len(off)} samples) | {1e3 * g_off:.0f} uV | "
+                   f"({len(off)} sample runs over the five corners) | {1e3 * g_off:.0f} uV | "
                    f"{lo + g_off:.2f} to {hi - g_off:.2f} mV |")
     else:
         out.append("| residual offset | offset | no figure | | not derived |")
@@ -963,7 +963,7 @@ def tester_section(runs, label):
         out.append(f"| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, "
                    f"none (printed) | {fmt(min(raw), 'mV')} to "
                    f"{fmt(max(raw), 'mV')} mV, mean {mu:.2f}, standard "
-                   f"deviation {sd:.2f} ({len(raw)} samples) | a screen, not "
+                   f"deviation {sd:.2f} ({len(raw)} sample runs over the five corners) | a screen, not "
                    f"a specification: mean +- {K_SCREEN:g} standard "
                    f"deviations | {lo:.1f} to {hi:.1f} mV |")
         fol, _ = vals("follower_error")

@@ -26,14 +26,16 @@ OPEN means that everything that failed is on the pending list.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of main at commit ee6023c on
-2026-12-25 (17.5 minutes on 8 cores; SIGNOFF PASS for the drawn core and
+Figures from `.ci/run` in a clean clone of main at commit f79859e on
+2026-12-25 (22.0 minutes on 8 cores; SIGNOFF PASS for the drawn core and
 the operating points, SIGNOFF OPEN for the stage with everything failed in
 signoff/pending). "Extracted" means the stage's benches with the drawn core
 extracted (capacitance only) and the other cells (switches, capacitors, test
 mux) from their schematics; "schematic" means the whole stage from its
 schematics. The offset rows have 20 fixed-seed mismatch samples at each of
-the five corners. "Worst" is the figure nearest its limit.
+the five corners. "Worst" is the figure nearest its limit. The datasheet
+(doc/datasheet.md, section 6) has every row at every corner, generated from
+the same run.
 
 | row | limit | worst (where) | range over the runs | netlist | state |
 |---|---|---|---|---|---|
@@ -45,10 +47,12 @@ the five corners. "Worst" is the figure nearest its limit.
 | op-amp DC gain | at least 66 dB | 67.0 dB (ss_hot) | 67.0 to 74.9 dB | extracted | met |
 | PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 40.03 dB (ss_cold) | 40.03 to 41.64 dB | extracted | met, 0.03 dB to spare (notes, entry 19) |
 | supply current, tt | at most 650 uA | 369.5 uA | | extracted | met |
+| model agreement, 20 steps, tt | at most 2 mV | 0.016 mV | | model against extracted | met |
 | start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.00 mV | 0.00 mV at every corner | extracted | met |
-| model agreement | at most 2 mV | | | | model not built (pending) |
-| logic bench, flow slacks and violations | 0 failures, slack >= 0, 0 violations | | | | not built (pending) |
-| SFDR on the model (stretch) | at least 66 dB | | | | model not built (pending) |
+| logic bench (sequencer around the model) | 0 failures | 0 of 38,193 checks | | Icarus | met |
+| flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | 2.431 ns setup, 0.143 ns hold | | routed, sky130hd | met |
+| flow: routing DRC and antenna violations | 0 | 0 | | routed, sky130hd | met |
+| SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 77.2 dB (ss_hot) | 77.2 to 95.5 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
 | input noise, estimate (stretch) | at most 150 uVrms | 447 uVrms (ff_hot) | 303 to 447 uVrms | extracted | missed (pending) |
 | offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | +0.48 mV (ss_cold, 0.1 ns) | 0.00 to +0.48 mV | extracted | met |
 | offset at 1.62 and 1.98 V (own row) | -1.5 to 1.5 mV | +0.27 mV (tt, 1.62 V) | 0.00 to +0.27 mV (tt, ff_hot, ff_cold) | extracted | met |
@@ -57,11 +61,30 @@ the five corners. "Worst" is the figure nearest its limit.
 | VCM buffer's phase margin (own row) | at least 60 deg | 84.4 deg (ss_hot) | 84.4 to 84.8 deg | extracted | met |
 | VDD to INP rejection at 100 kHz (own row) | at least 50 dB | 51.0 dB (ss_hot) | 51.0 to 54.7 dB | extracted | met |
 | X-to-OUT capacitance, review R8 (own row) | at most 0.4 fF | 2.08 fF | | extracted | missed (pending); taken out of the gain by Cf |
+| follower: VOUT - VIN at VIN 0.8, 0.9, 1.0 V (own row) | -2 to 2 mV | +1.43 mV (ff_hot) | +0.71 to +1.43 mV | extracted | met |
+| azhold: ATB(VOUT) - ATB(INP) against the nodes, 1 GOhm and 50 pF (own row) | -0.05 to 0.05 mV | -0.6 uV (ss_hot) | -0.6 to 0.0 uV | extracted | met |
+| azhold: the reading against the op-amp's offset (own row) | -0.1 to 0.1 mV | +11.2 uV (ss_hot) | +9.2 to +11.2 uV | extracted | met |
+| first normal frame after a mode change (own row) | -0.1 to 0.1 mV | -0.070 mV (ss_hot) | -0.070 to +0.001 mV | extracted | met |
+| model's gain (own row) | 3.976 to 4.024 | 3.9865 (ff_hot) | 3.9865 to 3.9952 | model | met |
+| model agreement, the plan's aim (own row) | at most 0.5 mV | 0.016 mV (tt) | | model against extracted | met |
+| model, VIN moved between S3's and S1's opening (own row) | at most 0.5 mV | 0.21 mV (tt) | | model against extracted | met |
 | S3 on-resistance (own row, sickle_op) | at most 700 Ohm | 654 Ohm (ss_hot) | 534 to 654 Ohm | schematic | met |
 | op-amp saturation margin (own row, sickle_op) | at least 100 mV | 133 mV (ss_hot, M6 at OUT 1.3 V) | 133 to 267 mV | schematic | met |
 | VCM buffer saturation margin (own row, sickle_op) | at least 50 mV | 77 mV (ss_cold) | 77 to 144 mV | schematic | met |
+| follower saturation margin, VIN 0.8 and 1.0 V (own row, sickle_op) | at least 20 mV | 40.6 mV (ss_hot, the tail at VIN 0.8 V) | 40.6 to 85.8 mV | schematic | met |
 | core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 61.6 deg (ff_hot) | 61.6 to 69.9 deg (tt, ss_cold, ff_hot) | extracted | met |
 | core alone: Magic DRC, netgen LVS (sickle_core) | zero errors, a match | | | drawn | met |
+
+Faults planted in copies, each caught (the same run): S3's dummy on the
+main drive (row offset_supply_ends, -30.3 mV), Cf drawn without the X-to-OUT
+capacitance (rows gain, 3.9543, and model_gain, 3.9546), the non-overlap
+clock between AZ and AMP cut out (row logic_bench, 68 failures), the model
+on the ideal transfer (row model_agreement_aim, 1.71 mV), and a swapped
+pair-finger drain in the drawn core (LVS, signoff/sickle_core.toml).
+
+The long mismatch run, `make mc` (100 fixed-seed samples at each corner,
+outside CI, doc/offset_mc.md): residual offset -0.50 to +0.93 mV, none of
+500 outside 1.5 mV; sigma 0.16 to 0.21 mV by corner.
 
 The crossings that the specification's ranges allow (the supply ends of the
 five corners, ff at 1.62 V, ss at -40 C on 1.98 V, and ss and ff with the
@@ -153,6 +176,8 @@ impedances (benches/open_fixture.spice).
 | SAR sampler | 100 Ohm switch on SMP, 2 pF holding its last sample |
 | phase edges | 200 ps (also 0.1 and 1 ns: row offset_edge_rate) |
 | test bus load, azhold reads of INP | INP's DC output resistance is 9 to 13 kOhm (headroom bench, rout_inp_ohm): a load drawing under ~ 8 nA (above ~ 150 MOhm at VCM up to 1.12 V) moves it by less than 0.1 mV |
+| tester's meter on ATB (azhold bench) | 1 GOhm beside 50 pF of bus and probe |
+| mode pins, rst_n | set before rst_n rises; rst_n low for three clocks or more (the mode synchroniser fills then) |
 
 ## Noise estimate
 

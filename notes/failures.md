@@ -267,6 +267,17 @@ cells. Figures without mismatch unless said.
     fitted over 13 levels from 0.801 to 0.999 V with their standard errors,
     and the SFDR row reads a bound with both moved two standard errors.
 
+28. **The characterisation refused a corner: "too few points in the linear
+    settling tail"** (sfdr bench at ss_cold in the fault check's copy with
+    Cf drawn 250 fF, CI run at 54bab0c). The rise it fitted, to 1.14 V,
+    ended 0.02 V from the AZ level (1.12 V at ss_cold), so the move was a
+    small overshoot and its tail crossed the end within a few points. Fix:
+    the settling is fitted on the fall to 0.5 V and the rise to 1.3 V from
+    it, and the tail takes every point after the last 10 mV one that is
+    still 0.3 mV off; the time constant is now 45 to 47 ns at tt, ss_hot
+    and ss_cold (it read 9.5 to 93 ns for that rise), and the copy's model
+    gain row fails as it should (3.9638 at ss_cold; signoff sim, 2026-12-25).
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

@@ -104,7 +104,7 @@ The sequencer (rtl/sickle_seq.sv), in the 1.8 V logic beside the stage:
 | clk | in | 16 MHz (62.5 ns), 50 % duty |
 | rst_n | in | asynchronous assert, synchronised release (section 4.4) |
 | mode[1:0] | in | 00 normal, 01 azhold, 10 follower, 11 reserved (as azhold); asynchronous to clk, synchronised inside |
-| tsel[1:0] | in | 00 open, 01 VOUT, 10 NB, 11 INP onto ATB; asynchronous to clk, synchronised inside |
+| tsel[1:0] | in | 00 open, 01 VOUT, 10 NB, 11 INP onto ATB, in the held modes only; asynchronous to clk, synchronised inside |
 | az, aze, amp | out | to the stage's AZ, AZE, AMP |
 | smp | out | to your SAR sampler's track switch: tracks while high, holds on its fall |
 | fol | out | to the stage's FOL |
@@ -236,7 +236,8 @@ small-signal benches use the same source impedances
 | SAR sampler | 2 pF through a 100 Ohm switch on SMP, holding its last sample between conversions |
 | clock | 16 MHz, frames of 1 us |
 | phase edges | 200 ps (0.1 and 1 ns in row offset_edge_rate) |
-| test bus | open (TE1 to TE3 low) in every row |
+| test bus | open (TE1 to TE3 low) in every row but the azhold bench's, which loads ATB with 1 GOhm and 50 pF |
+| mode pins, rst_n | set before rst_n rises; rst_n low for three clocks or more |
 
 What follows for your chip:
 
@@ -249,8 +250,8 @@ What follows for your chip:
   the pin behind 100 Ohm.
 - **Load on VOUT**: the phase-margin row is for 2 pF; the stage's own wiring
   adds about 30 fF (its estimate in spice/sickle.spice). Do not load VOUT
-  further, and keep tsel at 00 in normal operation (no row covers a loaded
-  test bus in normal mode).
+  further. The bus gates stay open in normal mode whatever tsel says
+  (section 9), so the test bus does not load VOUT there.
 - **X**, the summing node, is inside the stage between the capacitors and the
   core. Each femtofarad from X to OUT adds to Cf (-0.4 % of gain per fF,
   design review R8); the stage's estimate is 8 fF from X to VSS. If you draw
@@ -768,6 +769,7 @@ section 6 unless named):
 - README.md, sections "Results", "Conditions the figures assume" and
   "Noise estimate".
 - doc/design_review.rst, the design review table: cases R1 to R15, S1, C1 to
-  C11, F1 to F8.
-- notes/failures.md, entries 17 to 21 and "Crossings".
-- signoff/pending, the project's list of what is not met or not built.
+  C11, F1 to F8, M1 to M10.
+- notes/failures.md, entries 17 to 28 and "Crossings".
+- doc/offset_mc.md, the summary of `make mc`.
+- signoff/pending, the project's list of what is not met.

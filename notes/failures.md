@@ -300,3 +300,19 @@ which runs on the schematic): offset 0.00 to 0.44 mV; gain 3.9845 to
 missed, entry 19) to 43.2 dB; VCM buffer 84.4 deg; start-up 0.00 mV. The
 passive crossings cannot be rows (res and cap are a corner's, not
 parameters that `at` sets); they stand here.
+
+The mode benches (follower, azhold, modes) were run the same way after the
+model and modes step: at the supply ends of the five corners (`signoff sim
+signoff/sickle.toml follower modes azhold --at vdd=1.62,1.98`, extracted
+core, commit da126d8, 2026-12-25) and at the passive crossings ss at -40 C
+with low resistors and capacitors and ff at 85 C with high ones (a scratch
+configuration with those corners, the same day). Follower: VOUT - VIN 0.71
+to 1.43 mV, the tail's drain at least 0.157 V (ss_cold, 1.98 V, VIN 0.8 V).
+Mode changes: the first normal frame -0.070 to +0.001 mV from steady. Azhold:
+the bus against the nodes within 0.6 uV and the procedure within +9 to
++12 uV of the op-amp's offset at the supply ends and at ff, 85 C with high
+passives. At ss, -40 C with low passives the azhold bench refused its INP
+read: the bus still moved 14.9 uV a frame at 11 us. The same deck run to
+30 us (ngspice, 1 ns steps) shows ATB - INP at -5.7 uV at 11.5 us and
+-6.19 uV from 14 us on, 8 us after TE3 closes: settled well inside the
+tester's 100 us wait (datasheet, section 10.3); a crossing, not a row.

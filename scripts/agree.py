@@ -62,7 +62,10 @@ def transistor_held(path):
 
 
 def compile_model(run_dir):
+    """tb_model with the model and the sequencer, once a run folder."""
     vvp = os.path.join(run_dir, "tb_model.vvp")
+    if os.path.exists(vvp):
+        return vvp
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_model", "-o", vvp,
                     "tb/tb_model.sv", "model/sickle_model.sv",
                     "rtl/sickle_seq.sv"], check=True)

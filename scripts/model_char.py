@@ -210,14 +210,6 @@ def read(path):
     return tab, frs
 
 
-def _mean(tab, node, t0, t1):
-    t = tab["time"]
-    sel = (t >= t0) & (t <= t1)
-    if sel.sum() < 3:
-        raise CharError(f"too few points to average {node}")
-    return float(np.trapezoid(tab[node][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-
-
 def _settle_fit(tab, fr, vt, vprev, vaz):
     """Slew rate, time constant and start share from one AMP move."""
     t = tab["time"]
@@ -285,8 +277,8 @@ def fit(tab, frs):
     fl = fr[n - 1]
     w0, w1 = fl["az_r"] + 5 * TCLK, fl["az_r"] + 6 * TCLK
     p["vos_raw"] = 1e-3 * m.raw_offset_mv(tab, fl)
-    p["vcm"] = _mean(tab, "inp", w0, w1)
-    p["vnb"] = _mean(tab, "nb", w0, w1)
+    p["vcm"] = m.mean_over(tab, "inp", w0, w1)
+    p["vnb"] = m.mean_over(tab, "nb", w0, w1)
     vaz = p["vcm"] + p["vos_raw"]
 
     def target(k, q):

@@ -30,7 +30,6 @@ import os
 import numpy as np
 
 import sickle_meas as m
-from post_modes import mean_over, mode_frames
 
 DRIFT_MAX_UV = 10.0      # a fifth of the proposed 50 uV bound on read_err
 SETTLE_BAND_UV = 10.0
@@ -65,7 +64,7 @@ def measure(path):
                                    "inp"))
     vdd = float(np.max(tab["az"]))
     thr = vdd / 2.0
-    frs = mode_frames(tab, vdd)
+    frs = m.mode_frames(tab, vdd)
     bad = [fr["t0"] for fr in frs if fr["mode"] != "azhold"]
     if bad:
         raise m.MeasureError("frames at " + ", ".join(f"{x:.4g}" for x in bad)
@@ -79,8 +78,8 @@ def measure(path):
                              "broken before made")
     f_out = last_frames(frs, *w1)
     f_inp = last_frames(frs, *w3)
-    atb_out = [mean_over(tab, "atb", *w) for w in f_out]
-    atb_inp = [mean_over(tab, "atb", *w) for w in f_inp]
+    atb_out = [m.mean_over(tab, "atb", *w) for w in f_out]
+    atb_inp = [m.mean_over(tab, "atb", *w) for w in f_inp]
     drift = 1e6 * max(abs(atb_out[1] - atb_out[0]),
                       abs(atb_inp[1] - atb_inp[0]))
     if drift > DRIFT_MAX_UV:
@@ -88,9 +87,9 @@ def measure(path):
                              f"to the next at a read: not settled")
     settle = [1e6 * settle_after(tab, (w[0], f[1][1]), a[1])
               for w, f, a in ((w1, f_out, atb_out), (w3, f_inp, atb_inp))]
-    out_node = mean_over(tab, "vout", *f_out[1])
-    inp_node = mean_over(tab, "inp", *f_inp[1])
-    vos_node = mean_over(tab, "vout", *f_inp[1]) - inp_node
+    out_node = m.mean_over(tab, "vout", *f_out[1])
+    inp_node = m.mean_over(tab, "inp", *f_inp[1])
+    vos_node = m.mean_over(tab, "vout", *f_inp[1]) - inp_node
     atb_raw = atb_out[1] - atb_inp[1]
     node_raw = out_node - inp_node
     return {"atb_vout_v": atb_out[1], "atb_inp_v": atb_inp[1],

@@ -2,7 +2,7 @@
 
 Reads follower.txt from the run folder (written by benches/follower.sp):
 follower mode from reset, VIN fixed. Every frame must be a follower frame
-(post_modes.mode_frames: AZ and AZE held, AMP low, FOL high). The last
+(sickle_meas.mode_frames: AZ and AZE held, AMP low, FOL high). The last
 frame is read; prints:
   fol_err_mv       VOUT - VIN at the node, the mean over the last frame
   fol_err_held_mv  the SAR sampler's held value less VIN, at its hold
@@ -20,7 +20,6 @@ frame is read; prints:
 import os
 
 import sickle_meas as m
-from post_modes import mean_over, mode_frames
 
 DRIFT_MAX_UV = 10.0      # settled, beside the 2 mV bound proposed for the row
 SETTLE_BAND = 0.1e-3     # V, at the output
@@ -29,7 +28,7 @@ SETTLE_BAND = 0.1e-3     # V, at the output
 def measure(path):
     tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp", "fol",
                                    "vout", "samp", "vin", "inp", "tail"))
-    frs = mode_frames(tab)
+    frs = m.mode_frames(tab)
     bad = [fr["t0"] for fr in frs if fr["mode"] != "follower"]
     if bad:
         raise m.MeasureError("frames at " + ", ".join(f"{x:.4g}" for x in bad)
@@ -52,13 +51,13 @@ def measure(path):
     early = t < first["t0"] + 7.5 * m.T_CLK
     settle = m.settle_time(t[early], tab["vout"][early], first["fol_r"],
                            m.held(tab, last), SETTLE_BAND)
-    vout = mean_over(tab, "vout", *w)
-    vin = mean_over(tab, "vin", *w)
+    vout = m.mean_over(tab, "vout", *w)
+    vin = m.mean_over(tab, "vin", *w)
     return {"fol_err_mv": 1e3 * (vout - vin),
             "fol_err_held_mv": 1e3 * (held - vin_h),
             "fol_drift_uv": drift,
-            "fol_inp_err_mv": 1e3 * (mean_over(tab, "inp", *w) - vin),
-            "fol_tail_v": mean_over(tab, "tail", *w),
+            "fol_inp_err_mv": 1e3 * (m.mean_over(tab, "inp", *w) - vin),
+            "fol_tail_v": m.mean_over(tab, "tail", *w),
             "fol_settle_ns": 1e9 * settle}
 
 

@@ -192,6 +192,112 @@ def _check_frame(fr, tclk):
                                f"table says {n}")
 
 
+# Frames of every mode (the mode benches).
+# Edges a frame may carry, in clocks after its start t0 (count 0); az and
+# aze rise at t0 only when the frame before was normal; fol moves only at t0.
+_NORMAL = {"aze_f": 6.5, "az_f": 7.0, "amp_r": 8.0, "smp_r": 8.0,
+           "smp_f": 14.5, "amp_f": 15.0}
+_HELD = {"smp_r": 8.0, "smp_f": 14.5}
+_AT_START = ("az_r", "aze_r", "fol_r", "fol_f")
+
+
+def _edges(tab, thr):
+    t = tab["time"]
+    out = {}
+    for name in ("az", "aze", "amp", "smp", "fol"):
+        if name not in tab:
+            raise MeasureError(f"no phase waveform {name}")
+        out[name + "_r"] = crossings(t, tab[name], thr, True)
+        out[name + "_f"] = crossings(t, tab[name], thr, False)
+    return out
+
+
+def mode_frames(tab, vdd=None, tclk=T_CLK):
+    """Every whole frame from the phases, each with its mode.
+
+    A frame starts at t0 = SMP's rise - 8 clocks and spans 16 clocks. Its
+    edges (those from t0 - 0.25 clock on) must be exactly those of a normal
+    or a held frame at the plan's counts, within 0.15 clock; a held frame
+    has AZ and AZE high and AMP low throughout, and is a follower frame if
+    FOL is high, azhold if low. Anything else is refused. Returns a list of
+    dicts: t0, mode, smp_f and, for a normal frame, its phase edges.
+    """
+    t = tab["time"]
+    if vdd is None:
+        vdd = float(np.max(tab["az"]))
+    thr = vdd / 2.0
+    e = _edges(tab, thr)
+    tol = 0.15 * tclk
+    frame = N_FRAME * tclk
+    out = []
+    for smp_r in e["smp_r"]:
+        t0 = smp_r - 8.0 * tclk
+        if t0 + frame > t[-1]:
+            break                         # the last, unfinished frame
+        lo, hi = t0 - 0.25 * tclk, t0 + frame - 0.25 * tclk
+        got = {k: v[(v >= lo) & (v < hi)] for k, v in e.items()}
+        fr = {"t0": t0}
+        for k, v in got.items():
+            if not len(v):
+                continue
+            if len(v) > 1:
+                raise MeasureError(f"frame at {t0:.4g} s: {k} {len(v)} "
+                                     f"times in one frame")
+            fr[k] = float(v[0])
+        amp_high = np.interp(t0 + 11 * tclk, t, tab["amp"]) > thr
+        mode = "normal" if amp_high else "held"
+        want = _NORMAL if amp_high else _HELD
+        for k, n in want.items():
+            if k not in fr:
+                raise MeasureError(f"{mode} frame at {t0:.4g} s has no "
+                                     f"{k} edge")
+            if abs(fr[k] - t0 - n * tclk) > tol:
+                raise MeasureError(f"frame at {t0:.4g} s: {k} comes "
+                                     f"{(fr[k] - t0) / tclk:.2f} clocks "
+                                     f"after its start, the timing table "
+                                     f"says {n}")
+        for k in fr:
+            if k == "t0" or k in want:
+                continue
+            if k in _AT_START and abs(fr[k] - t0) <= tol:
+                continue
+            raise MeasureError(f"{mode} frame at {t0:.4g} s: a {k} edge "
+                                 f"{(fr[k] - t0) / tclk:.2f} clocks after "
+                                 f"its start does not belong to it")
+        sel = (t > t0 + 0.25 * tclk) & (t < t0 + frame - 0.25 * tclk)
+        fol_high = np.interp(t0 + 11 * tclk, t, tab["fol"]) > thr
+        if amp_high:
+            if fol_high:
+                raise MeasureError(f"normal frame at {t0:.4g} s with FOL "
+                                     f"high")
+        else:
+            if (np.min(tab["az"][sel]) < thr or np.min(tab["aze"][sel]) < thr
+                    or np.max(tab["amp"][sel]) > thr):
+                raise MeasureError(f"held frame at {t0:.4g} s without AZ "
+                                     f"and AZE held, or with AMP")
+            mode = "follower" if fol_high else "azhold"
+        fr["mode"] = mode
+        out.append(fr)
+    if not out:
+        raise MeasureError("no whole frame in the run")
+    for a, b in zip(out, out[1:]):
+        if abs(b["t0"] - a["t0"] - frame) > tol:
+            raise MeasureError(f"frames at {a['t0']:.4g} s and "
+                                 f"{b['t0']:.4g} s are not one frame apart")
+    return out
+
+
+def mean_over(tab, node, t0, t1):
+    """The time average of a node over t0 to t1 (a DC meter's reading)."""
+    t = tab["time"]
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 3:
+        raise MeasureError(f"too few points of {node} in {t0:.4g} to "
+                             f"{t1:.4g} s")
+    return float(np.trapezoid(tab[node][sel], t[sel])
+                 / (t[sel][-1] - t[sel][0]))
+
+
 def held(tab, fr, node="samp", delay=20e-9):
     """The SAR sampler's held value, read `delay` after SMP falls."""
     return value_at(tab["time"], tab[node], fr["smp_f"] + delay)

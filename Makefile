@@ -36,7 +36,7 @@ include rtl/rtl.mk
 include flow/flow.mk
 include doc/datasheet.mk
 
-CONFIGS := sickle_core sickle_op sickle
+CONFIGS := sickle_core sickle_op sickle sickle_cross
 
 signoff: rtl layout
 	@mkdir -p build

@@ -2,7 +2,8 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * AZ held, the loop opened by Tian's probe (benches/open_fixture.spice),
 * whose DC places OUT at 0.5 V and at 1.3 V (review R3, R4). At each, every
 * op-amp device meant to be saturated prints |Vds| - |Vdsat| (mV): the pair
-* M1/M2, mirror M3/M4, tail M5, output M6/M7. (M8 is Rz, in triode by
+* M1/M2, its cascodes MC1/MC2, mirror M3/M4, tail M5, output M6/M7, and
+* Vsg3 - Vsg6 (the procedure's systematic-offset condition; also at VCM). (M8 is Rz, in triode by
 * design; MR6, MR8 are diodes.) scripts/post_headroom.py prints the least.
 * The VCM buffer's devices print the same margin at the first operating
 * point (vcm_margin_*): vcm_headroom_mv is the least.
@@ -52,6 +53,10 @@ let ron_s3 = (v(s3x) - v(s3a)) / 1u
 let ron_s1a = (v(s1ax) - v(s1a)) / 1u
 let ron_s1b = (v(s1bx) - v(s1b)) / 1u
 let ron_s1c = (v(s1cx) - v(s1c)) / 1u
+* the systematic-offset condition of the procedure (references, section
+* 7-1): M4's drain at M3's, i.e. Vsg3 = Vsg6, OUT at VCM here
+let d36 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vgs]))
+echo "vsg36_vcm_mv = $&d36"
 * the VCM buffer's saturated devices, |Vds| - |Vdsat| (mV)
 let mgv = 1000 * (abs(@m.xcore.xb.xma1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xb.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "vcm_margin_ma1_mv = $&mgv"
@@ -92,6 +97,12 @@ echo "margin_050_m4_mv = $&mg_m4"
 echo "margin_050_m5_mv = $&mg_m5"
 echo "margin_050_m6_mv = $&mg_m6"
 echo "margin_050_m7_mv = $&mg_m7"
+let mg_mc1 = 1000 * (abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_mc2 = 1000 * (abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_050_mc1_mv = $&mg_mc1"
+echo "margin_050_mc2_mv = $&mg_mc2"
+let d36 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vgs]))
+echo "vsg36_050_mv = $&d36"
 alter @vprb[dc] = $dp130
 op
 echo "out_130 = $&v(out)"
@@ -109,6 +120,12 @@ echo "margin_130_m4_mv = $&mg_m4"
 echo "margin_130_m5_mv = $&mg_m5"
 echo "margin_130_m6_mv = $&mg_m6"
 echo "margin_130_m7_mv = $&mg_m7"
+let mg_mc1 = 1000 * (abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_mc2 = 1000 * (abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_130_mc1_mv = $&mg_mc1"
+echo "margin_130_mc2_mv = $&mg_mc2"
+let d36 = 1000 * (abs(@m.xcore.xa.xm3.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcore.xa.xm6.msky130_fd_pr__pfet_01v8_lvt[vgs]))
+echo "vsg36_130_mv = $&d36"
 * INP's DC output resistance (the VCM buffer through SP), with 100 nA drawn
 * from INP: the tester's ATB load moves INP by this times its current
 * (second review, case 1)
@@ -145,6 +162,10 @@ echo "margin_f080_m4_mv = $&mg_m4"
 echo "margin_f080_m5_mv = $&mg_m5"
 echo "margin_f080_m6_mv = $&mg_m6"
 echo "margin_f080_m7_mv = $&mg_m7"
+let mg_mc1 = 1000 * (abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_mc2 = 1000 * (abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_f080_mc1_mv = $&mg_mc1"
+echo "margin_f080_mc2_mv = $&mg_mc2"
 alter vin dc = 1.0
 op
 echo "fol_out_100_v = $&v(out)"
@@ -163,6 +184,10 @@ echo "margin_f100_m4_mv = $&mg_m4"
 echo "margin_f100_m5_mv = $&mg_m5"
 echo "margin_f100_m6_mv = $&mg_m6"
 echo "margin_f100_m7_mv = $&mg_m7"
+let mg_mc1 = 1000 * (abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mg_mc2 = 1000 * (abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xa.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_f100_mc1_mv = $&mg_mc1"
+echo "margin_f100_mc2_mv = $&mg_mc2"
 echo sickle_bench_done
 .endc
 .end

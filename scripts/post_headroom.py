@@ -2,12 +2,18 @@
 
 Reads the figures that benches/headroom.sp echoes into run.log
 (margin_<place>_<device>_mv, ron_*_ohm) and prints:
-  headroom_mv  the least |Vds| - |Vdsat| of M1 to M7 over OUT at 0.5 V and
-               1.3 V, with the device and placement that set it
+  headroom_mv  the least |Vds| - |Vdsat| of M1 to M7 and the cascodes
+               MC1, MC2 over OUT at 0.5 V and 1.3 V, with the device and
+               placement that set it
+  vsg36_mv     Vsg3 - Vsg6 with OUT at VCM, the auto-zero phase's own
+               operating point: the procedure's systematic-offset condition
+               (M4's drain at M3's). At OUT 0.5 and 1.3 V the deck prints it
+               too (vsg36_050_mv, vsg36_130_mv): there M6's finite output
+               resistance moves Vsg6, a gain effect, not an offset
   vcm_headroom_mv  the same margin, least over the VCM buffer's devices
   ron_s3_ohm   S3 at VCM (as printed by the deck)
   ron_s1_ohm   S1, the most over VIN 0.8, 0.9 and 1.0 V
-  fol_headroom_mv  the least |Vds| - |Vdsat| of M1 to M7 in follower mode
+  fol_headroom_mv  the least |Vds| - |Vdsat| of M1 to M7, MC1, MC2 in follower mode
                at VIN 0.8 and 1.0 V (review R3), with the device that sets it
   fol_tail_headroom_mv  the tail M5's margin there, the lesser of the two
                (fresh review F6)
@@ -21,7 +27,7 @@ import re
 
 import sickle_meas as m
 
-DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7")
+DEVICES = ("m1", "m2", "mc1", "mc2", "m3", "m4", "m5", "m6", "m7")
 VCM_DEVICES = ("ma1", "ma2", "ma5", "mp1", "mp2", "mc3", "mc4", "mn2", "mp3")
 PLACES = ("050", "130")
 FOL_PLACES = {"f080": 0.8, "f100": 1.0}   # follower mode, VIN
@@ -66,6 +72,9 @@ def main(d):
         if not fig[n] > 0:
             raise m.MeasureError(f"{n} = {fig[n]}: not a resistance")
     m.emit("ron_s1_ohm", max(fig[n] for n in need[-3:]))
+    if "vsg36_vcm_mv" not in fig:
+        raise m.MeasureError("run.log lacks vsg36_vcm_mv")
+    m.emit("vsg36_mv", fig["vsg36_vcm_mv"])
     follower(fig)
 
 

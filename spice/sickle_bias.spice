@@ -1,5 +1,5 @@
 * sickle_bias: bias and VCM of sickle-zero
-.subckt sickle_bias VDD VSS IBIAS NB VCM VCMS
+.subckt sickle_bias VDD VSS IBIAS NB PB VCM VCMS
 * chain: VR = Vgs(MB) + 10 uA x RV ~ 1.04 V, referred to VSS, not to VDD (R2, R13)
 * RF keeps the IBIAS wiring off the filtered VR node
 XRF IBIAS VR VSS sky130_fd_pr__res_high_po w=0.69 l=10

@@ -4,8 +4,8 @@
 .include sickle_s3.spice
 .include sickle_swx.spice
 .subckt sickle_core VDD VSS IBIAS VIN X OUT OUTS NB INP VCM VCMS AZE FOL
-XB   VDD VSS IBIAS NB VCM VCMS sickle_bias
-XA   VDD VSS INP X OUT NB sickle_opamp
+XB   VDD VSS IBIAS NB PB VCM VCMS sickle_bias
+XA   VDD VSS INP X OUT NB PB sickle_opamp
 * S3: OUTS to X on AZE; its follower NFET on FOL
 XS3  OUTS X AZE FOL VDD VSS sickle_s3
 * SP: INP from VCM, or from VIN in follower mode

@@ -14,18 +14,22 @@ import klayout.db as db
 # Layout-only dummies take the size of the device they flank.
 SIZES = {
     # sickle_opamp
-    "opamp.M1": dict(m="nfet_01v8_lvt", L=3.0, wf=7.0, nf=4),
-    "opamp.M2": dict(m="nfet_01v8_lvt", L=3.0, wf=7.0, nf=4),
-    "opamp.M3": dict(m="pfet_01v8_lvt", L=2.0, wf=8.0, nf=4),
-    "opamp.M4": dict(m="pfet_01v8_lvt", L=2.0, wf=8.0, nf=4),
-    "opamp.M5": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=5),
-    "opamp.M6": dict(m="pfet_01v8_lvt", L=1.25, wf=15.0, nf=28),
-    "opamp.M7": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=25),
-    "opamp.M8": dict(m="pfet_01v8_lvt", L=0.5, wf=8.0, nf=11),
-    "opamp.MR6": dict(m="pfet_01v8_lvt", L=1.25, wf=10.0, nf=2),
+    "opamp.M1": dict(m="nfet_01v8_lvt", L=2.0, wf=7.0, nf=4),
+    "opamp.M2": dict(m="nfet_01v8_lvt", L=2.0, wf=7.0, nf=4),
+    "opamp.MC1": dict(m="nfet_01v8_lvt", L=0.5, wf=7.0, nf=4),
+    "opamp.MC2": dict(m="nfet_01v8_lvt", L=0.5, wf=7.0, nf=4),
+    "opamp.MCB": dict(m="nfet_01v8_lvt", L=6.0, wf=1.0, nf=1),
+    "opamp.MCP": dict(m="pfet_01v8", L=2.0, wf=8.0, nf=1),
+    "opamp.M3": dict(m="pfet_01v8_lvt", L=2.0, wf=9.0, nf=8),
+    "opamp.M4": dict(m="pfet_01v8_lvt", L=2.0, wf=9.0, nf=8),
+    "opamp.M5": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=6),
+    "opamp.M6": dict(m="pfet_01v8_lvt", L=1.0, wf=12.0, nf=28),
+    "opamp.M7": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=30),
+    "opamp.M8": dict(m="pfet_01v8_lvt", L=0.5, wf=12.0, nf=8),
+    "opamp.MR6": dict(m="pfet_01v8_lvt", L=1.0, wf=5.6, nf=2),
     "opamp.MR8": dict(m="pfet_01v8_lvt", L=0.5, wf=8.0, nf=2),
     "opamp.MR9": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=1),
-    "opamp.CC": dict(w=24.85, l=24.85, n=2),            # two MIM units
+    "opamp.CC": dict(w=26.78, l=26.78, n=2),            # two MIM units
     # sickle_bias (folded-cascode VCM buffer)
     "bias.MB":  dict(m="nfet_01v8", L=2.0, wf=8.0, nf=1),
     "bias.MC1": dict(m="nfet_01v8", L=20.0, wf=20.0, nf=1),
@@ -76,8 +80,10 @@ SIZES = {
     "s3.TGN":  dict(m="nfet_01v8", L=0.15, wf=2.0, nf=1),
     "s3.TGP":  dict(m="pfet_01v8", L=0.15, wf=2.0, nf=1),
     "s3.MP":   dict(m="pfet_01v8_lvt", L=0.35, wf=8.0, nf=2),
-    "s3.DP":   dict(m="pfet_01v8_lvt", L=0.35, wf=8.0, nf=1, well="VDD"),  # or "X"
+    "s3.DP":   dict(m="pfet_01v8_lvt", L=0.35, wf=8.0, nf=1),
     "s3.MF":   dict(m="nfet_01v8_lvt", L=0.15, wf=4.0, nf=1),
+    "s3.MWS":  dict(m="pfet_01v8", L=0.15, wf=0.42, nf=1),
+    "s3.CW":   dict(m="nfet_01v8", L=20.0, wf=10.0, nf=2),  # two 10 um fingers: W 20 under S3, SPC
     # sickle_core: FOL inverter for SP's VCM half
     "core.IFP": dict(m="pfet_01v8", L=0.15, wf=0.84, nf=1),
     "core.IFN": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),
@@ -284,6 +290,21 @@ class Lay:
         for c in self.chans:
             c.draw()
 
+    def ring(self, xl, xr, y0, y1):
+        """A substrate ring round a row whose end taps stand at xl and xr:
+        the taps run from y0 to y1 + 0.41, and strips of tap and local
+        interconnect at y0 and y1 (no first metal, so the stubs cross them)
+        close it below and above, clear of the gate bars."""
+        for y in (y1, y0):
+            self.box("tap", xl, y, xr + 0.41, y + 0.41)
+            self.box("psdm", xl - 0.125, y - 0.125, xr + 0.535, y + 0.535)
+            self.cuts("licon", 0.17, 0.17, xl + 0.12, y + 0.12, xr + 0.29, y + 0.29)
+            self.box("li", xl + 0.04, y + 0.12, xr + 0.37, y + 0.29)
+        for x in (xl, xr):
+            self.box("tap", x, y0, x + 0.41, y1 + 0.41)
+            self.box("psdm", x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.41 + 0.125)
+            self.box("li", x + 0.12, y0 + 0.12, x + 0.29, y1 + 0.41 - 0.12)
+
     # -- precision poly resistor -----------------------------------------
     def res(self, x, y0, w, l, top, bot, chans):
         """res_high_po, vertical: heads of 2.16 um with 0.19 x 2.0 contacts;
@@ -353,13 +374,14 @@ def dev(key, **over):
 # ---------------------------------------------------------------------------
 # Blocks. Each takes its origin and returns what the top level joins.
 
-def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS")):
+def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS"), ws=None):
     """The drive chain I0 to I3 and the always-on TG as stacked inverters:
     NFETs over cgp, PFETs 1.6 um above them; each gate is one poly line
     through both with its contact in the gap, each output one first-metal
     line from NFET to PFET, so the chain's nets stay a few um long. GP and
-    GN drop into cgp; returns the EN and E3 channels in the gap, the
-    channel above and the right edge."""
+    GN drop into cgp. ws: S3's well net, which the well switch MWS (gate
+    E1) ties to VDD from left of the chain's taps. Returns the EN and E3
+    channels in the gap, the channel above and the right edge."""
     G = 1.6
     cols = [  # (N device, P device, gate: (kind, net), in from, out)
         ("I0N", "I0P", EN, E1), ("I1N", "I1P", E1, E2), ("I2N", "I2P", E2, E3),
@@ -372,6 +394,12 @@ def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS")):
     cge = Chan(L, ym - 0.3, [EN])         # EN track on the contacts' height
     ce3 = Chan(L, ym + 0.3, [E3])         # E3 past the TG's GP line
     cht = Chan(L, ypb + wp + 1.0, list(cht_nets))
+    xw = xi - 0.9                         # MWS's diffusion, under lane 9
+    if ws:
+        # its S/D up to VDD and ws; its gate down to an E1 track under the
+        # NFETs, which I0's output line reaches
+        ce1 = Chan(L, ynt - 0.9, [E1])
+        L.mos(xw, ypb, SIZES[c + "MWS"], ["VDD", ws], [E1], "T", {"T": cht, "B": ce1})
     x = L.tap_col(xi + 0.3, ynt - wn, ynt, "VSS", "p", cgp) + 0.6
     L.tap_col(xi + 0.3, ypb, ypb + wp, "VDD", "n", cht)
     prev = None
@@ -430,10 +458,11 @@ def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS")):
             L.box("li", co - 0.085, y0 - 0.02, co + 0.085, y1 + 0.02)
             L.cuts("mcon", 0.17, 0.19, co - 0.085, y0 + 0.06, co + 0.085, y1 - 0.06)
         ya = ynt - dn["wf"]
-        if out in cgp.y:
-            ya = cgp.y[out] - 0.17
-            L.via1(co, cgp.y[out])
-            cgp.hit(out, co)
+        for ch in (cgp, ce1 if ws else None):
+            if ch is not None and out in ch.y:
+                ya = ch.y[out] - 0.17
+                L.via1(co, ch.y[out])
+                ch.hit(out, co)
         L.box("m1", co - 0.13, ya, co + 0.13, ypb + dp["wf"])
         if out == E3:
             L.via1(co, ce3.y[E3])
@@ -443,17 +472,21 @@ def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS")):
     x += 0.3
     L.tap_col(x, ynt - wn, ynt, "VSS", "p", cgp)
     xe = L.tap_col(x, ypb, ypb + wp, "VDD", "n", cht)
-    L.box("nwell", xi + 0.1, ypb - 0.2, xe + 0.2, ypb + wp + 0.4)
+    L.box("nwell", xw - 0.2 if ws else xi + 0.1, ypb - 0.2, xe + 0.2, ypb + wp + 0.4)
     return cge, cht, xe
 
 
 def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     """A summing-node switch: sickle_swx (SP's halves) or sickle_s3 (S3,
-    cell="s3": PFET main and dummy, the follower NFET gated by FOL). p: prefix
-    of its inner nets. Main devices in two rows, X in the mains' centre
+    cell="s3": PFET main and dummy in a well of their own on VW, the
+    follower NFET gated by FOL, the well switch MWS and CW). p: prefix of
+    its inner nets. Main devices in two rows, X in the mains' centre
     diffusion; the drive chain stacked above them at the left; risers in a
     lane at the left edge. Returns the X jumper and the channels."""
     E1, E2, E3, GP, GN = (p + n for n in ("E1", "E2", "E3", "GP", "GN"))
+    s3 = cell == "s3"
+    VW = p + "VW"
+    wn = VW if s3 else "VDD"      # the main PFETs' well
     c = cell + "."
     lane = [x0 + 0.4 + i * 0.8 for i in range(10)]
     xi = x0 + 0.4 + 10 * 0.8
@@ -468,12 +501,17 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     cxn = Chan(L, yn + hn + 0.4, [A, "VSS", X])
     Ar = A + "@r"        # the main PFET's right-hand A column: a pad
     # a VSS track shields X's PFET-side track from VDD's (X floats in AMP:
-    # VDD coupled onto it is supply ripple at the output)
-    cxp = Chan(L, cxn.top, [X, "VSS", "VDD", A, Ar])
+    # VDD coupled onto it is supply ripple at the output); S3's VW in its
+    # place, which the well's taps drop into
+    cxp = Chan(L, cxn.top, [X, "VSS", wn, A, Ar])
     yp = cxp.top + 0.4
     hp = max(SIZES[c + k]["wf"] for k in ("MP", "DP"))
     cgp = Chan(L, yp + hp + 0.9, [GP, GN, "VSS", "VDD"])
-    cge, cht, xc = chain(L, xi, cgp.top, c, EN, E1, E2, E3, GP, GN, cgp)
+    if s3:
+        cge, cht, xc = chain(L, xi, cgp.top, c, EN, E1, E2, E3, GP, GN, cgp,
+                             ("VDD", "VSS", VW), ws=VW)
+    else:
+        cge, cht, xc = chain(L, xi, cgp.top, c, EN, E1, E2, E3, GP, GN, cgp)
     # A's contacts at the far edges of wide end diffusions, and no A track
     # across an X stub: X to A (OUT in the stage) adds to Cf (review R8)
     FAR = 1.0
@@ -487,30 +525,27 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
     ch_n = {"T": cxn, "B": cgn}
     ch_p = {"B": cxp, "T": cgp}
     xm = xc + 0.6                 # main devices right of the chain
-    if SIZES[c + "DP"].get("well") == "X":
-        # the dummy in a well of its own on X, beside the VDD well
-        xe = L.row(xm, yp, [("tap", "VDD", hp)] + main_p[:1] + [("tap", "VDD", hp)],
-                   "B", ch_p, well="VDD")
-        x_mp = L.islands[-1]
-        L.box("nwell", xm + 0.1, yp - 0.4, xe + 0.2, yp + hp + 0.4)
-        xw = xe + 0.2 + 1.4
-        xe = L.row(xw, yp, [("tap", X, hp), main_p[1]], "B", ch_p, well=X)
-        L.box("nwell", xw + 0.1, yp - 0.4, xe + 0.4, yp + hp + 0.4)
-    else:
-        # the dummy's X columns kept clear of the main's A column
-        xe = L.row(xm, yp, [("tap", "VDD", hp)] + main_p[:1] + [("gap", 2.0)]
-                   + main_p[1:] + [("tap", "VDD", hp)], "B", ch_p, well="VDD")
-        x_mp = L.islands[-2]
-        L.box("nwell", xm + 0.1, yp - 0.4, xe + 0.2, yp + hp + 0.4)
+    # the dummy's X columns kept clear of the main's A column; S3's well is
+    # 7.5 um under the chain's VDD well
+    xe = L.row(xm, yp, [("tap", wn, hp)] + main_p[:1] + [("gap", 2.0)]
+               + main_p[1:] + [("tap", wn, hp)], "B", ch_p, well=wn)
+    x_mp = L.islands[-2]
+    L.box("nwell", xm + 0.1, yp - 0.4, xe + 0.2, yp + hp + 0.4)
     xe2 = L.row(xm, yn, [("tap", "VSS", hn)] + main_n + [("tap", "VSS", hn)], "T", ch_n)
     xe = max(xe, xe2)
     # risers to the bus, and GP, GN down to the NFET mains
     L.riser(EN, lane[0], [cge, bus])
-    L.riser("VDD", lane[1], [cxp, cgp, cht, bus])
-    L.riser("VSS", lane[2], [cxn, cxp, cgp, cht, bus])
-    if cell == "s3":
+    L.riser("VDD", lane[1], ([] if s3 else [cxp]) + [cgp, cht, bus])
+    if s3:
+        cws, cwv = cw(L, xe, bus, VW)
+        L.riser("VSS", lane[2], [cws, cxn, cxp, cgp, cht, bus])
         L.riser(FOL, lane[3], [cgn, bus])
+        # VW: CW's track to MWS in lane 8, and to the taps' track past the
+        # chain, where it runs beside A's for 2 um only
+        L.riser(VW, lane[8], [cwv, cht])
+        L.riser(VW, xc + 0.3, [cwv, cxp])
     else:
+        L.riser("VSS", lane[2], [cxn, cxp, cgp, cht, bus])
         L.riser(GP, lane[3], [cgn, cgp])
         L.riser(GN, lane[4], [cgn, cgp])
     # A: the main's right-hand column rises over its own diffusion to a
@@ -535,114 +570,169 @@ def swx(L, x0, ymid, p, A, X, EN, bus, cell="swx", FOL=None):
                 lane=lane, chans=(cgn, cxn, cxp, cgp), top=yb4 + 0.3)
 
 
+def cw(L, xr, bus, VW):
+    """S3's CW: VW's 20 x 20 um gate in two fingers, right edge at xr, under
+    S3 and SPC over the bus, in a substrate ring. S/D and taps drop into a
+    VSS track under it, the gate into a VW track above. Returns both."""
+    d = dev("s3.CW")
+    cws = Chan(L, bus.top, ["VSS"])
+    y0 = cws.top + 1.4
+    y1 = y0 + d["wf"]
+    cwv = Chan(L, y1 + 1.5, [VW])
+    w = d["nf"] * d["L"] + (d["nf"] + 1) * SDW
+    L.row(xr - w - 2.32, y0, [("tap", "VSS", d["wf"]),
+                              (d, ["VSS"] * (d["nf"] + 1), [VW] * d["nf"], {}),
+                              ("tap", "VSS", d["wf"])], "B", {"B": cws, "T": cwv})
+    xl, xr = L.taps[0], L.taps[-1]
+    L.ring(xl, xr, y0 - 1.1, y1 + 1.0)
+    # a first-metal VSS plate over the gate shields VW from S3's risers
+    L.box("m1", xl + 0.075, y0, xr + 0.335, y1)
+    return cws, cwv
+
+
+# the channels over the tail row and under the lower pair row, bottom to top
+M5S = ["VSS", "TL", "VCAS"]
+P2S = ["N1", "N0", "D2", "D1", "INP", "TL", "VSS"]
+
+
 def pair_ymid(yb):
     """The height of the pair's X bar above the column's foot yb."""
-    return (yb + 0.9 + 0.9 + SIZES["opamp.M5"]["wf"] + 0.4 + 1.5 + 3.3 + 0.9
-            + SIZES["opamp.M1"]["wf"] + 1.07 - 0.535)
+    h5 = max(SIZES["opamp.M5"]["wf"], SIZES["opamp.MCB"]["wf"])
+    return (yb + 0.9 + 0.9 + h5 + 0.4 + 0.6 + len(M5S + P2S) * TRK + 0.9
+            + SIZES["opamp.M1"]["wf"] + 0.535)
 
 
 def pair_column(L, x0, yb, bus):
-    """Tail M5, the pair M1/M2 in two rows (ABBA over BAAB) with the X
-    gates on one poly bar between the rows, and the mirror M3/M4 (ABBAABBA).
-    Every row ends in a dummy of its own kind with all four terminals on its
-    rail, then a tap. Returns the X bar's y, its left end and the lane."""
+    """Tail M5 with the cascode's bias diode MCB; the pair M1/M2 in two rows
+    (ABBA over BAAB), X gates on one poly bar between the rows, in a
+    substrate ring; beside it the cascodes MC1/MC2 the same way (ABBA over
+    BAAB, VCAS gates on one bar); the mirror M3/M4 in two rows (ABBAABBA
+    over BAABBAAB, N0 gates on one bar) with MCP. Every matched row ends in
+    a dummy of its own kind with all four terminals on its rail, then a tap.
+    Returns the X bar's y, its left end and the lane."""
     p1, p2 = dev("opamp.M1"), dev("opamp.M2")
-    assert (p1["L"], p1["wf"], p1["nf"]) == (p2["L"], p2["wf"], p2["nf"])
-    wp = p1["wf"]
-    m5 = dev("opamp.M5")
+    c1, c2 = dev("opamp.MC1"), dev("opamp.MC2")
+    m3, m4 = dev("opamp.M3"), dev("opamp.M4")
+    assert p1 == p2 and c1 == c2 and m3 == m4
+    assert p1["nf"] == 4 and c1["nf"] == 4 and m3["nf"] == 8
+    assert c1["wf"] == p1["wf"]          # cascode rows beside the pair's
+    wp, hm = p1["wf"], m3["wf"]
+    m5, mcb, mcp = dev("opamp.M5"), dev("opamp.MCB"), dev("opamp.MCP")
+    h5 = max(m5["wf"], mcb["wf"])
     c_m5g = Chan(L, yb, ["NB"])
     y_m5 = c_m5g.top + 0.9
-    c_m5s = Chan(L, y_m5 + m5["wf"] + 0.4, ["VSS", "TL"])
-    c_p2s = Chan(L, c_m5s.top, ["N1", "N0", "INP", "TL", "VSS"])
-    y_p2 = c_p2s.top + 0.9
+    c_m5s = Chan(L, y_m5 + h5 + 0.4, M5S)
+    c_mid = Chan(L, c_m5s.top, P2S)
+    y_p2 = c_mid.top + 0.9
     y_p1 = y_p2 + wp + 1.07
     ymid = y_p1 - 0.535
     assert abs(ymid - pair_ymid(yb)) < 1e-6
-    c_p1s = Chan(L, y_p1 + wp + 0.9, ["VSS", "INP", "TL", "N1", "N0"])
-    c_mirg = Chan(L, c_p1s.top, ["N0"])
-    m3 = dev("opamp.M3")
-    y_mr = c_mirg.top + 0.9
-    c_mirs = Chan(L, y_mr + m3["wf"] + 0.4, ["VDD", "N0", "N1"])
-    # pair: nf/2 fingers of each device a row, cross-coupled
-    assert p1["nf"] == 4
+    # a bar's track just above the bar, so that its via sits on the bar
+    vbar = Chan(L, ymid + 0.05 - 0.3, ["VCAS"])
+    c_p1s = Chan(L, y_p1 + wp + 0.9, ["VSS", "INP", "TL", "D1", "D2", "N0", "N1"])
+    # the mirror's own channels: no stub from above crosses one from below
+    c_mirl = Chan(L, c_p1s.top, ["N0", "N1", "VDD"])
+    y_m1 = c_mirl.top + 0.9
+    y_m2 = y_m1 + hm + 1.07
+    nbar = Chan(L, y_m2 - 0.535 + 0.05 - 0.3, ["N0"])
+    c_mirs = Chan(L, y_m2 + hm + 0.4, ["N1", "N0", "VDD", "VCAS", "PB"])
+    # pair: nf/2 fingers of each device a row, cross-coupled; the first
+    # stage's drains D1, D2 are the cascodes' sources, so no N0, N1 here
     dmy = ("VSS", "VSS")
-    kw1 = dict(gside=["B", "T", "T", "B"], gext=0.35)
-    kw2 = dict(gside=["B", "T", "T", "B"], gext=0.35)
+    kw = dict(gside=["B", "T", "T", "B"], gext=0.35)
     dk = dict(gside=["T"], gext=0.35)
     xa = x0 + 0.6
     xe = L.row(xa, y_p1, [("tap", "VSS", wp), (p1, dmy, ["VSS"], dk),
-                          (p1, ["N0", "TL", "N1", "TL", "N0"], ["X", "INP", "INP", "X"], kw1),
+                          (p1, ["D1", "TL", "D2", "TL", "D1"], ["X", "INP", "INP", "X"], kw),
                           (p1, dmy, ["VSS"], dk), ("tap", "VSS", wp)],
                "T", {"T": c_p1s})
     xbar = L.islands[1] + SDW + p1["L"] / 2      # first X gate's contact
     dk = dict(gside=["B"], gext=0.35)
     L.row(xa, y_p2, [("tap", "VSS", wp), (p1, dmy, ["VSS"], dk),
-                     (p1, ["N1", "TL", "N0", "TL", "N1"], ["INP", "X", "X", "INP"], kw2),
+                     (p1, ["D2", "TL", "D1", "TL", "D2"], ["INP", "X", "X", "INP"], kw),
                      (p1, dmy, ["VSS"], dk), ("tap", "VSS", wp)],
-          "B", {"B": c_p2s})
-    # guard ring: the end taps run through the gap between the rows, and
-    # strips of tap and local interconnect (no first metal, so the stubs
-    # cross them) close the ring above and below, clear of the gate bars
-    xl, xr = L.taps[0], L.taps[-1]
-    for y in (y_p1 + wp + 1.02, y_p2 - 1.43):
-        L.box("tap", xl, y, xr + 0.41, y + 0.41)
-        L.box("psdm", xl - 0.125, y - 0.125, xr + 0.535, y + 0.535)
-        L.cuts("licon", 0.17, 0.17, xl + 0.12, y + 0.12, xr + 0.29, y + 0.29)
-        L.box("li", xl + 0.04, y + 0.12, xr + 0.37, y + 0.29)
-    for x in (xl, xr):
-        y0, y1 = y_p2 - 1.43, y_p1 + wp + 1.43
-        L.box("tap", x, y0, x + 0.41, y1)
-        L.box("psdm", x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
-        L.box("li", x + 0.12, y0 + 0.12, x + 0.29, y1 - 0.12)
-    # tail under the pair
-    L.row(xa + 2.0, y_m5, [("tap", "VSS", m5["wf"]),
-                           (m5, ["VSS", "TL"] * 3, ["NB"] * 5, {}), ("tap", "VSS", m5["wf"])],
-          "T", {"T": c_m5s, "B": c_m5g})
-    # mirror, ABBAABBA, sources shared
-    assert m3["nf"] == 4
-    # two ABBA halves about a well tap (taps within 15 um of every diffusion)
-    seq = ["N0", "VDD", "N1", "VDD", "N0"]
-    dk = dict(gside=["T"])
-    xm = L.row(xa, y_mr, [("tap", "VDD", m3["wf"]), (m3, ("VDD", "VDD"), ["VDD"], dk),
-                          (m3, seq, ["N0"] * 4, {}), ("tap", "VDD", m3["wf"]),
-                          (m3, seq, ["N0"] * 4, {}), (m3, ("VDD", "VDD"), ["VDD"], dk),
-                          ("tap", "VDD", m3["wf"])],
-               "T", {"T": c_mirs, "B": c_mirg}, well="VDD")
-    L.box("nwell", xa + 0.1, y_mr - 0.5, xm + 0.2, y_mr + m3["wf"] + 0.4)
-    xr = max(xe, xm) + 1.0
-    lane = [xr + i * 0.8 for i in range(8)]
-    L.riser("TL", lane[0], [c_m5s, c_p2s, c_p1s])
-    L.riser("N0", lane[1], [c_p2s, c_p1s, c_mirg, c_mirs])
-    L.riser("N1", lane[2], [c_p2s, c_p1s, c_mirs, "busT"])
-    L.riser("INP", lane[3], [c_p2s, c_p1s, bus])
-    L.riser("VSS", lane[4], [c_m5s, c_p2s, c_p1s, bus])
-    L.riser("NB", lane[5], [c_m5g, bus])
-    L.riser("VDD", lane[6], [c_mirs, bus, "busT"])
-    return dict(ymid=ymid, xbar=xbar, x1=lane[-1] + 0.6, top=c_mirs.top)
+          "B", {"B": c_mid})
+    # guard ring: the end taps run through the gap between the rows
+    xr = L.taps[-1]
+    L.ring(L.taps[0], xr, y_p2 - 1.43, y_p1 + wp + 1.02)
+    # cascodes right of the ring: the two devices share no diffusion, so
+    # ABBA is three islands, A | BB | A (each device has one single and one
+    # double island over the two rows). Dummies' S/D columns are widened
+    # so that their gate pads fit between the stubs at L 0.5
+    xc = xr + 0.41 + 0.6
+    ck = dict(gext=0.35)
+    for y, side, chans, isl in (
+            (y_p1, "T", {"T": c_p1s, "B": vbar},
+             [(c1, ["N0", "D1"]), (c2, ["D2", "N1", "D2"]), (c1, ["D1", "N0"])]),
+            (y_p2, "B", {"B": c_mid, "T": vbar},
+             [(c2, ["N1", "D2"]), (c1, ["D1", "N0", "D1"]), (c2, ["D2", "N1"])])):
+        dkc = dict(gside=[side], gext=0.35, far={0: 0.35, 1: 0.35})
+        items = ([(c1, dmy, ["VSS"], dkc)]
+                 + [(d, sd, ["VCAS"] * (len(sd) - 1), ck) for d, sd in isl]
+                 + [(c1, dmy, ["VSS"], dkc), ("tap", "VSS", wp)])
+        xe = max(xe, L.row(xc, y, items, side, chans))
+    # tail under the pair, and MCB: VCAS = V(TL) + Vgs(MCB)
+    xe = max(xe, L.row(xa + 2.0, y_m5, [
+        ("tap", "VSS", h5), (m5, ["VSS", "TL"] * (m5["nf"] // 2) + ["VSS"], ["NB"] * m5["nf"], {}),
+        (mcb, ["TL", "VCAS"], ["VCAS"], dict(gside=["T"])), ("tap", "VSS", h5)],
+        "T", {"T": c_m5s, "B": c_m5g}))
+    # mirror: M3 (A, drain N0) and M4 (B) share sources; their gates on the
+    # N0 bar between the rows; MCP (VCAS from PB) at the upper row's end
+    seqa = ["N0", "VDD", "N1", "VDD"] * 2 + ["N0"]      # ABBAABBA
+    seqb = ["N1", "VDD", "N0", "VDD"] * 2 + ["N1"]      # BAABBAAB
+    mk = dict(gext=0.35)
+    vd = ("VDD", "VDD")
+    xm = L.row(xa, y_m1, [("tap", "VDD", hm), (m3, vd, ["VDD"], dict(gside=["B"])),
+                          (m3, seqa, ["N0"] * 8, mk), (m3, vd, ["VDD"], dict(gside=["B"])),
+                          ("tap", "VDD", hm)],
+               "B", {"B": c_mirl, "T": nbar}, well="VDD")
+    xm = max(xm, L.row(xa, y_m2, [("tap", "VDD", hm), (m3, vd, ["VDD"], dict(gside=["T"])),
+                                  (m3, seqb, ["N0"] * 8, mk), (m3, vd, ["VDD"], dict(gside=["T"])),
+                                  ("tap", "VDD", hm),
+                                  (mcp, ["VDD", "VCAS"], ["PB"], dict(gside=["T"])),
+                                  ("tap", "VDD", hm)],
+                       "T", {"T": c_mirs, "B": nbar}, well="VDD"))
+    L.box("nwell", xa + 0.1, y_m1 - 0.5, xm + 0.2, y_m2 + hm + 0.4)
+    x = max(xe, xm) + 1.0
+    lane = {}
+    for n, cs in (("TL", [c_m5s, c_mid, c_p1s]), ("D1", [c_mid, c_p1s]), ("D2", [c_mid, c_p1s]),
+                  ("VCAS", [c_m5s, vbar, c_mirs]), ("N0", [c_mid, c_p1s, c_mirl, nbar, c_mirs]),
+                  ("N1", [c_mid, c_p1s, c_mirl, c_mirs, "busT"]), ("INP", [c_mid, c_p1s, bus]),
+                  ("VSS", [c_m5s, c_mid, c_p1s, bus]), ("NB", [c_m5g, bus]), ("PB", [c_mirs, bus]),
+                  ("VDD", [c_mirl, c_mirs, bus, "busT"])):
+        lane[n] = x
+        L.riser(n, x, cs)
+        x += 0.8
+    return dict(ymid=ymid, xbar=xbar, x1=x - 0.2, top=c_mirs.top)
 
 
 def output_column(L, x0, yb, bus):
-    """Sink M7 and replica sink MR9 (NFET row), M6 with the replica MR6 in
-    the VDD well, MR8 and Rz = M8 in wells of their own sources (R1, N1)."""
+    """Sink M7 in two NFET rows, gates facing on one NB channel, with the
+    replica sink MR9; M6 with the replica MR6 in the VDD well, MR8 and
+    Rz = M8 in wells of their own sources (R1, N1)."""
     m7, m6, r9 = dev("opamp.M7"), dev("opamp.M6"), dev("opamp.MR9")
     r6, r8, m8 = dev("opamp.MR6"), dev("opamp.MR8"), dev("opamp.M8")
-    c_m7g = Chan(L, yb, ["NB"])
-    y7 = c_m7g.top + 0.9
+    assert m7["nf"] % 2 == 0
     h7 = max(m7["wf"], r9["wf"])
-    c_m7s = Chan(L, y7 + h7 + 0.4, ["VSS", "OUT", "RG"])
+    c_m7a = Chan(L, yb, ["OUT", "VSS"])
+    y7a = c_m7a.top + 0.4
+    c_m7g = Chan(L, y7a + h7 + 0.9, ["NB"])
+    y7b = c_m7g.top + 0.9
+    # a rail between OUT and the Rz bias nodes RG, R1 (high impedance, so
+    # OUT coupled onto them would move Rz)
+    c_m7s = Chan(L, y7b + h7 + 0.4, ["OUT", "VSS", "RG"])
     c_m6g = Chan(L, c_m7s.top, ["N1", "R1", "RG"])
     y6 = c_m6g.top + 1.0
     h6 = max(m6["wf"], r6["wf"], r8["wf"], m8["wf"])
-    c_m6s = Chan(L, y6 + h6 + 0.4, ["VDD", "OUT", "R1", "RG", "CC", "N1"])
-    ch7 = {"T": c_m7s, "B": c_m7g}
+    c_m6s = Chan(L, y6 + h6 + 0.4, ["OUT", "VDD", "R1", "RG", "CC", "N1"])
     ch6 = {"T": c_m6s, "B": c_m6g}
     xa = x0 + 0.6
 
     def alt(n, a, b):
         return [a if i % 2 == 0 else b for i in range(n + 1)]
 
-    # M7 and M6 in islands of at most 9 and 14 fingers, a tap between (every
-    # diffusion within 15 um of a tap)
+    # M7 (half a row) and M6 in islands of at most 8 and 14 fingers, a tap
+    # between (every diffusion within 15 um of a tap)
     def islands(d, k, a, b, gate, tap):
         n = d["nf"]
         parts = [n // -(-n // k)] * (-(-n // k))
@@ -653,8 +743,12 @@ def output_column(L, x0, yb, bus):
             out += [(d, alt(p, a, b), [gate] * p, {}), ("tap", tap, h7 if tap == "VSS" else h6)]
         return out
 
-    xe = L.row(xa, y7, [("tap", "VSS", h7)] + islands(m7, 9, "VSS", "OUT", "NB", "VSS")
-               + [(r9, ["VSS", "RG"], ["NB"], {}), ("tap", "VSS", h7)], "T", ch7)
+    half = dict(m7, nf=m7["nf"] // 2)
+    xe = L.row(xa, y7a, [("tap", "VSS", h7)] + islands(half, 8, "VSS", "OUT", "NB", "VSS"),
+               "B", {"B": c_m7a, "T": c_m7g})
+    xe = max(xe, L.row(xa, y7b, [("tap", "VSS", h7)] + islands(half, 8, "VSS", "OUT", "NB", "VSS")
+                       + [(r9, ["VSS", "RG"], ["NB"], {}), ("tap", "VSS", h7)],
+                       "T", {"T": c_m7s, "B": c_m7g}))
     x6 = L.row(xa, y6, [("tap", "VDD", h6)] + islands(m6, 14, "VDD", "OUT", "N1", "VDD")
                + [(r6, alt(r6["nf"], "VDD", "R1"), ["R1"] * r6["nf"], {}),
                   ("tap", "VDD", h6)], "T", ch6, well="VDD")
@@ -674,10 +768,10 @@ def output_column(L, x0, yb, bus):
     L.riser("RG", lane[0], [c_m7s, c_m6g, c_m6s])
     L.riser("R1", lane[1], [c_m6g, c_m6s])
     L.riser("N1", lane[2], [c_m6g, c_m6s, "busT"])
-    L.riser("VSS", lane[3], [c_m7s, bus])
+    L.riser("VSS", lane[3], [c_m7a, c_m7s, bus])
     L.riser("NB", lane[4], [c_m7g, bus])
     L.riser("VDD", lane[5], [c_m6s, "busT"])
-    L.riser("OUT", lane[7], [c_m7s, c_m6s])      # nearest the MIM
+    L.riser("OUT", lane[7], [c_m7a, c_m7s, c_m6s])      # nearest the MIM
     return dict(x1=lane[7] + 2.0, top=c_m6s.top, out=(lane[7], c_m7s.y["OUT"], c_m6s.y["OUT"]),
                 cc=c_m6s, cc_x=lane[6])
 
@@ -805,7 +899,7 @@ def bias(L, x0, y0, bus):
             (d("bias.MPC"), ["VDD", "PC"], ["PC"], {}),
             ("tap", "VDD")]
     return rows_block(L, x0, y0, [(nrow + caps[1:], "n"), (prow, "p")], bus,
-                      ["VSS", "VDD", "NB", "VCM", "VCMS", "IBIAS"])
+                      ["VSS", "VDD", "NB", "PB", "VCM", "VCMS", "IBIAS"])
 
 
 def inverter(L, x0, y0, IN, OUT, bus):
@@ -832,9 +926,10 @@ def inverter(L, x0, y0, IN, OUT, bus):
 
 def main(gds, png):
     L = Lay("sickle_core")
-    # VDD at the bottom, VSS between it and NB: VDD ripple coupled onto NB
-    # (the tail's and sink's gate) reaches the output (PSRR)
-    bus = Chan(L, 0.0, ["VDD", "VSS", "NB", "INP", "VCM", "VCMS", "FOL", "FOLB",
+    # PB (referred to VDD) and VDD at the bottom, VSS between them and NB:
+    # VDD ripple coupled onto NB (the tail's and sink's gate) reaches the
+    # output (PSRR)
+    bus = Chan(L, 0.0, ["PB", "VDD", "VSS", "NB", "INP", "VCM", "VCMS", "FOL", "FOLB",
                         "VIN", "AZE", "IBIAS", "OUTS"])
     yb = bus.top + 1.0
     x = 0.0

@@ -33,15 +33,16 @@ XM6 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=336 nf=28 ad=48.7 as=52.2 p
 XM7 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=240 nf=30 ad=33.4 as=36.2 pd=248 ps=270
 * Rz: triode LVT PFET on N1's side, well on its source (R6); its gate RG comes
 * from a replica of M6 (MR6 at M6's density, 10 uA) and a diode at M8's
-* length (MR8), so Rz tracks 1/gm6. W 90: least phase margin 67 deg (ff_hot);
+* length (MR8), so Rz tracks 1/gm6. W 96: phase margin 65.8 deg at ff_hot;
 * narrower raises Rz at ss_cold until its pole meets the unity-gain frequency
-XM8 CC RG N1 N1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=90 nf=9 ad=11.6 as=13.9 pd=94 ps=111
+* there (the core's own loop: 63 deg at W 90, 74 deg at W 96)
+XM8 CC RG N1 N1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=8 ad=11.6 as=13.9 pd=94 ps=111
 XMR6 R1 R1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=11.2 nf=2 ad=1.62 as=1.62 pd=13 ps=13
 XMR8 RG RG R1 R1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
 * replica current: one NB unit, 10 uA
 XMR9 RG NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Cc = 2.9 pF, two 1.45 pF MIM units, bottom plates on OUT: with Rz, phase
-* margin >= 67 deg and settling <= 336 ns at every corner (schematic)
+* margin >= 65.8 deg and settling <= 334 ns at every corner (schematic)
 XCC1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 XCC2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 .ends sickle_opamp

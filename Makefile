@@ -1,10 +1,11 @@
 # sickle-zero: top-level make targets.
 #
-#   make signoff   the stage's main job, judged by `signoff run` in three
+#   make signoff   the stage's main job, judged by `signoff run` in four
 #                  configurations: the drawn core alone (DRC, LVS, extraction;
 #                  signoff/sickle_core.toml), the operating points on the
-#                  schematic (signoff/sickle_op.toml) and every bench at every
-#                  corner with the extracted core (signoff/sickle.toml). Each
+#                  schematic (signoff/sickle_op.toml), every bench at every
+#                  corner with the extracted core (signoff/sickle.toml) and
+#                  the passive crossings (signoff/sickle_cross.toml). Each
 #                  run's last line is its verdict; only SIGNOFF PASS is
 #                  signed off
 #   make test      the tests: pytest over the measurement scripts

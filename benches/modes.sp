@@ -20,6 +20,11 @@ sickle modes bench: the first normal frame after mode changes (fresh review F7)
 .param mode_t2=4.53125u mode_v2={3-seq}
 .param mode_t3=6.53125u mode_v3=0
 VIN vin 0 dc 0.8
+* The figure is 0.1 mV in 0.5 V (2e-4): at ngspice's default reltol (1e-3)
+* the first frame's held output moved by up to 0.12 mV with the time step
+* alone (0.25, 0.1, 0.05, 0.025 ns: -0.124, -0.015, -0.029, +0.074 mV at
+* ff_cold, extracted core); at 1e-5 it holds within 0.02 mV (notes, entry 37)
+.options reltol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames

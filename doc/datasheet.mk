@@ -8,7 +8,7 @@
 #                    reports' date), e.g. DATASHEET_LABEL="CI run at ee6023c"
 
 PYTHON ?= python3
-DATASHEET_RUNS  ?= build/signoff/sickle build/signoff/sickle_op build/signoff/sickle_core
+DATASHEET_RUNS  ?= build/signoff/sickle build/signoff/sickle_op build/signoff/sickle_core build/signoff/sickle_cross
 DATASHEET_LABEL ?=
 
 .PHONY: datasheet

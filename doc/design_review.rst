@@ -4,8 +4,10 @@ sickle-zero: design review table
 The project's one table of review cases: the plan's design review (R1 to
 R15), the second review of the plan (S1), the review of the first cut (C1 to
 C11), the fresh review of the changed plan in the corners step (F1 to
-F8) and the cases found while the model, the modes and the flow were built
-(M1 to M10; M6 to M10 from a fresh review of this step). Each row gives the failing case, its severity, the fix or the reason for
+F8), the cases found while the model, the modes and the flow were built
+(M1 to M10; M6 to M10 from a fresh review of this step), and the margin
+step: the review of the built stage that opened it (V1 to V4) and a fresh
+review of its changed plan (G1 to G5). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. "Runs" means the bench runs at all
 five corners in ``signoff run signoff/sickle.toml``; whether its row is met
 is in that run's report and, where not, in signoff/pending. A case whose
@@ -392,3 +394,108 @@ The model, the modes and the flow
        about 20 CPU-minutes): the datasheet says so, and the screen's 4.5
        standard deviations cover it
      - datasheet, section 10.5; not simulated with mismatch
+
+The margin step
+---------------
+
+V1 to V4 are the review of the built stage (commit 0d779ed) that opened the
+margin step; G1 to G5 are a fresh reviewer's, given only the specification,
+the changed plan and the targets, before the design work (hand analysis, no
+simulation). Figures named "schematic" are ``signoff sim`` runs of the
+committed cells with a scratch configuration holding the five corners and
+the four crossing corners (not kept), 2026-12-25; notes, entries 29 to 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - the supply reaches the floating X in AMP through M1's Cgd onto the
+       mirror's diode node N0 (which follows VDD) and through S3's rail:
+       PSRR 40.03 dB at ss_cold, 39.3 dB at ss, -40 C with low R and C
+     - row
+     - NMOS LVT cascodes MC1/MC2 on the pair, their gate referred to the
+       tail (VCAS = TL + Vgs(MCB)): M1's drain no longer follows VDD
+       (schematic: 48.9 dB at ss_cold, 47.1 dB at the passive crossing; on
+       the first extracted drawing 45.0 and 43.2 dB). Then S3's n-well, the
+       path left, on its own net VW, tied to VDD only while AZE is high and
+       held on 3.4 pF in AMP (extracted netlist with the well on a quiet
+       source: 52.0 dB; notes, entry 34)
+     - psrr bench (rows psrr, psrr_margin at 46 dB); signoff/sickle_cross.toml
+       (row psrr_crossing); fault s3_well_on_vdd
+   * - V2
+     - M6 at twice the systematic-offset rule's width: Vsg3 - Vsg6 = 71 to
+       106 mV, M4 about 0.1 V under M3's drain
+     - budget
+     - mirror at L 2, W/L 36, M6 at L 1, W/L 336, 300 uA against a 60 uA
+       tail: (W/L)6/(W/L)4 = 9.3 against the rule's 10 (the rule's 33.6
+       left +24 mV at ff_cold); Vsg3 - Vsg6 -8.7 to +13.9 mV at VCM
+       (schematic)
+     - headroom bench (row systematic_offset_rule, sickle_op)
+   * - V3
+     - the gain holds only with a drawn parasitic: Cf is drawn 2.1 fF short
+       for the 2.08 fF across S3's PFET, so the schematic alone gives 4.027
+     - budget
+     - not mended: LVS refuses an ideal capacitor in the core's schematic,
+       and the coupling is S3's own (notes, entries 21 and 33); the
+       schematic's gain is printed at typical
+     - gain bench in sickle_op (row gain_schematic, pending); cxo bench (row
+       x_out_capacitance, pending)
+   * - V4
+     - CI took 26.3 of 30 minutes, 8.4 in faults: the Cf fault reran the
+       gain bench and the model's characterisation at every corner
+     - risk
+     - the Cf fault aimed at a two-frame gain bench (row gain_two_point)
+       and at the model's gain at typical (row model_gain_typical)
+     - ``.ci/run`` time (README)
+   * - G1
+     - the cascodes have no room at 1.62 V: N0 - TL is about 0.38 V at
+       ss_cold, M1 and MC1 each need Vdsat plus 100 mV
+     - budget
+     - pair at L 2 (W/L 14, lower Vdsat), MCB at W 1 L 6 so that the room is
+       split evenly; least margin 100.9 mV (MC2, ss_cold, OUT 1.3 V;
+       schematic). VCM was not lowered: S3's on-resistance (review R1)
+       reaches 791 Ohm at the ss, low-R crossing already
+     - headroom bench with the cascodes in its device list (rows
+       opamp_headroom, follower_headroom, sickle_op)
+   * - G2
+     - no mirror length meets phase margin, DC gain and settling together:
+       W 64 L 2 gave 58.8 deg at ff_hot, W 48 L 1.5 gave 68.7 dB at ss_hot
+     - row
+     - the Rz pole 1/(Rz C1) sat near the unity-gain frequency at ss_cold
+       (Rz gm6 9.9 there, 4.6 at ff_hot): M6 at L 1 (C1 down 36 %), MR6 at
+       M6's density, Cc 2.9 pF, M8 W 90, the op-amp at 30 and 300 uA.
+       Schematic: phase margin 67.2 to 82.2 deg, DC gain 70.7 to 79.9 dB,
+       settling 198 to 338 ns (notes, entry 29)
+     - loop bench (rows phase_margin_room, dc_gain_margin,
+       phase_margin_supply_ends, phase_margin_crossing); settle bench (row
+       settling_margin)
+   * - G3
+     - a filtered S3 rail lags the supply at start-up and in azhold: the
+       start-up row's 0.1 mV
+     - risk
+     - found so: a diode-fed well crept after power-up and the start-up
+       bench refused its steady figure. The well is held instead: tied to
+       VDD while AZE is high (power-up, the held modes, every AZ) and let go
+       as S3 opens, so it never lags; S3's drivers stay on VDD (notes,
+       entry 34)
+     - startup bench (row startup); mode-change bench (row
+       mode_change_first_frame)
+   * - G4
+     - a designed X-to-OUT capacitor leaves (Cxo/250)(VCM - VREF), 0.3 to
+       0.46 mV at the input, since the coupling is auto-zeroed at OUT, not
+       at VREF
+     - budget
+     - the coupling is not made a designed part (V3); the offset it leaves
+       is inside the residual offset already measured
+     - offset bench (rows offset, offset_margin at 1.0 mV)
+   * - G5
+     - the finite-gain error 5.9/A0 takes the whole 0.3 % at 66 dB
+     - budget
+     - DC gain at least 70 dB at the five corners (0.19 %)
+     - gain bench (row gain_margin); loop bench (row dc_gain_margin)

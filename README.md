@@ -94,6 +94,38 @@ op-amp's DC gain at ff, 85 C, 1.62 V (62.7 dB, a row of its own) and the
 PSRR at ss, -40 C with low resistors and capacitors (39.3 dB, extracted;
 not a corner a row can name).
 
+## Design choices of the margin step
+
+The built stage met every binding row, but with little room (PSRR 40.03 dB
+at ss_cold, DC gain 67.0 dB, phase margin 63.0 deg, settling 372 ns), and
+at ss, -40 C with low passives the PSRR missed. Two causes, and two
+changes at them (doc/design_review.rst, cases V1 to V4 and a fresh
+reviewer's G1 to G5; notes/failures.md, entries 29 to 34):
+
+- **NMOS cascodes on the pair.** The supply reached the floating X through
+  M1's Cgd onto the PMOS mirror's diode node, which follows VDD. LVT
+  cascodes MC1/MC2 now hold the pair's drains; their gate VCAS is a diode
+  (MCB) stacked on the tail node, so M1's drain room tracks INP in normal
+  mode (VCM) and follower mode (VIN 0.8 to 1.0 V), not VDD. The first
+  stage's output resistance is then the mirror's alone, so the mirror is
+  at L 2 for gain, and the output stage follows the procedure's
+  systematic-offset rule again: M6 at W/L 336, L 1 (its gate, which sets
+  the nulling resistor's pole, a third smaller), the mirror at W/L 36, the
+  op-amp at 30 and 300 uA. Cc is 2.9 pF and Rz's replica MR6 sits at M6's
+  current density. A folded first stage would not help while M6 is a PMOS:
+  its folding nodes would sit under N1 and follow VDD.
+- **S3's n-well held in AMP.** With the cascodes, X's junctions to S3's
+  n-well (on VDD) were the supply path left: on the extracted core the PSRR
+  was 45.0 dB at ss_cold, 52.0 dB with that well on a quiet source. The
+  well of S3's PFET and its dummy is now its own net VW, tied to VDD by a
+  small PFET only while AZE is high and held on a 3.4 pF gate in AMP: it
+  keeps the supply's value of the instant X's charge is fixed. A filtered
+  rail was tried first and rejected: a diode-fed well creeps after
+  power-up, and the start-up bench saw the offset drift by 44 uV a frame.
+
+The trade that remains is the op-amp's unity-gain frequency: the phase
+margin at ff_hot against the settling at ss_hot (notes, entry 29).
+
 ## Block diagram
 
 ```
@@ -113,9 +145,9 @@ not a corner a row can name).
 
 | block | file | what it is |
 |---|---|---|
-| bias | spice/sickle_bias.spice | 10 uA into a diode and a res_high_po string: VR ~ 1.04 V referred to VSS; a folded-cascode unity-gain buffer, its mirror referred to VSS, copies it to VCM; NB from a separate diode |
-| op-amp | spice/sickle_opamp.spice | two-stage Miller op-amp: LVT NFET pair, LVT PFET mirror, LVT PFET output at 200 uA, Cc 2.5 pF MIM, triode-PFET Rz with a replica of M6 |
-| S3 | spice/sickle_s3.spice | the summing-node switch: LVT PFET 2 x 8 um with a half-size PFET dummy on the opposite drive, and an NFET gated by FOL only (follower mode) |
+| bias | spice/sickle_bias.spice | 10 uA into a diode and a res_high_po string: VR ~ 1.04 V referred to VSS; a folded-cascode unity-gain buffer, its mirror referred to VSS, copies it to VCM; NB from a separate diode; PB, the PFET sources' gate, also feeds the op-amp's cascode bias |
+| op-amp | spice/sickle_opamp.spice | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output at 300 uA sized by the procedure's systematic-offset rule, Cc 2.9 pF MIM, triode-PFET Rz with a replica of M6 |
+| S3 | spice/sickle_s3.spice | the summing-node switch: LVT PFET 2 x 8 um with a half-size PFET dummy on the opposite drive, both in an n-well that is tied to VDD only while AZE is high and held on a 3.4 pF gate in AMP; an NFET gated by FOL only (follower mode) |
 | SP halves | spice/sickle_swx.spice | LVT transmission gate with half-size dummies and matched drives: INP from VCM or VIN |
 | bottom-plate switch | spice/sickle_sw.spice | LVT transmission gate with half-size dummies and matched drives (S1, S2, S4, S5) |
 | capacitors | spice/sickle_caps.spice | four 250 fF cap_mim_m3_1 units and a feedback unit drawn 2.1 fF short, so that it and the core's X-to-OUT capacitance make 250 fF |
@@ -215,6 +247,29 @@ part. On the extracted core the core's devices are numbered, not named by
 block, so the breakdown groups them as vn_core_uvrms; on the schematic
 (`signoff sim ... noise --schematic`) they split into op-amp and bias.
 
+### Breakdown by source
+
+The same bench on the schematic (`signoff sim signoff/sickle.toml noise
+--schematic`, all five corners, commit of the margin step's design,
+2026-12-25), where the devices keep their names; input-referred uVrms, the
+groups added in power:
+
+| corner | total | op-amp | bias and VCM path | switches |
+|---|---|---|---|---|
+| tt | 318.5 | 233.0 | 212.3 | 45.5 |
+| ss_hot | 326.2 | 232.1 | 223.8 | 49.5 |
+| ss_cold | 265.8 | 200.0 | 170.4 | 40.3 |
+| ff_hot | 377.6 | 278.2 | 249.5 | 54.5 |
+| ff_cold | 298.7 | 224.3 | 192.8 | 41.9 |
+
+The largest single devices at ff_hot: the sink M7 (166.9), the pair's M1
+(108.1) and M2 (89.8), the VCM buffer's mirror MN2 and MN1 (97.9, 97.7), M6
+(89.8), the buffer's input MA1 (83.5) and the tail M5 (82.2). The op-amp's
+part is its wideband noise sampled in AZ (M7's current noise on OUT up to
+S3's pole); the bias part is the VCM buffer's, sampled on INP through its
+3.5 pF decoupling. Neither the margin step's 250 uVrms nor the stretch
+row's 150 is met; the attempts are in notes/failures.md, entries 18 and 32.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -227,14 +282,17 @@ The stage's main job:
 
     make signoff
 
-draws the core (`make layout`) and runs `signoff run` on three
+draws the core (`make layout`) and runs `signoff run` on four
 configurations: signoff/sickle_core.toml (the drawn core alone: Magic DRC,
 netgen LVS, extraction, and the auto-zero loop's phase margin on the
-extracted core), signoff/sickle_op.toml (operating-point margins and switch
-resistances on the schematic, which need device names) and
-signoff/sickle.toml (every bench at every corner with the extracted core,
-judged against the specification). Each writes its verdict as its last
-line, and build/signoff-NAME.log keeps it.
+extracted core), signoff/sickle_op.toml (operating-point margins, switch
+resistances and the systematic-offset condition on the schematic, which
+need device names, and the schematic's gain), signoff/sickle.toml (every
+bench at every corner with the extracted core, judged against the
+specification and the margin step's targets) and signoff/sickle_cross.toml
+(the PSRR and loop benches at the two passive crossings, which `at` cannot
+name). Each writes its verdict as its last line, and
+build/signoff-NAME.log keeps it.
 
 The tests (the measurement scripts' cases in tests/cases/, and the
 sequencer, the model and their benches compiled with every warning and
@@ -264,7 +322,7 @@ pending list.
 - benches/: plain ngspice decks, one a row of the specification, and the
   fixtures they share; scripts/: the Python that turns their waveforms into
   figures (numpy, scipy).
-- signoff/: the three configurations, the locked limits
+- signoff/: the four configurations, the locked limits
   (signoff/sickle.limits.toml) and the pending list.
 - tests/: the measurement scripts' tests, their cases (tests/cases/, written
   by tests/cases/make_cases.py) and the planted faults (tests/faults/).

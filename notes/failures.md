@@ -278,6 +278,103 @@ cells. Figures without mismatch unless said.
     and ss_cold (it read 9.5 to 93 ns for that rise), and the copy's model
     gain row fails as it should (3.9638 at ss_cold; signoff sim, 2026-12-25).
 
+## Margin step
+
+Runs are `signoff sim` runs on 2026-12-25 of the committed benches on copies
+of spice/ that differ from the committed cells only in the change described,
+with a scratch configuration (not kept) holding the five corners and the
+crossing corners ff at 1.62 V and 85 C (ff_hot_lowv) and ss at -40 C with
+low resistors and capacitors (ss_cold_lowrc); schematic unless named.
+
+29. **No mirror length gave phase margin, DC gain and settling together**
+    (fresh review G2). With NMOS cascodes on the pair and the old output
+    stage (M6 W 420 L 1.25, Cc 2.5 pF, M8 W 88): mirror W 48 L 1.5 gave
+    63.5 deg at ff_hot and 68.7 dB at ss_hot with OUT at 1.3 V; W 64 L 2
+    gave 71.7 dB but 58.8 deg. A wider Rz (M8 W 72, 60) bought phase
+    margin at ff_hot and collapsed it at ss_cold (54.7, then 37 deg): Rz
+    gm6 was 9.9 at ss_cold against 4.6 at ff_hot (operating points), and
+    the pole 1/(Rz C1), with M6's gate (about 3 pF) on N1, sat at the
+    unity-gain frequency there. MR6 was 20 % wider than M6's density
+    (250 uA, not the 200 that the comments said: the sink is 25 NB units).
+    Fix: M6 at L 1 (W 336, C1 down 36 %), MR6 at M6's density, the pair at
+    L 2, the op-amp at 30 and 300 uA (tail 6, sink 30 NB units), Cc 2.9 pF,
+    M8 W 90, mirror W 72 L 2. Phase margin 67.2 deg (ff_hot) to 82.2 deg,
+    72.8 deg at ss_cold_lowrc, 68.6 deg at ff_hot_lowv; DC gain 70.7 dB
+    (ss_hot, OUT 1.3 V) to 79.9 dB, 67.2 dB at ff_hot_lowv; settling 338 ns
+    at ss_hot; supply current 430 uA at tt. Between, Cc 2.75 pF with M8 W 96
+    settled in 318 ns but gave 63.7 deg; Cc 3.0 pF gave 67.0 deg and
+    343 ns.
+30. **The pair had 50 to 69 mV of drain room** with the cascode bias of the
+    first trial (MCB W 1 L 4 on the tail node; headroom bench): M1 at
+    ss_cold, MC1 at 167 mV. Then the 30 uA pair: M1 79 mV. Fix: the pair at
+    L 2 (its Vdsat lower), MCB at L 6, which lifts VCAS about 30 mV: least
+    margin 100.9 mV (MC2 at ss_cold, OUT 1.3 V), 103.9 mV at ss_cold_lowrc;
+    follower mode 46.2 mV (the tail at VIN 0.8 V, ss_hot).
+31. **Vsg3 - Vsg6 at +24 mV at ff_cold** with the mirror at the rule's
+    W/L 32 (M6 at L 1 and the mirror at L 2 have different thresholds).
+    Fix: mirror W 72 L 2 (W/L 36): -8.7 to +13.9 mV at VCM. With OUT at
+    0.5 V, M6's own output resistance moves Vsg6 by up to 24 mV more; the
+    row reads the auto-zero phase's operating point.
+32. **Noise estimate: 382 uVrms at ff_hot against the margin step's 250**
+    (noise bench; 448 before). The breakdown at ff_hot (schematic): op-amp
+    284 uVrms (M7 169, M1 110, M6 91, M2 91, M5 86), bias and VCM path 249
+    (the VCM buffer's mirror MN1/MN2 98 each, MA1 83), switches 55.
+    Attempts: (1) the redesign itself (Cc 2.5 to 2.9 pF, the cascoded
+    pair): 448 to 382 uVrms; (2) M7 at L 4 (W 480) for less gm7: 379 uVrms,
+    and the phase margin at ss_cold fell to 37 deg; not kept; (3) VCM's
+    decoupling gate three times as wide (MC2 W 60): 346 uVrms, the gain
+    bench's INL from 0.03 to 0.09 mV at ff_hot; not kept, since it moves
+    the figure by a tenth. Open, in signoff/pending (row noise_margin).
+33. **The schematic's gain is 4.028 at tt against the extracted stage's**
+    (gain bench; row gain_schematic): the schematic lacks the 2.08 fF that
+    the drawing puts across S3's PFET (entry 21), for which Cf is drawn
+    2.1 fF short. The coupling cannot be made a part of the core's
+    schematic: signoff's LVS fails any ideal element in a drawn cell's
+    schematic (`signoff help drawn`), and the coupling is S3's own, so no
+    kit device stands for it. Open, in signoff/pending, with entry 21's
+    attempts on the coupling itself.
+
+34. **PSRR on the extracted core: 45.0 dB at ss_cold, 43.2 dB at ss, -40 C
+    with low passives** (psrr bench, the first drawing of the cascoded
+    op-amp; 48.9 and 47.1 dB on the schematic). Experiments on copies of the
+    extracted netlist at ss_cold: without the X-to-VDD wire capacitance
+    (1.84 fF) 45.6 dB; with S3's dummy's X junction at its schematic area
+    (the extraction gives its source the X node's whole p-diffusion, 6.96
+    um^2 and 49.7 um, against 2.32 um^2 drawn) 47.1 dB; with the well of
+    S3's two PFETs on a quiet 1.62 V source 52.0 dB. Cause: X's junctions
+    to S3's n-well, which sat on VDD. Attempts: (1) the well fed from VDD
+    through a diode-connected PFET with a 3.4 pF gate on it: 51.7 dB
+    (extracted netlist) and 54.5 dB (schematic), but the well creeps after
+    power-up along the diode's subthreshold curve and the start-up bench
+    refused its steady figure (the last four frames spread 28 to 50 uV);
+    (2) a defined bleed through the diode was sized and dropped: the
+    10 nA it needs asks for an NFET longer than the kit's bins. Fix: the
+    well on its own net VW, tied to VDD by a minimum PFET while AZE is high
+    (its gate on S3's first edge inverter) and held on the 3.4 pF gate in
+    AMP: the well keeps the supply's value of the instant X's charge is
+    fixed. Schematic: 54.2 dB at ss_cold, 55.0 dB at ss_cold_lowrc, 53.8 dB
+    at ff_hot; start-up 0.00 mV; residual offset moved by -0.02 to -0.03
+    mV.
+
+35. **Settling at ss_hot: 348 ns against the margin step's 340** (settle
+    bench on the extracted core; 334 ns on the schematic), while the phase
+    margin at ff_hot is 65.2 deg against 65. The fall from 1.3 to 0.5 V is
+    linear settling after a 40 ns slew (tau about 55 ns: the feedback
+    factor 0.18 times the unity-gain frequency, 16 MHz at ss_hot); the
+    phase margin at ff_hot is held by the mirror's pole-zero pair and p2.
+    Both move with the unity-gain frequency, one against the other.
+    Attempts (schematic): (1) Cc 2.75 pF with M8 W 96: 318 ns, 63.7 deg;
+    (2) Cc 2.85 pF with M8 W 96: 329 ns, 65.1 deg; (3) the pair at L 2 with
+    Cc 2.5 pF and M8 W 80 (more gm1): 325 ns, 61.5 deg; (4) the op-amp at
+    30 and 300 uA (kept): p2 up, 430 uA at tt against the plan's 450, no
+    room for more. Kept: Cc 2.9 pF, M8 W 96. Open, in signoff/pending (row
+    settling_margin).
+36. **Gain 3.9874 at ff_hot against the 0.3 % target** (gain bench on the
+    extracted core; 3.9874 to 3.9960 over the corners): finite loop gain
+    (5.9/A0, 0.06 to 0.10 %) and settling leave every corner low. Fix
+    (fresh review G5): Cf drawn 0.45 fF shorter, which raises the gain by
+    0.18 %.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

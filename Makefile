@@ -37,14 +37,21 @@ include rtl/rtl.mk
 include flow/flow.mk
 include doc/datasheet.mk
 
-CONFIGS := sickle_core sickle_op sickle sickle_cross
+# The stage's run (signoff/sickle.toml) is the long one; the three short
+# ones run beside it, one after another, each in its own run folder, and
+# fill the cores its tail leaves idle. Each log keeps its run's verdict.
+SHORT_CONFIGS := sickle_core sickle_op sickle_cross
 
 signoff: rtl layout
 	@mkdir -p build
-	@for c in $(CONFIGS); do \
+	@echo "== signoff run signoff/sickle.toml (beside the others; build/signoff-sickle.log)"
+	@signoff run signoff/sickle.toml > build/signoff-sickle.log 2>&1 & \
+	for c in $(SHORT_CONFIGS); do \
 	  echo "== signoff run signoff/$$c.toml"; \
 	  signoff run signoff/$$c.toml 2>&1 | tee build/signoff-$$c.log; \
-	done
+	done; \
+	wait; \
+	echo "== signoff run signoff/sickle.toml"; cat build/signoff-sickle.log
 
 layout:
 	$(PYTHON_EXE) layout/sickle_core.py

@@ -291,8 +291,8 @@ need device names, and the schematic's gain), signoff/sickle.toml (every
 bench at every corner with the extracted core, judged against the
 specification and the margin step's targets) and signoff/sickle_cross.toml
 (the PSRR and loop benches at the two passive crossings, which `at` cannot
-name). Each writes its verdict as its last line, and
-build/signoff-NAME.log keeps it.
+name). The stage's run, the long one, runs beside the other three. Each
+writes its verdict as its last line, and build/signoff-NAME.log keeps it.
 
 The tests (the measurement scripts' cases in tests/cases/, and the
 sequencer, the model and their benches compiled with every warning and

@@ -69,11 +69,11 @@ to 0.1 % in at most 372 ns (limit 400 ns), the supply rejection is at least
 | block | what it is |
 |---|---|
 | bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.97 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at f79859e) |
-| op-amp | two-stage Miller op-amp: LVT NFET pair, LVT PFET mirror, LVT PFET output stage at 200 uA, Cc 2.5 pF, a triode-PFET nulling resistor that tracks the output stage |
-| S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive; an NFET closed by FOL only, for the follower mode |
+| op-amp | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output stage at 300 uA sized by the systematic-offset rule, Cc 2.9 pF, a triode-PFET nulling resistor that tracks the output stage |
+| S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive, both in an n-well tied to VDD while AZE is high and held on 3.4 pF in AMP; an NFET closed by FOL only, for the follower mode |
 | SP | two transmission gates: INP from VCM, or from VIN in follower mode |
 | S1, S2, S4, S5 | bottom-plate switches: LVT transmission gates with half-size dummies and delay-matched drives |
-| capacitors | four 250 fF MIM input units (Cs = 1 pF) and a feedback unit drawn 2.1 fF short (248 fF), so that it and the drawn core's X-to-OUT capacitance make 250 fF |
+| capacitors | four 250 fF MIM input units (Cs = 1 pF) and a feedback unit drawn 2.5 fF short (247.5 fF): with the drawn core's X-to-OUT capacitance (2.08 fF) it makes 249.6 fF, which centres the gain over the corners |
 | test mux | three transmission gates onto ATB, all open in normal operation |
 | sequencer | frame counter, the four phases, the mode and test-bus decode (section 9) |
 

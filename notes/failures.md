@@ -375,6 +375,20 @@ low resistors and capacitors (ss_cold_lowrc); schematic unless named.
     (fresh review G5): Cf drawn 0.45 fF shorter, which raises the gain by
     0.18 %.
 
+37. **The mode-change row read -0.124 mV at ff_cold** (modes bench,
+    extracted core; row mode_change_first_frame, 0.1 mV) after the
+    redesign, against -0.035 mV on the schematic. Waveforms showed no
+    settling tail: the first normal frame's held output stood 124 uV apart
+    from the steady one from 250 ns into AMP to the hold, while X, INP and
+    every bias node agreed within 0.4 uV at S3's opening, which charge
+    conservation on X does not allow. Cause: ngspice's tolerance. The same
+    deck at default reltol (1e-3) gave -0.124, -0.015, -0.029 and +0.074 mV
+    with the time step alone (0.25, 0.1, 0.05, 0.025 ns; copies of the run
+    folder at ff_cold); at reltol 1e-5 -0.003 mV (0.25 ns) and -0.017 mV
+    (0.1 ns). Fix: the modes bench at reltol 1e-5 (twice the run time):
+    -0.009 to +0.001 mV over the corners and both sequences. The earlier
+    figures of this row (-0.070 mV at ss_hot) were of the same noise.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff
@@ -413,3 +427,22 @@ read: the bus still moved 14.9 uV a frame at 11 us. The same deck run to
 30 us (ngspice, 1 ns steps) shows ATB - INP at -5.7 uV at 11.5 us and
 -6.19 uV from 14 us on, 8 us after TE3 closes: settled well inside the
 tester's 100 us wait (datasheet, section 10.3); a crossing, not a row.
+
+The margin step's design was run the same way on the extracted core
+(2026-12-25, commit 871065d, `signoff sim` with a scratch configuration of
+the four crossing corners, and `--at vdd=1.62,1.98` at the five corners):
+loop, vcm_loop, gain, settle, offset (without mismatch), startup and psrr;
+headroom on the schematic (signoff/sickle_op.toml's bench). Crossing
+corners (ff at 1.62 V and 85 C; ss at -40 C on 1.98 V; ss at -40 C with low
+resistors and capacitors; ff at 85 C with high ones): phase margin 66.6 to
+80.4 deg; DC gain 67.1 dB (ff at 1.62 V, OUT 1.3 V; row
+dc_gain_ff_low_supply's 66 dB) to 80.0 dB; VCM buffer 84.5 deg; gain 3.9937
+to 4.0037; settling 229 to 333 ns; offset +0.06 to +0.42 mV; start-up 0.00
+mV; PSRR 50.2 to 52.5 dB; op-amp margin at least 103.9 mV, follower 51.3 mV,
+Vsg3 - Vsg6 -1.5 to +5.6 mV. Supply ends of the five corners: phase margin
+65.2 to 85.0 deg; DC gain 67.1 dB (ff_hot at 1.62 V, the crossing above)
+and otherwise 70.7 dB (ss_hot, 1.62 V) to 80.0 dB; gain 3.9937 to 4.0037;
+settling 199 to 348 ns (ss_hot: 348 ns at 1.62 V and 341 ns at 1.98 V, the
+margin step's 340 missed there as at the corner itself; entry 35); offset +0.32 to
++0.47 mV at the ss ends (the other ends are row offset_supply_ends); PSRR
+49.4 to 53.4 dB; start-up 0.00 mV. Nothing missed but the settling margin.

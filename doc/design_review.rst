@@ -424,8 +424,9 @@ the four crossing corners (not kept), 2026-12-25; notes, entries 29 to 33.
        (schematic: 48.9 dB at ss_cold, 47.1 dB at the passive crossing; on
        the first extracted drawing 45.0 and 43.2 dB). Then S3's n-well, the
        path left, on its own net VW, tied to VDD only while AZE is high and
-       held on 3.4 pF in AMP (extracted netlist with the well on a quiet
-       source: 52.0 dB; notes, entry 34)
+       held on 3.4 pF in AMP (notes, entry 34). Extracted (CI run at
+       fb7ad85): 49.4 to 52.5 dB at the five corners, 50.2 and 52.4 dB at
+       the passive crossings
      - psrr bench (rows psrr, psrr_margin at 46 dB); signoff/sickle_cross.toml
        (row psrr_crossing); fault s3_well_on_vdd
    * - V2
@@ -451,7 +452,10 @@ the four crossing corners (not kept), 2026-12-25; notes, entries 29 to 33.
        gain bench and the model's characterisation at every corner
      - risk
      - the Cf fault aimed at a two-frame gain bench (row gain_two_point)
-       and at the model's gain at typical (row model_gain_typical)
+       and at the model's gain at typical (row model_gain_typical); the
+       new S3-well fault at one PSRR run (row psrr_tt_low_supply); the
+       stage's run beside the three short configurations: 19.8 minutes
+       (CI run at fb7ad85), faults 166 s
      - ``.ci/run`` time (README)
    * - G1
      - the cascodes have no room at 1.62 V: N0 - TL is about 0.38 V at
@@ -469,9 +473,10 @@ the four crossing corners (not kept), 2026-12-25; notes, entries 29 to 33.
      - row
      - the Rz pole 1/(Rz C1) sat near the unity-gain frequency at ss_cold
        (Rz gm6 9.9 there, 4.6 at ff_hot): M6 at L 1 (C1 down 36 %), MR6 at
-       M6's density, Cc 2.9 pF, M8 W 90, the op-amp at 30 and 300 uA.
-       Schematic: phase margin 67.2 to 82.2 deg, DC gain 70.7 to 79.9 dB,
-       settling 198 to 338 ns (notes, entry 29)
+       M6's density, Cc 2.9 pF, M8 W 96, the op-amp at 30 and 300 uA.
+       Extracted (CI run at fb7ad85): phase margin 65.2 to 85.0 deg, DC
+       gain 70.7 to 79.9 dB, settling 199 to 348 ns: the 340 ns target is
+       missed at ss_hot (notes, entries 29 and 35; pending)
      - loop bench (rows phase_margin_room, dc_gain_margin,
        phase_margin_supply_ends, phase_margin_crossing); settle bench (row
        settling_margin)

@@ -16,8 +16,10 @@ LVS-clean and simulated extracted in every stage bench; corners and
 fixed-seed mismatch; the sequencer with its modes and test bus, taken
 through the stock OpenROAD flow; a real-number model characterised from the
 extracted stage at each corner; the mode benches on transistors; and the
-datasheet with the tester procedure (doc/datasheet.md). What is not met
-stands in [signoff/pending](signoff/pending), each with three recorded
+datasheet with the tester procedure (doc/datasheet.md). The margin step
+then moved the binding rows off their limits: NMOS cascodes on the pair and
+S3's n-well held in AMP (section "Design choices of the margin step"). What
+is not met stands in [signoff/pending](signoff/pending), with its recorded
 attempts in notes/failures.md.
 
 The project needs `signoff`, the sign-off command on the design machine, to
@@ -26,73 +28,106 @@ OPEN means that everything that failed is on the pending list.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of main at commit f79859e on
-2026-12-25 (22.0 minutes on 8 cores; SIGNOFF PASS for the drawn core and
-the operating points, SIGNOFF OPEN for the stage with everything failed in
-signoff/pending). "Extracted" means the stage's benches with the drawn core
-extracted (capacitance only) and the other cells (switches, capacitors, test
-mux) from their schematics; "schematic" means the whole stage from its
-schematics. The offset rows have 20 fixed-seed mismatch samples at each of
-the five corners. "Worst" is the figure nearest its limit. The datasheet
-(doc/datasheet.md, section 6) has every row at every corner, generated from
-the same run.
+Figures from `.ci/run` in a clean clone of main at commit fb7ad85 on
+2026-12-25 (19.8 minutes on 8 cores; SIGNOFF PASS for the drawn core and
+the passive crossings, SIGNOFF OPEN for the operating points and the stage
+with everything failed in signoff/pending). "Extracted" means the stage's
+benches with the drawn core extracted (capacitance only) and the other
+cells (switches, capacitors, test mux) from their schematics; "schematic"
+means the whole stage from its schematics. The offset rows have 20
+fixed-seed mismatch samples at each of the five corners. "Worst" is the
+figure nearest its limit. The datasheet (doc/datasheet.md, section 6) has
+every row at every corner, generated from the same run.
+
+The specification's rows:
 
 | row | limit | worst (where) | range over the runs | netlist | state |
 |---|---|---|---|---|---|
-| residual input offset | -1.5 to 1.5 mV | +0.77 mV (ss_cold, sample 12) | -0.18 to +0.77 mV | extracted | met |
-| raw op-amp offset (printed beside) | none | | -1.21 to +4.14 mV | extracted | printed |
-| closed-loop gain | 3.976 to 4.024 | 3.9862 (ff_hot) | 3.9862 to 3.9950 | extracted | met |
-| settling, 0.1 % of 0.8 V | at most 400 ns | 372 ns (ss_hot) | 241 to 372 ns | extracted | met |
-| phase margin, AZ, 2 pF | at least 60 deg | 63.0 deg (ff_hot) | 63.0 to 75.3 deg | extracted | met |
-| op-amp DC gain | at least 66 dB | 67.0 dB (ss_hot) | 67.0 to 74.9 dB | extracted | met |
-| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 40.03 dB (ss_cold) | 40.03 to 41.64 dB | extracted | met, 0.03 dB to spare (notes, entry 19) |
-| supply current, tt | at most 650 uA | 369.5 uA | | extracted | met |
-| model agreement, 20 steps, tt | at most 2 mV | 0.016 mV | | model against extracted | met |
+| residual input offset | -1.5 to 1.5 mV | +0.69 mV (ss_cold, sample 14) | -0.19 to +0.69 mV | extracted | met |
+| raw op-amp offset (printed beside) | none | | -2.22 to +1.61 mV | extracted | printed |
+| closed-loop gain | 3.976 to 4.024 | 3.9945 (ff_hot) | 3.9945 to 4.0030 | extracted | met |
+| settling, 0.1 % of 0.8 V | at most 400 ns | 348 ns (ss_hot) | 199 to 348 ns | extracted | met |
+| phase margin, AZ, 2 pF | at least 60 deg | 65.2 deg (ff_hot) | 65.2 to 85.0 deg | extracted | met |
+| op-amp DC gain | at least 66 dB | 70.7 dB (ss_hot, OUT 1.3 V) | 70.7 to 79.9 dB | extracted | met |
+| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 49.4 dB (ss_hot) | 49.4 to 52.5 dB | extracted | met |
+| supply current, tt | at most 650 uA | 430.4 uA | | extracted | met |
+| model agreement, 20 steps, tt | at most 2 mV | 0.040 mV | | model against extracted | met |
 | start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.00 mV | 0.00 mV at every corner | extracted | met |
 | logic bench (sequencer around the model) | 0 failures | 0 of 38,193 checks | | Icarus | met |
 | flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | 2.431 ns setup, 0.143 ns hold | | routed, sky130hd | met |
 | flow: routing DRC and antenna violations | 0 | 0 | | routed, sky130hd | met |
-| SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 77.2 dB (ss_hot) | 77.2 to 95.5 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
-| input noise, estimate (stretch) | at most 150 uVrms | 447 uVrms (ff_hot) | 303 to 447 uVrms | extracted | missed (pending) |
-| offset at 0.1 and 1 ns edges (own row) | -1.5 to 1.5 mV | +0.48 mV (ss_cold, 0.1 ns) | 0.00 to +0.48 mV | extracted | met |
-| offset at 1.62 and 1.98 V (own row) | -1.5 to 1.5 mV | +0.27 mV (tt, 1.62 V) | 0.00 to +0.27 mV (tt, ff_hot, ff_cold) | extracted | met |
-| phase margin at ff, 85 C, 1.62 V (own row) | at least 60 deg | 64.1 deg | | extracted | met |
-| DC gain at ff, 85 C, 1.62 V (own row) | at least 66 dB | 62.7 dB | | extracted | missed (pending) |
-| VCM buffer's phase margin (own row) | at least 60 deg | 84.4 deg (ss_hot) | 84.4 to 84.8 deg | extracted | met |
-| VDD to INP rejection at 100 kHz (own row) | at least 50 dB | 51.0 dB (ss_hot) | 51.0 to 54.7 dB | extracted | met |
-| X-to-OUT capacitance, review R8 (own row) | at most 0.4 fF | 2.08 fF | | extracted | missed (pending); taken out of the gain by Cf |
-| follower: VOUT - VIN at VIN 0.8, 0.9, 1.0 V (own row) | -2 to 2 mV | +1.43 mV (ff_hot) | +0.71 to +1.43 mV | extracted | met |
-| azhold: ATB(VOUT) - ATB(INP) against the nodes, 1 GOhm and 50 pF (own row) | -0.05 to 0.05 mV | -0.6 uV (ss_hot) | -0.6 to 0.0 uV | extracted | met |
-| azhold: the reading against the op-amp's offset (own row) | -0.1 to 0.1 mV | +11.2 uV (ss_hot) | +9.2 to +11.2 uV | extracted | met |
-| first normal frame after a mode change (own row) | -0.1 to 0.1 mV | -0.070 mV (ss_hot) | -0.070 to +0.001 mV | extracted | met |
-| model's gain (own row) | 3.976 to 4.024 | 3.9865 (ff_hot) | 3.9865 to 3.9952 | model | met |
-| model agreement, the plan's aim (own row) | at most 0.5 mV | 0.016 mV (tt) | | model against extracted | met |
-| model, VIN moved between S3's and S1's opening (own row) | at most 0.5 mV | 0.21 mV (tt) | | model against extracted | met |
-| S3 on-resistance (own row, sickle_op) | at most 700 Ohm | 654 Ohm (ss_hot) | 534 to 654 Ohm | schematic | met |
-| op-amp saturation margin (own row, sickle_op) | at least 100 mV | 133 mV (ss_hot, M6 at OUT 1.3 V) | 133 to 267 mV | schematic | met |
-| VCM buffer saturation margin (own row, sickle_op) | at least 50 mV | 77 mV (ss_cold) | 77 to 144 mV | schematic | met |
-| follower saturation margin, VIN 0.8 and 1.0 V (own row, sickle_op) | at least 20 mV | 40.6 mV (ss_hot, the tail at VIN 0.8 V) | 40.6 to 85.8 mV | schematic | met |
-| core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 61.6 deg (ff_hot) | 61.6 to 69.9 deg (tt, ss_cold, ff_hot) | extracted | met |
+| SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 74.8 dB (ss_cold) | 74.8 to 87.6 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
+| input noise, estimate (stretch) | at most 150 uVrms | 380 uVrms (ff_hot) | 266 to 380 uVrms | extracted | missed (pending) |
+
+The margin step's targets (rows of the project's own):
+
+| row | limit | worst (where) | range over the runs | netlist | state |
+|---|---|---|---|---|---|
+| PSRR with room (psrr_margin) | at least 46 dB | 49.4 dB (ss_hot) | 49.4 to 52.5 dB | extracted | met |
+| PSRR at tt on 1.62 V (psrr_tt_low_supply) | at least 46 dB | 50.6 dB | | extracted | met |
+| PSRR at the passive crossings (sickle_cross) | at least 46 dB | 50.2 dB (ff, 85 C, high R and C) | 50.2 dB and 52.4 dB (ss, -40 C, low R and C) | extracted | met |
+| DC gain with room, OUT 0.5 V to 1.3 V (dc_gain_margin) | at least 70 dB | 70.7 dB (ss_hot) | 70.7 to 79.9 dB | extracted | met |
+| DC gain at the passive crossings (sickle_cross) | at least 70 dB | 75.0 dB | 75.0 and 75.4 dB | extracted | met |
+| phase margin with room (phase_margin_room) | at least 65 deg | 65.2 deg (ff_hot) | 65.2 to 85.0 deg | extracted | met |
+| phase margin at tt and ff_hot on 1.62 and 1.98 V | at least 65 deg | 65.2 deg (ff_hot, 1.98 V) | 65.2 to 74.0 deg | extracted | met |
+| phase margin at the passive crossings (sickle_cross) | at least 65 deg | 72.3 deg | 72.3 and 74.9 deg | extracted | met |
+| settling with room (settling_margin) | at most 340 ns | 348 ns (ss_hot) | 199 to 348 ns | extracted | missed (pending; notes, entry 35) |
+| gain within 0.3 % (gain_margin) | 3.988 to 4.012 | 3.9945 (ff_hot) | 3.9945 to 4.0030 | extracted | met |
+| two-frame gain check (gain_two_point) | 3.976 to 4.024 | 3.9944 (ff_hot) | 3.9944 to 4.0028 | extracted | met |
+| residual offset with room, 20 samples (offset_margin) | -1.0 to 1.0 mV | +0.69 mV (ss_cold, sample 14) | -0.19 to +0.69 mV | extracted | met |
+| input noise estimate (noise_margin) | at most 250 uVrms | 380 uVrms (ff_hot) | 266 to 380 uVrms | extracted | missed (pending; notes, entry 32) |
+| Vsg3 - Vsg6, OUT at VCM (systematic_offset_rule, sickle_op) | -20 to 20 mV | +13.9 mV (ff_cold) | -8.7 to +13.9 mV | schematic | met |
+| the schematic's gain at tt (gain_schematic, sickle_op) | 3.988 to 4.012 | 4.0353 | against 4.0004 extracted | schematic | missed (pending; notes, entry 33) |
+| supply current at tt (the plan's 450 uA) | | 430.4 uA | | extracted | within |
+
+The project's rows kept from the earlier steps:
+
+| row | limit | worst (where) | range over the runs | netlist | state |
+|---|---|---|---|---|---|
+| offset at 0.1 and 1 ns edges | -1.5 to 1.5 mV | +0.47 mV (ss_cold, 0.1 ns) | +0.01 to +0.47 mV | extracted | met |
+| offset at 1.62 and 1.98 V | -1.5 to 1.5 mV | +0.30 mV (tt, 1.62 V) | +0.04 to +0.30 mV (tt, ff_hot, ff_cold) | extracted | met |
+| phase margin at ff, 85 C, 1.62 V | at least 60 deg | 66.6 deg | | extracted | met |
+| DC gain at ff, 85 C, 1.62 V | at least 66 dB | 67.1 dB | | extracted | met (missed before the cascodes: 62.7 dB) |
+| VCM buffer's phase margin | at least 60 deg | 84.4 deg (ss_cold) | 84.4 to 84.7 deg | extracted | met |
+| VDD to INP rejection at 100 kHz | at least 50 dB | 51.1 dB (ss_hot) | 51.1 to 54.8 dB | extracted | met |
+| X-to-OUT capacitance, review R8 | at most 0.4 fF | 2.08 fF | | extracted | missed (pending); taken out of the gain by Cf |
+| follower: VOUT - VIN at VIN 0.8, 0.9, 1.0 V | -2 to 2 mV | +0.071 mV (ff_cold, 0.8 V) | -0.043 to +0.071 mV | extracted | met |
+| azhold: ATB(VOUT) - ATB(INP) against the nodes, 1 GOhm and 50 pF | -0.05 to 0.05 mV | +0.04 uV (ss_hot) | -2.1 to +0.04 uV | extracted | met |
+| azhold: the reading against the op-amp's offset | -0.1 to 0.1 mV | +13.7 uV (ss_hot) | +9.3 to +13.7 uV | extracted | met |
+| first normal frame after a mode change | -0.1 to 0.1 mV | -0.009 mV (ss_cold) | -0.009 to +0.001 mV | extracted | met (at reltol 1e-5; notes, entry 37) |
+| model's gain | 3.976 to 4.024 | 3.9951 (ff_hot) | 3.9951 to 4.0034 | model | met |
+| model agreement, the plan's aim | at most 0.5 mV | 0.040 mV (tt) | | model against extracted | met |
+| model, VIN moved between S3's and S1's opening | at most 0.5 mV | 0.22 mV (tt) | | model against extracted | met |
+| S3 on-resistance (sickle_op) | at most 700 Ohm | 656 Ohm (ss_hot) | 536 to 656 Ohm | schematic | met |
+| op-amp saturation margin, cascodes included (sickle_op) | at least 100 mV | 100.9 mV (ss_cold, MC2 at OUT 1.3 V) | 100.9 to 142.1 mV | schematic | met |
+| VCM buffer saturation margin (sickle_op) | at least 50 mV | 77 mV (ss_cold) | 77 to 144 mV | schematic | met |
+| follower saturation margin, VIN 0.8 and 1.0 V (sickle_op) | at least 20 mV | 46.2 mV (ss_hot, the tail at VIN 0.8 V) | 46.2 to 87.1 mV | schematic | met |
+| core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 63.7 deg (ff_hot) | 63.7 to 74.4 deg (tt, ss_cold, ff_hot) | extracted | met |
 | core alone: Magic DRC, netgen LVS (sickle_core) | zero errors, a match | | | drawn | met |
 
-Faults planted in copies, each caught (the same run): S3's dummy on the
-main drive (row offset_supply_ends, -30.3 mV), Cf drawn without the X-to-OUT
-capacitance (rows gain, 3.9543, and model_gain, 3.9546), the non-overlap
-clock between AZ and AMP cut out (row logic_bench, 68 failures), the model
-on the ideal transfer (row model_agreement_aim, 1.71 mV), and a swapped
-pair-finger drain in the drawn core (LVS, signoff/sickle_core.toml).
+Faults planted in copies, each caught (the same run): S3's PFETs back in
+the supply's n-well, the margin step's mechanism undone (row
+psrr_tt_low_supply, 44.6 dB), S3's dummy on the main drive (row
+offset_supply_ends, -30.1 mV), Cf drawn without the X-to-OUT capacitance
+(rows gain_two_point, 3.9553, and model_gain_typical, 3.9620), the
+non-overlap clock between AZ and AMP cut out (row logic_bench, 68
+failures), the model on the ideal transfer (row model_agreement_aim, 1.07
+mV), and a swapped pair-finger drain in the drawn core (LVS,
+signoff/sickle_core.toml). The faults took 166 s of the stage's run.
 
 The long mismatch run, `make mc` (100 fixed-seed samples at each corner,
-outside CI, doc/offset_mc.md): residual offset -0.50 to +0.93 mV, none of
-500 outside 1.5 mV; sigma 0.16 to 0.21 mV by corner.
+outside CI, doc/offset_mc.md, at commit c8a3e32): residual offset -0.47
+to +0.86 mV, none of 500 outside 1.0 mV (the margin step's bound) or
+1.5 mV; sigma 0.15 to 0.20 mV by corner.
 
 The crossings that the specification's ranges allow (the supply ends of the
 five corners, ff at 1.62 V, ss at -40 C on 1.98 V, and ss and ff with the
-other passives) were run once on the schematic and again on the extracted
-core; their figures are in notes/failures.md ("Crossings"). Two miss: the
-op-amp's DC gain at ff, 85 C, 1.62 V (62.7 dB, a row of its own) and the
-PSRR at ss, -40 C with low resistors and capacitors (39.3 dB, extracted;
-not a corner a row can name).
+other passives) were run again on the extracted core with the margin
+step's design (commit 871065d; notes/failures.md, "Crossings"). The two
+passive crossings are rows of signoff/sickle_cross.toml, tt at 1.62 V is a
+PSRR row, and ff at 1.62 V and 85 C carries rows of its own. Everything
+holds the specification; of the margin step's targets only the settling
+misses there, as at ss_hot itself (348 ns at 1.62 V, 341 ns at 1.98 V).
 
 ## Design choices of the margin step
 
@@ -159,12 +194,15 @@ margin at ff_hot against the settling at ss_hot (notes, entry 29).
 
 ![The drawn core](doc/sickle_core_layout.png)
 
-The drawn core (332 x 71 um, 23,719 um^2), written by `make layout`: from
+The drawn core (330 x 75 um, 24,626 um^2), written by `make layout`: from
 left, the bias (resistor string, filter and decoupling gates, the
-folded-cascode buffer), the FOL inverter, SP's two halves, S3, the input
-pair in common centroid (ABBA over BAAB, dummy fingers at the row ends, a
-guard ring) with the tail and the mirror, the output stage with the Rz
-replica, and Cc. The picture is written by the script; it is committed with
+folded-cascode buffer), the FOL inverter, SP's two halves, S3 in its own
+n-well (VW) with the well switch beside its drive chain and the well's
+3.4 pF gate under it, the input pair in common centroid (ABBA over BAAB,
+dummy fingers at the row ends, a guard ring) with its cascodes beside it
+(ABBA over BAAB, dummies, their VCAS gates on one bar), the tail with the
+cascode bias MCB, the mirror interdigitated (ABBAABBA over BAABBAAB, MCP at
+its end), the output stage with the Rz replica, and Cc. The picture is written by the script; it is committed with
 it.
 
 ## Pins
@@ -250,14 +288,14 @@ block, so the breakdown groups them as vn_core_uvrms; on the schematic
 ### Breakdown by source
 
 The same bench on the schematic (`signoff sim signoff/sickle.toml noise
---schematic`, all five corners, commit of the margin step's design,
-2026-12-25), where the devices keep their names; input-referred uVrms, the
-groups added in power:
+--schematic`, all five corners, the cells of commit fb7ad85, 2026-12-25),
+where the devices keep their names; input-referred uVrms, the groups added
+in power (the extracted stage of the CI run: 266 to 380 uVrms):
 
 | corner | total | op-amp | bias and VCM path | switches |
 |---|---|---|---|---|
 | tt | 318.5 | 233.0 | 212.3 | 45.5 |
-| ss_hot | 326.2 | 232.1 | 223.8 | 49.5 |
+| ss_hot | 326.1 | 232.0 | 223.8 | 49.5 |
 | ss_cold | 265.8 | 200.0 | 170.4 | 40.3 |
 | ff_hot | 377.6 | 278.2 | 249.5 | 54.5 |
 | ff_cold | 298.7 | 224.3 | 192.8 | 41.9 |

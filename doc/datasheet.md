@@ -5,9 +5,10 @@ front of a data-acquisition channel that drives your chip's SAR ADC sampler.
 This guide is for you if you drop the stage beside a SAR ADC on a chip (the
 integrator), or if you write its production test (the test engineer).
 
-The figures in the text are from the CI run at f79859e (`.ci/run` in a clean
+The figures in the text are from the CI run at fb7ad85 (`.ci/run` in a clean
 clone of main, 2026-12-25: `signoff run` of signoff/sickle.toml,
-signoff/sickle_op.toml and signoff/sickle_core.toml), with the drawn core
+signoff/sickle_op.toml, signoff/sickle_core.toml and
+signoff/sickle_cross.toml), with the drawn core
 extracted (capacitance only) unless a figure says "schematic". The table of
 rows, the curves and the tester's limits are generated from that run's
 folders by scripts/datasheet.py (`make datasheet`); the rest of this file is
@@ -39,12 +40,13 @@ selects normal operation or one of the held modes used by the production
 test; a three-way analog test multiplexer puts VOUT, NB or INP onto a test
 bus (ATB).
 
-In the CI run at f79859e the residual offset lies within -0.18 to +0.77 mV
+In the CI run at fb7ad85 the residual offset lies within -0.19 to +0.69 mV
 (limit 1.5 mV) over 20 mismatch samples at each of five corners, the gain
-within 3.9862 to 3.9950 (limit 4.00 within 0.6 %), the 0.8 V step settles
-to 0.1 % in at most 372 ns (limit 400 ns), the supply rejection is at least
-40.03 dB (limit 40 dB) and the supply current is 369.5 uA at tt (limit
-650 uA). Section 6 has every row at every corner.
+within 3.9945 to 4.0030 (limit 4.00 within 0.6 %), the 0.8 V step settles
+to 0.1 % in at most 348 ns (limit 400 ns), the supply rejection is at least
+49.4 dB (limit 40 dB), the phase margin at least 65.2 deg (limit 60 deg),
+the op-amp's DC gain at least 70.7 dB (limit 66 dB) and the supply current
+is 430.4 uA at tt (limit 650 uA). Section 6 has every row at every corner.
 
 ## 2. Block diagram
 
@@ -68,7 +70,7 @@ to 0.1 % in at most 372 ns (limit 400 ns), the supply rejection is at least
 
 | block | what it is |
 |---|---|
-| bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.97 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at f79859e) |
+| bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.96 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at fb7ad85) |
 | op-amp | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output stage at 300 uA sized by the systematic-offset rule, Cc 2.9 pF, a triode-PFET nulling resistor that tracks the output stage |
 | S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive, both in an n-well tied to VDD while AZE is high and held on 3.4 pF in AMP; an NFET closed by FOL only, for the follower mode |
 | SP | two transmission gates: INP from VCM, or from VIN in follower mode |
@@ -138,9 +140,9 @@ SMP  (sampler) ________________________________==========================_______
 
 AZ and AMP are never high together. Each switch regenerates its phase's
 edge itself: phase edges of 0.1 ns and 1 ns instead of the benches' 200 ps
-move the residual offset by at most 0.07 mV at any corner (row
+move the residual offset by at most 0.035 mV at any corner (row
 offset_edge_rate against the startup bench's steady offset, without
-mismatch, CI run at f79859e).
+mismatch, CI run at fb7ad85).
 
 ### 4.2 Held modes (01 azhold, 10 follower, 11 reserved)
 
@@ -211,12 +213,12 @@ open. A reset out of follower mode into normal skips the azhold frame that
 a mode change puts between (section 4.3), but the reset itself holds SP on
 VCM: after a three-clock reset at ss_hot, VIN = 0.8 V, the first normal
 frame lay 0.038 mV from the steady output (a scratch run of the design
-review, 2026-12-25, not a row). A reset that comes during AMP lets az (and so aze) rise only after amp
+review, 2026-12-25, on the design before the margin step; not a row). A reset that comes during AMP lets az (and so aze) rise only after amp
 has fallen: S2/S5 open before S1/S4 close. In the benches rst_n rises at
 850 ns and the first frame begins at 1 us. The startup row ramps VDD and
 the bias current up from zero over 10 us: three frames after the release
 the residual offset equals its steady value (0.00 mV difference at every
-corner, CI run at f79859e).
+corner, CI run at fb7ad85).
 
 ## 5. Operating conditions
 
@@ -269,79 +271,101 @@ state that signoff gave it. A row with no figure in the run says so, with
 the report's reason. Below it, each corner's figures; then the run's other
 checks (lock, DRC, LVS, extraction, the planted faults).
 
-<!-- datasheet.py rows begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25); edit the script or rerun it, not these lines -->
+<!-- datasheet.py rows begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
 
-**signoff/sickle.toml**: SIGNOFF OPEN, CI run at f79859e, 2026-12-25; run folder build/signoff/sickle.
+**signoff/sickle.toml**: SIGNOFF OPEN, CI run at fb7ad85; run folder build/signoff/sickle.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | residual input offset after auto-zero, without trim, each of 20 mismatch samples | -0.181 | 0.303 (mean of 20 samples) | 0.769 | 0.769 (ss_cold sample 12) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
-| offset_raw | raw op-amp input offset of the same samples, printed beside the residual (stretch row) | -1.21 | 1.03 (mean of 20 samples) | 4.14 | 4.14 (ff_hot sample 18) | none (printed) | mV | extracted: sickle_core | printed (stretch) |
-| gain | closed-loop gain 4.00 within 0.6% | 3.9862 | 3.9930 | 3.9950 | 3.9862 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
-| settling | settling to 0.1% of a 0.8 V output step | 241 | 324 | 372 | 372 (ss_hot) | at most 400 | ns | extracted: sickle_core | met |
-| phase_margin | unity-feedback auto-zero configuration, 2 pF load | 63.0 | 70.5 | 75.3 | 63.0 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
-| dc_gain | op-amp DC gain | 67.01 | 73.70 | 74.89 | 67.01 (ss_hot) | at least 66 | dB | extracted: sickle_core | met |
-| psrr | input-referred rejection of a 50 mVpp 100 kHz tone on VDD through a real source impedance | 40.03 | 41.64 | 41.64 | 40.03 (ss_cold) | at least 40 | dB | extracted: sickle_core | met |
-| supply_current | supply current in normal operation | 369.5 | 369.5 | 369.5 | 369.5 (tt) | at most 650 | uA | extracted: sickle_core | met |
-| model_agreement | real-number model against transistors, settled output, 20 input steps | 0.0165 | 0.0165 | 0.0165 | 0.0165 (tt) | at most 2 | mV | extracted: sickle_core | met |
+| offset | residual input offset after auto-zero, without trim, each of 20 mismatch samples | -0.186 | 0.242 (mean of 20 samples) | 0.686 | 0.686 (ss_cold sample 14) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| offset_raw | raw op-amp input offset of the same samples, printed beside the residual (stretch row) | -2.22 | 0.0433 (mean of 20 samples) | 1.61 | -2.22 (ss_hot sample 8) | none (printed) | mV | extracted: sickle_core | printed (stretch) |
+| gain | closed-loop gain 4.00 within 0.6% | 3.9945 | 4.0004 | 4.0030 | 3.9945 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| settling | settling to 0.1% of a 0.8 V output step | 199 | 283 | 348 | 348 (ss_hot) | at most 400 | ns | extracted: sickle_core | met |
+| phase_margin | unity-feedback auto-zero configuration, 2 pF load | 65.2 | 72.7 | 85.0 | 65.2 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+| dc_gain | op-amp DC gain | 70.74 | 78.04 | 79.88 | 70.74 (ss_hot) | at least 66 | dB | extracted: sickle_core | met |
+| psrr | input-referred rejection of a 50 mVpp 100 kHz tone on VDD through a real source impedance | 49.37 | 51.32 | 52.46 | 49.37 (ss_hot) | at least 40 | dB | extracted: sickle_core | met |
+| supply_current | supply current in normal operation | 430.4 | 430.4 | 430.4 | 430.4 (tt) | at most 650 | uA | extracted: sickle_core | met |
+| model_agreement | real-number model against transistors, settled output, 20 input steps | 0.0396 | 0.0396 | 0.0396 | 0.0396 (tt) | at most 2 | mV | extracted: sickle_core | met |
 | startup | residual offset three frames after a 10 us ramp of supply and bias current from zero, less the steady offset | 0.00 | 0.00 | 0.00 | 0.00 (tt) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
 | logic_bench | self-checking bench of the sequencer around the stage model, with a reset test that fails on any unknown output | 0 | 0 | 0 | 0 (tt) | at most 0 | failures | extracted: sickle_core | met |
 | flow_setup_slack | worst setup slack of the routed sequencer at the slow corner with a 5 % derate | 2.43 | 2.43 | 2.43 | 2.43 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
 | flow_hold_slack | worst hold slack of the routed sequencer at the fast corner with a 5 % derate | 0.143 | 0.143 | 0.143 | 0.143 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
 | flow_violations | routing and DRC violations of the sequencer after the stock flow | 0 | 0 | 0 | 0 (tt) | at most 0 | violations | gate level (sky130hd, routed) | met |
-| sfdr | 0.8 Vpp output sine, on the real-number model (stretch row) | 77.19 | 95.48 | 95.48 | 77.19 (ss_hot) | at least 66 | dB | extracted: sickle_core | met (stretch) |
-| noise | integrated input noise 10 Hz to 500 kHz; an estimate from .noise plus sampled kT/C (stretch row) | 303 | 373 | 447 | 447 (ff_hot) | at most 150 | uVrms | extracted: sickle_core | missed (stretch) |
-| offset_edge_rate | residual offset with 0.1 ns and 1 ns phase edges (review R11) | 0.00188 | 0.264 at tedge=100p; 0.236 at tedge=1n | 0.48 | 0.48 (ss_cold tedge=100p) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
-| vcm_buffer_pm | phase margin of the VCM buffer's loop | 84.4 | 84.5 | 84.8 | 84.4 (ss_hot) | at least 60 | deg | extracted: sickle_core | met |
-| vcm_psrr | rejection of a 100 kHz VDD tone at INP, auto-zero phase held | 51.02 | 53.07 | 54.69 | 51.02 (ss_hot) | at least 50 | dB | extracted: sickle_core | met |
-| offset_supply_ends | residual offset without mismatch at 1.62 V and 1.98 V (S3's charge followed VDD on the first cut) | 0.000243 | 0.273 at vdd=1.62; 0.26 at vdd=1.98 | 0.273 | 0.273 (tt vdd=1.62) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
-| phase_margin_ff_low_supply | auto-zero loop's phase margin at ff, 85 C, 1.62 V, low resistors and capacitors | 64.1 | not run at tt | 64.1 | 64.1 (ff_hot vdd=1.62) | at least 60 | deg | extracted: sickle_core | met |
-| dc_gain_ff_low_supply | op-amp DC gain at ff, 85 C, 1.62 V, OUT up to 1.3 V | 62.70 | not run at tt | 62.70 | 62.70 (ff_hot vdd=1.62) | at least 66 | dB | extracted: sickle_core | missed (pending) |
+| sfdr | 0.8 Vpp output sine, on the real-number model (stretch row) | 74.85 | 83.40 | 87.63 | 74.85 (ss_cold) | at least 66 | dB | extracted: sickle_core | met (stretch) |
+| noise | integrated input noise 10 Hz to 500 kHz; an estimate from .noise plus sampled kT/C (stretch row) | 266 | 321 | 380 | 380 (ff_hot) | at most 150 | uVrms | extracted: sickle_core | missed (stretch) |
+| offset_edge_rate | residual offset with 0.1 ns and 1 ns phase edges (review R11) | 0.00731 | 0.246 at tedge=100p; 0.232 at tedge=1n | 0.469 | 0.469 (ss_cold tedge=100p) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| vcm_buffer_pm | phase margin of the VCM buffer's loop | 84.4 | 84.6 | 84.7 | 84.4 (ss_cold) | at least 60 | deg | extracted: sickle_core | met |
+| vcm_psrr | rejection of a 100 kHz VDD tone at INP, auto-zero phase held | 51.07 | 53.15 | 54.78 | 51.07 (ss_hot) | at least 50 | dB | extracted: sickle_core | met |
+| offset_supply_ends | residual offset without mismatch at 1.62 V and 1.98 V (S3's charge followed VDD on the first cut) | 0.0383 | 0.301 at vdd=1.62; 0.238 at vdd=1.98 | 0.301 | 0.301 (tt vdd=1.62) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| phase_margin_ff_low_supply | auto-zero loop's phase margin at ff, 85 C, 1.62 V, low resistors and capacitors | 66.6 | not run at tt | 66.6 | 66.6 (ff_hot vdd=1.62) | at least 60 | deg | extracted: sickle_core | met |
+| dc_gain_ff_low_supply | op-amp DC gain at ff, 85 C, 1.62 V, OUT up to 1.3 V | 67.10 | not run at tt | 67.10 | 67.10 (ff_hot vdd=1.62) | at least 66 | dB | extracted: sickle_core | met |
 | x_out_capacitance | X to OUT and OUTS in the extracted core (review R8) | 2.08 | 2.08 | 2.08 | 2.08 (tt) | at most 0.4 | fF | extracted: sickle_core | missed (pending) |
-| follower_error | VOUT - VIN in follower mode, VIN 0.8 to 1.0 V, without mismatch (review R15, fresh review F6) | 0.709 | 0.903 at vin=0.8; 0.918 at vin=0.9; 0.922 at vin=1.0 | 1.43 | 1.43 (ff_hot vin=1.0) | -2 to 2 | mV | extracted: sickle_core | met |
-| azhold_read_error | ATB(VOUT) - ATB(INP) less V(OUT) - V(INP) over the same frames, azhold, 1 GOhm and 50 pF on ATB | -0.000572 | -0.000154 | -1.24e-05 | -0.000572 (ss_hot) | -0.05 to 0.05 | mV | extracted: sickle_core | met |
-| azhold_tester_error | ATB(VOUT) - ATB(INP) less the op-amp's VOUT - INP during the INP read: the load rule's budget | 0.00924 | 0.0108 | 0.0112 | 0.0112 (ss_hot) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
-| mode_change_first_frame | first normal frame's held output after the last change, less the steady output, VIN 0.8 V | -0.0699 | -0.0192 at seq=1; -0.0191 at seq=2 | 0.00121 | -0.0699 (ss_hot seq=1) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
-| model_gain | the real-number model's gain, characterised at the corner (least-squares slope over the sfdr bench's sine) | 3.9865 | 3.9932 | 3.9952 | 3.9865 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
-| model_agreement_aim | the model's held outputs against the transistors', 20 steps, the plan's aim | 0.0165 | 0.0165 | 0.0165 | 0.0165 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
-| model_sampling_instant | the model against the transistors with VIN moved between S3's opening and S1's | 0.209 | 0.209 | 0.209 | 0.209 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
+| follower_error | VOUT - VIN in follower mode, VIN 0.8 to 1.0 V, without mismatch (review R15, fresh review F6) | -0.0432 | 0.0167 at vin=0.8; 0.0173 at vin=0.9; 0.0128 at vin=1.0 | 0.0712 | 0.0712 (ff_cold vin=0.8) | -2 to 2 | mV | extracted: sickle_core | met |
+| azhold_read_error | ATB(VOUT) - ATB(INP) less V(OUT) - V(INP) over the same frames, azhold, 1 GOhm and 50 pF on ATB | -2.08e-06 | -8.37e-07 | 3.89e-05 | 3.89e-05 (ss_hot) | -0.05 to 0.05 | mV | extracted: sickle_core | met |
+| azhold_tester_error | ATB(VOUT) - ATB(INP) less the op-amp's VOUT - INP during the INP read: the load rule's budget | 0.00931 | 0.0115 | 0.0137 | 0.0137 (ss_hot) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
+| mode_change_first_frame | first normal frame's held output after the last change, less the steady output, VIN 0.8 V | -0.00894 | -0.00587 at seq=1; -0.00524 at seq=2 | 0.000947 | -0.00894 (ss_cold seq=2) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
+| model_gain | the real-number model's gain, characterised at the corner (least-squares slope over the sfdr bench's sine) | 3.9951 | 4.0008 | 4.0034 | 3.9951 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| model_agreement_aim | the model's held outputs against the transistors', 20 steps, the plan's aim | 0.0396 | 0.0396 | 0.0396 | 0.0396 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
+| model_sampling_instant | the model against the transistors with VIN moved between S3's opening and S1's | 0.218 | 0.218 | 0.218 | 0.218 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
+| psrr_margin | input-referred supply rejection with room: no VDD-following node faces X in AMP (the cascoded pair) | 49.37 | 51.32 | 52.46 | 49.37 (ss_hot) | at least 46 | dB | extracted: sickle_core | met |
+| psrr_tt_low_supply | input-referred supply rejection at tt on 1.62 V | 50.56 | 50.56 | 50.56 | 50.56 (tt vdd=1.62) | at least 46 | dB | extracted: sickle_core | met |
+| dc_gain_margin | op-amp DC gain with room, the least over OUT at 0.5 V, VCM and 1.3 V | 70.74 | 78.04 | 79.88 | 70.74 (ss_hot) | at least 70 | dB | extracted: sickle_core | met |
+| phase_margin_room | auto-zero loop's phase margin with room, 2 pF | 65.2 | 72.7 | 85.0 | 65.2 (ff_hot) | at least 65 | deg | extracted: sickle_core | met |
+| phase_margin_supply_ends | auto-zero loop's phase margin at 1.62 V and 1.98 V | 65.2 | 74.0 at vdd=1.62; 71.7 at vdd=1.98 | 74.0 | 65.2 (ff_hot vdd=1.98) | at least 65 | deg | extracted: sickle_core | met |
+| settling_margin | settling to 0.1 % of a 0.8 V step with room | 199 | 283 | 348 | 348 (ss_hot) | at most 340 | ns | extracted: sickle_core | missed (pending) |
+| gain_margin | closed-loop gain within 0.3 % of 4 | 3.9945 | 4.0004 | 4.0030 | 3.9945 (ff_hot) | 3.988 to 4.012 | V/V | extracted: sickle_core | met |
+| gain_two_point | the tester's two-level gain check (VIN 0.8 and 1.0 V, two frames), the specification's gain limits | 3.9944 | 4.0003 | 4.0028 | 3.9944 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| offset_margin | residual input offset with room, each of the same 20 mismatch samples | -0.186 | 0.242 (mean of 20 samples) | 0.686 | 0.686 (ss_cold sample 14) | -1 to 1 | mV | extracted: sickle_core | met |
+| noise_margin | input noise estimate (.noise in both phases with sampled kT/C), the margin step's bound; the stretch row's 150 stays the aim | 266 | 321 | 380 | 380 (ff_hot) | at most 250 | uVrms | extracted: sickle_core | missed (pending) |
+| model_gain_typical | the real-number model's gain at typical | 4.0008 | 4.0008 | 4.0008 | 4.0008 (tt) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
 
 Each corner, signoff/sickle.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| offset | 0.0894 to 0.596 (20 samples) | 0.271 to 0.719 (20 samples) | 0.322 to 0.769 (20 samples) | -0.181 to 0.409 (20 samples) | -0.0162 to 0.561 (20 samples) | mV |
-| offset_raw | -1.07 to 3.69 (20 samples) | -1.02 to 3.91 (20 samples) | -1.21 to 3.62 (20 samples) | -0.547 to 4.14 (20 samples) | -1.11 to 3.44 (20 samples) | mV |
-| gain | 3.9930 | 3.9882 | 3.9950 | 3.9862 | 3.9903 | V/V |
-| settling | 324 | 372 | 339 | 310 | 241 | ns |
-| phase_margin | 70.5 | 74.7 | 75.3 | 63.0 | 66.1 | deg |
-| dc_gain | 73.70 | 67.01 | 70.81 | 69.48 | 74.89 | dB |
-| psrr | 41.64 | 41.54 | 40.03 | 41.11 | 41.11 | dB |
-| supply_current | 369.5 | not asked | not asked | not asked | not asked | uA |
-| model_agreement | 0.0165 | not asked | not asked | not asked | not asked | mV |
+| offset | 0.0547 to 0.506 (20 samples) | 0.235 to 0.621 (20 samples) | 0.299 to 0.686 (20 samples) | -0.186 to 0.322 (20 samples) | -0.0641 to 0.464 (20 samples) | mV |
+| offset_raw | -2.10 to 1.59 (20 samples) | -2.22 to 1.58 (20 samples) | -2.14 to 1.61 (20 samples) | -2.06 to 1.58 (20 samples) | -1.98 to 1.59 (20 samples) | mV |
+| gain | 4.0004 | 4.0008 | 4.0030 | 3.9945 | 3.9962 | V/V |
+| settling | 283 | 348 | 301 | 259 | 199 | ns |
+| phase_margin | 72.7 | 76.9 | 85.0 | 65.2 | 68.5 | deg |
+| dc_gain | 78.04 | 70.74 | 75.14 | 75.00 | 79.88 | dB |
+| psrr | 51.32 | 49.37 | 51.43 | 51.34 | 52.46 | dB |
+| supply_current | 430.4 | not asked | not asked | not asked | not asked | uA |
+| model_agreement | 0.0396 | not asked | not asked | not asked | not asked | mV |
 | startup | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | mV |
 | logic_bench | 0 | not asked | not asked | not asked | not asked | failures |
 | flow_setup_slack | 2.43 | not asked | not asked | not asked | not asked | ns |
 | flow_hold_slack | 0.143 | not asked | not asked | not asked | not asked | ns |
 | flow_violations | 0 | not asked | not asked | not asked | not asked | violations |
-| sfdr | 95.48 | 77.19 | 87.30 | 85.84 | 87.84 | dB |
-| noise | 373 | 374 | 303 | 447 | 355 | uVrms |
-| offset_edge_rate | 0.264 at tedge=100p; 0.236 at tedge=1n | 0.424 at tedge=100p; 0.401 at tedge=1n | 0.48 at tedge=100p; 0.46 at tedge=1n | 0.0381 at tedge=100p; 0.00188 at tedge=1n | 0.188 at tedge=100p; 0.141 at tedge=1n | mV |
-| vcm_buffer_pm | 84.5 | 84.4 | 84.4 | 84.6 | 84.8 | deg |
-| vcm_psrr | 53.07 | 51.02 | 52.78 | 53.45 | 54.69 | dB |
-| offset_supply_ends | 0.273 at vdd=1.62; 0.26 at vdd=1.98 | not asked | not asked | 0.000243 at vdd=1.62; 0.0208 at vdd=1.98 | 0.187 at vdd=1.62; 0.204 at vdd=1.98 | mV |
-| phase_margin_ff_low_supply | not asked | not asked | not asked | 64.1 at vdd=1.62 | not asked | deg |
-| dc_gain_ff_low_supply | not asked | not asked | not asked | 62.70 at vdd=1.62 | not asked | dB |
+| sfdr | 83.40 | 77.94 | 74.85 | 87.63 | 78.77 | dB |
+| noise | 321 | 328 | 266 | 380 | 301 | uVrms |
+| offset_edge_rate | 0.246 at tedge=100p; 0.232 at tedge=1n | 0.395 at tedge=100p; 0.384 at tedge=1n | 0.469 at tedge=100p; 0.465 at tedge=1n | 0.0356 at tedge=100p; 0.00731 at tedge=1n | 0.187 at tedge=100p; 0.156 at tedge=1n | mV |
+| vcm_buffer_pm | 84.6 | 84.5 | 84.4 | 84.6 | 84.7 | deg |
+| vcm_psrr | 53.15 | 51.07 | 52.85 | 53.55 | 54.78 | dB |
+| offset_supply_ends | 0.301 at vdd=1.62; 0.238 at vdd=1.98 | not asked | not asked | 0.0615 at vdd=1.62; 0.0383 at vdd=1.98 | 0.221 at vdd=1.62; 0.191 at vdd=1.98 | mV |
+| phase_margin_ff_low_supply | not asked | not asked | not asked | 66.6 at vdd=1.62 | not asked | deg |
+| dc_gain_ff_low_supply | not asked | not asked | not asked | 67.10 at vdd=1.62 | not asked | dB |
 | x_out_capacitance | 2.08 | not asked | not asked | not asked | not asked | fF |
-| follower_error | 0.903 at vin=0.8; 0.918 at vin=0.9; 0.922 at vin=1.0 | 0.95 at vin=0.8; 0.985 at vin=0.9; 1.01 at vin=1.0 | 0.709 at vin=0.8; 0.73 at vin=0.9; 0.746 at vin=1.0 | 1.41 at vin=0.8; 1.43 at vin=0.9; 1.43 at vin=1.0 | 0.819 at vin=0.8; 0.825 at vin=0.9; 0.824 at vin=1.0 | mV |
-| azhold_read_error | -0.000154 | -0.000572 | -0.000132 | -0.000118 | -1.24e-05 | mV |
-| azhold_tester_error | 0.0108 | 0.0112 | 0.0106 | 0.0105 | 0.00924 | mV |
-| mode_change_first_frame | -0.0192 at seq=1; -0.0191 at seq=2 | -0.0699 at seq=1; -0.0697 at seq=2 | -0.0369 at seq=1; -0.0368 at seq=2 | 0.00119 at seq=1; 0.00121 at seq=2 | -0.00366 at seq=1; -0.00365 at seq=2 | mV |
-| model_gain | 3.9932 | 3.9885 | 3.9952 | 3.9865 | 3.9903 | V/V |
-| model_agreement_aim | 0.0165 | not asked | not asked | not asked | not asked | mV |
-| model_sampling_instant | 0.209 | not asked | not asked | not asked | not asked | mV |
+| follower_error | 0.0167 at vin=0.8; 0.0173 at vin=0.9; 0.0128 at vin=1.0 | -0.0428 at vin=0.8; -0.0386 at vin=0.9; -0.0432 at vin=1.0 | 0.0139 at vin=0.8; 0.0149 at vin=0.9; 0.0102 at vin=1.0 | 0.0272 at vin=0.8; 0.0278 at vin=0.9; 0.0217 at vin=1.0 | 0.0712 at vin=0.8; 0.0695 at vin=0.9; 0.0649 at vin=1.0 | mV |
+| azhold_read_error | -8.37e-07 | 3.89e-05 | -4.83e-09 | -2.08e-06 | -1.16e-06 | mV |
+| azhold_tester_error | 0.0115 | 0.0137 | 0.0111 | 0.0114 | 0.00931 | mV |
+| mode_change_first_frame | -0.00587 at seq=1; -0.00524 at seq=2 | -0.0042 at seq=1; -0.00201 at seq=2 | -0.00892 at seq=1; -0.00894 at seq=2 | 0.000937 at seq=1; 0.000947 at seq=2 | -0.00274 at seq=1; -0.00273 at seq=2 | mV |
+| model_gain | 4.0008 | 4.0011 | 4.0034 | 3.9951 | 3.9966 | V/V |
+| model_agreement_aim | 0.0396 | not asked | not asked | not asked | not asked | mV |
+| model_sampling_instant | 0.218 | not asked | not asked | not asked | not asked | mV |
+| psrr_margin | 51.32 | 49.37 | 51.43 | 51.34 | 52.46 | dB |
+| psrr_tt_low_supply | 50.56 at vdd=1.62 | not asked | not asked | not asked | not asked | dB |
+| dc_gain_margin | 78.04 | 70.74 | 75.14 | 75.00 | 79.88 | dB |
+| phase_margin_room | 72.7 | 76.9 | 85.0 | 65.2 | 68.5 | deg |
+| phase_margin_supply_ends | 74.0 at vdd=1.62; 71.7 at vdd=1.98 | not asked | not asked | 66.6 at vdd=1.62; 65.2 at vdd=1.98 | not asked | deg |
+| settling_margin | 283 | 348 | 301 | 259 | 199 | ns |
+| gain_margin | 4.0004 | 4.0008 | 4.0030 | 3.9945 | 3.9962 | V/V |
+| gain_two_point | 4.0003 | 4.0008 | 4.0028 | 3.9944 | 3.9957 | V/V |
+| offset_margin | 0.0547 to 0.506 (20 samples) | 0.235 to 0.621 (20 samples) | 0.299 to 0.686 (20 samples) | -0.186 to 0.322 (20 samples) | -0.0641 to 0.464 (20 samples) | mV |
+| noise_margin | 321 | 328 | 266 | 380 | 301 | uVrms |
+| model_gain_typical | 4.0008 | not asked | not asked | not asked | not asked | V/V |
 
 The run's other checks, signoff/sickle.toml:
 
@@ -350,30 +374,35 @@ The run's other checks, signoff/sickle.toml:
 | lock: files | pass | 0 of 1 locked files are missing or changed |
 | lock: limits | pass | 0 locked limits files of this name are not included |
 | faults: no_nonoverlap | pass | caught by spec:logic_bench: 68 failures (at most 0) at tt |
-| faults: model_unfitted | pass | caught by spec:model_agreement_aim: 1.70842 mV (at most 0.5) at tt |
-| faults: s3_dummy_on_main_drive | pass | caught by spec:offset_supply_ends: -30.2728 mV (at least -1.5, at most 1.5) at ff_hot vdd=1.62; 6 values from -30.273 to -19.277, 6 outside |
-| faults: cf_without_cxo_gain | pass | caught by spec:gain: 3.95428 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9543 to 3.9636, 5 outside |
-| faults: cf_without_cxo_model | pass | caught by spec:model_gain: 3.95458 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9546 to 3.9638, 5 outside |
+| faults: model_unfitted | pass | caught by spec:model_agreement_aim: 1.07374 mV (at most 0.5) at tt |
+| faults: cf_without_cxo_model | pass | caught by spec:model_gain_typical: 3.96197 V/V (at least 3.976, at most 4.024) at tt |
+| faults: s3_well_on_vdd | pass | caught by spec:psrr_tt_low_supply: 44.5678 dB (at least 46) at tt vdd=1.62 |
+| faults: cf_without_cxo_gain | pass | caught by spec:gain_two_point: 3.95532 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9553 to 3.9642, 5 outside |
+| faults: s3_dummy_on_main_drive | pass | caught by spec:offset_supply_ends: -30.1228 mV (at least -1.5, at most 1.5) at ff_hot vdd=1.62; 6 values from -30.123 to -19.33, 6 outside |
 
 Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals.
 
-**signoff/sickle_op.toml**: SIGNOFF PASS, CI run at f79859e, 2026-12-25; run folder build/signoff/sickle_op.
+**signoff/sickle_op.toml**: SIGNOFF OPEN, CI run at fb7ad85; run folder build/signoff/sickle_op.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| s3_on_resistance | S3's on-resistance at VCM, the pole inside the auto-zero loop (review R1) | 534 | 605 | 654 | 654 (ss_hot) | at most 700 | Ohm | schematic | met |
-| opamp_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices, OUT at 0.5 V and 1.3 V (review R3, R4) | 133.01 | 266.97 | 266.97 | 133.01 (ss_hot) | at least 100 | mV | schematic | met |
+| s3_on_resistance | S3's on-resistance at VCM, the pole inside the auto-zero loop (review R1) | 536 | 607 | 656 | 656 (ss_hot) | at most 700 | Ohm | schematic | met |
+| opamp_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices, OUT at 0.5 V and 1.3 V (review R3, R4) | 100.87 | 127.01 | 142.09 | 100.87 (ss_cold) | at least 100 | mV | schematic | met |
 | vcm_headroom | least \|Vds\| - \|Vdsat\| of the VCM buffer's saturated devices | 77.37 | 112.58 | 144.01 | 77.37 (ss_cold) | at least 50 | mV | schematic | met |
-| follower_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices in follower mode, VIN 0.8 and 1.0 V | 40.61 | 63.33 | 85.80 | 40.61 (ss_hot) | at least 20 | mV | schematic | met |
+| follower_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices in follower mode, VIN 0.8 and 1.0 V | 46.22 | 67.38 | 87.07 | 46.22 (ss_hot) | at least 20 | mV | schematic | met |
+| systematic_offset_rule | Vsg3 - Vsg6 with OUT at VCM, auto-zero phase | -8.67 | 2.10 | 13.86 | 13.86 (ff_cold) | -20 to 20 | mV | schematic | met |
+| gain_schematic | closed-loop gain of the stage on its schematic | 4.0353 | 4.0353 | 4.0353 | 4.0353 (tt) | 3.988 to 4.012 | V/V | schematic | missed (pending) |
 
 Each corner, signoff/sickle_op.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| s3_on_resistance | 605 | 654 | 574 | 639 | 534 | Ohm |
-| opamp_headroom | 266.97 | 133.01 | 185.72 | 168.02 | 258.39 | mV |
+| s3_on_resistance | 607 | 656 | 575 | 641 | 536 | Ohm |
+| opamp_headroom | 127.01 | 122.28 | 100.87 | 142.09 | 106.67 | mV |
 | vcm_headroom | 112.58 | 110.36 | 77.37 | 144.01 | 110.38 | mV |
-| follower_headroom | 63.33 | 40.61 | 52.76 | 74.33 | 85.80 | mV |
+| follower_headroom | 67.38 | 46.22 | 54.96 | 79.06 | 87.07 | mV |
+| systematic_offset_rule | 2.10 | -8.67 | 0.521 | 3.37 | 13.86 | mV |
+| gain_schematic | 4.0353 | not asked | not asked | not asked | not asked | V/V |
 
 The run's other checks, signoff/sickle_op.toml:
 
@@ -383,17 +412,17 @@ The run's other checks, signoff/sickle_op.toml:
 
 Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals, faults.
 
-**signoff/sickle_core.toml**: SIGNOFF PASS, CI run at f79859e, 2026-12-25; run folder build/signoff/sickle_core.
+**signoff/sickle_core.toml**: SIGNOFF PASS, CI run at fb7ad85; run folder build/signoff/sickle_core.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| core_phase_margin | auto-zero loop of the extracted core, unity feedback through S3, fixed 2 pF on OUT | 61.6 | 69.9 | 69.9 | 61.6 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+| core_phase_margin | auto-zero loop of the extracted core, unity feedback through S3, fixed 2 pF on OUT | 63.7 | 72.2 | 74.4 | 63.7 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
 
 Each corner, signoff/sickle_core.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| core_phase_margin | 69.9 | 65.1 | 61.6 | deg |
+| core_phase_margin | 72.2 | 74.4 | 63.7 | deg |
 
 The run's other checks, signoff/sickle_core.toml:
 
@@ -401,12 +430,36 @@ The run's other checks, signoff/sickle_core.toml:
 |---|---|---|
 | lock: files | pass | 0 of 1 locked files are missing or changed |
 | drc: sickle_core | pass | no violation |
-| lvs: sickle_core | pass | 78 devices and 13 ports match |
-| pex: sickle_core | pass | 1315 fF and 0 resistors of wiring in build/signoff/sickle_core/netlists/sickle_core.spice |
+| lvs: sickle_core | pass | 84 devices and 13 ports match |
+| pex: sickle_core | pass | 1503 fF and 0 resistors of wiring in build/signoff/sickle_core/netlists/sickle_core.spice |
 | spec: corners | pass | tt, ss_cold, ff_hot |
-| faults: pair_drain_on_n1 | pass | caught by lvs:sickle_core: nfet_01v8_lvt: 10 in the layout, 9 in the schematic (parallel ones as one); in the layout, port VSS also has 1 nfet_01v8_lvt ... |
+| faults: pair_drain_on_n1 | pass | caught by lvs:sickle_core: nfet_01v8_lvt: 13 in the layout, 12 in the schematic (parallel ones as one); in the layout, port VSS also has 1 nfet_01v8_lvt ... |
 
 Not applicable in this configuration: lef, rebuilt, goals.
+
+**signoff/sickle_cross.toml**: SIGNOFF PASS, CI run at fb7ad85; run folder build/signoff/sickle_cross.
+
+| row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
+|---|---|---|---|---|---|---|---|---|---|
+| psrr_crossing | input-referred supply rejection at the passive crossings (39.3 dB at ss, -40 C, low R and C before the cascoded pair) | 50.22 | not run at tt | 52.39 | 50.22 (ff_hot_highrc) | at least 46 | dB | extracted: sickle_core | met |
+| phase_margin_crossing | auto-zero loop's phase margin at the passive crossings | 72.3 | not run at tt | 74.9 | 72.3 (ff_hot_highrc) | at least 65 | deg | extracted: sickle_core | met |
+| dc_gain_crossing | op-amp DC gain at the passive crossings, OUT 0.5 V to 1.3 V | 75.00 | not run at tt | 75.40 | 75.00 (ff_hot_highrc) | at least 70 | dB | extracted: sickle_core | met |
+
+Each corner, signoff/sickle_cross.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
+
+| row | ss_cold_lowrc | ff_hot_highrc | unit |
+|---|---|---|---|
+| psrr_crossing | 52.39 | 50.22 | dB |
+| phase_margin_crossing | 74.9 | 72.3 | deg |
+| dc_gain_crossing | 75.40 | 75.00 | dB |
+
+The run's other checks, signoff/sickle_cross.toml:
+
+| check | status | what the report says |
+|---|---|---|
+| lock: files | pass | 0 of 1 locked files are missing or changed |
+
+Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals, faults.
 
 <!-- datasheet.py rows end -->
 
@@ -440,41 +493,44 @@ show are checked against the run's values.csv (the script warns of any
 difference). Each corner has one colour in every plot: tt
 black, ss_hot red, ss_cold blue, ff_hot orange, ff_cold green.
 
-<!-- datasheet.py curves begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25); edit the script or rerun it, not these lines -->
+<!-- datasheet.py curves begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
 
 ![Gain error over VIN](plots/gain_error.png)
 
-*Figure 1. Gain error over VIN.* Held output of each frame of the gain bench (VIN 0.80, 1.00, 0.85, 0.95, 0.90 V, one a frame) less a line of slope 4 through the fitted output at VIN = VREF, so that what is left is the gain error (a slope) and the nonlinearity; the dashed lines are the gain row's limits. Fitted gain tt 3.9930, ss_hot 3.9882, ss_cold 3.9950, ff_hot 3.9862, ff_cold 3.9903. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at f79859e, 2026-12-25); 19 kB.
+*Figure 1. Gain error over VIN.* Held output of each frame of the gain bench (VIN 0.80, 1.00, 0.85, 0.95, 0.90 V, one a frame) less a line of slope 4 through the fitted output at VIN = VREF, so that what is left is the gain error (a slope) and the nonlinearity; the dashed lines are the gain row's limits. Fitted gain tt 4.0004, ss_hot 4.0008, ss_cold 4.0030, ff_hot 3.9945, ff_cold 3.9962. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 17 kB.
 
 ![Settling of the 0.8 V output step](plots/settling.png)
 
-*Figure 2. Settling of the 0.8 V output step.* Output error against its final value (the next frame's output for the same input) from AMP's rise, both directions; the settling time is the last exit from the 0.8 mV band: tt 324 ns, ss_hot 372 ns, ss_cold 339 ns, ff_hot 310 ns, ff_cold 241 ns (worse direction). The sampler holds 406 ns after AMP's rise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at f79859e, 2026-12-25); 28 kB.
+*Figure 2. Settling of the 0.8 V output step.* Output error against its final value (the next frame's output for the same input) from AMP's rise, both directions; the settling time is the last exit from the 0.8 mV band: tt 283 ns, ss_hot 348 ns, ss_cold 301 ns, ff_hot 259 ns, ff_cold 199 ns (worse direction). The sampler holds 406 ns after AMP's rise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 28 kB.
 
 ![Auto-zero loop gain and phase](plots/loop.png)
 
-*Figure 3. Auto-zero loop gain and phase.* Loop gain of the auto-zero loop through S3 (Tian's probe between OUT and OUTS), AZ held, 2 pF on OUT, OUT at VCM; phase margin and unity-gain frequency tt 72.6 deg at 17.5 MHz, ss_hot 77.2 deg at 13.9 MHz, ss_cold 80.5 deg at 28.0 MHz, ff_hot 64.3 deg at 16.4 MHz, ff_cold 67.9 deg at 23.9 MHz. The phase_margin row takes the least of three placements of OUT (0.5 V, VCM, 1.3 V). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at f79859e, 2026-12-25); 17 kB.
+*Figure 3. Auto-zero loop gain and phase.* Loop gain of the auto-zero loop through S3 (Tian's probe between OUT and OUTS), AZ held, 2 pF on OUT, OUT at VCM; phase margin and unity-gain frequency tt 75.7 deg at 19.5 MHz, ss_hot 80.1 deg at 15.5 MHz, ss_cold 87.1 deg at 30.4 MHz, ff_hot 66.8 deg at 17.9 MHz, ff_cold 71.4 deg at 25.3 MHz. The phase_margin row takes the least of three placements of OUT (0.5 V, VCM, 1.3 V). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 17 kB.
 
 ![Supply rejection at 100 kHz](plots/psrr.png)
 
-*Figure 4. Supply rejection at 100 kHz.* Left: the psrr row at each corner against its 40 dB limit. Right: the held outputs (one a frame, the first two frames dropped) with 50 mVpp at 100 kHz on VDD through 10 Ohm, VIN = VREF, and the fitted 100 kHz part; PSRR = 20 log (VDD's ripple at the pin / (that part / 4)). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at f79859e, 2026-12-25); 20 kB.
+*Figure 4. Supply rejection at 100 kHz.* Left: the psrr row at each corner against its 40 dB limit. Right: the held outputs (one a frame, the first two frames dropped) with 50 mVpp at 100 kHz on VDD through 10 Ohm, VIN = VREF, and the fitted 100 kHz part; PSRR = 20 log (VDD's ripple at the pin / (that part / 4)). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 20 kB.
 
 ![Residual and raw offset over mismatch](plots/offset.png)
 
-*Figure 5. Residual and raw offset over mismatch.* Filled: the residual input offset after auto-zero (held VOUT - VREF)/4; hollow: the op-amp's raw offset (VOUT - INP in AZ, printed beside), each fixed-seed mismatch sample at each corner, VIN = VREF; dashed: the offset row's limits. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at f79859e, 2026-12-25); 11 kB.
+*Figure 5. Residual and raw offset over mismatch.* Filled: the residual input offset after auto-zero (held VOUT - VREF)/4; hollow: the op-amp's raw offset (VOUT - INP in AZ, printed beside), each fixed-seed mismatch sample at each corner, VIN = VREF; dashed: the offset row's limits. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 12 kB.
 
 <!-- datasheet.py curves end -->
 
 ![The drawn core](sickle_core_layout.png)
 
 *The drawn core.* Written by `make layout` (layout/sickle_core.py, with
-klayout.db), not by scripts/datasheet.py. 332 x 71 um (23,718.6 um^2 in the
-CI run at f79859e): from the left, the bias (resistor string, filter and
+klayout.db), not by scripts/datasheet.py. 330 x 75 um (24,626 um^2 in the
+CI run at fb7ad85): from the left, the bias (resistor string, filter and
 decoupling gates, the folded-cascode buffer), the FOL inverter, SP's two
-halves, S3, the input pair in common centroid (ABBA over BAAB, dummy fingers
-at the row ends, a guard ring) with the tail and the mirror, the output stage
-with the nulling resistor's replica, and Cc. Magic DRC and netgen LVS are
+halves, S3 in its own n-well (VW) with its well switch and the well's
+3.4 pF gate under it, the input pair in common centroid (ABBA over BAAB,
+dummy fingers at the row ends, a guard ring) with its cascodes beside it
+in common centroid too, the tail and the cascode bias, the mirror
+interdigitated (ABBAABBA over BAABBAAB), the output stage with the nulling
+resistor's replica, and Cc. Magic DRC and netgen LVS are
 clean in that run (section 6, signoff/sickle_core.toml).
 
 ## 8. Real-number model (model/sickle_model.sv)
@@ -606,9 +662,9 @@ through the ADC only.
 
 Three frames: the gain bench takes each level in the frame after the input
 moves, and the startup row shows the offset steady by the third frame after
-release. 128 frames: the noise estimate gives at most 447 uVrms
-input-referred in one held sample (ff_hot, CI run at f79859e), so one level
-reads to about 40 uV rms (if the frames' noise is independent, which the
+release. 128 frames: the noise estimate gives at most 380 uVrms
+input-referred in one held sample (ff_hot, CI run at fb7ad85), so one level
+reads to about 34 uV rms (if the frames' noise is independent, which the
 estimate's low-frequency part is not quite); section 10.5 turns this into
 guard bands. The test takes about 0.3 ms.
 
@@ -692,19 +748,19 @@ How each limit is derived from the rows:
 
 The table is generated from the same run folders as section 6:
 
-<!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25); edit the script or rerun it, not these lines -->
+<!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core (CI run at f79859e, 2026-12-25).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
 
-Inputs, from CI run at f79859e, 2026-12-25: input noise of one held sample at most 447 uVrms (the noise row's worst corner, an estimate); 128 frames averaged at each input level, so one level reads to 40 uV rms input-referred; guard band 3 of those standard deviations. The tester's own accuracy (its source for VIN and VREF, and the readout's gain and offset) adds to each guard band and is not in these figures.
+Inputs, from CI run at fb7ad85: input noise of one held sample at most 380 uVrms (the noise row's worst corner, an estimate); 128 frames averaged at each input level, so one level reads to 34 uV rms input-referred; guard band 3 of those standard deviations. The tester's own accuracy (its source for VIN and VREF, and the readout's gain and offset) adds to each guard band and is not in these figures.
 
 | test | row and its limit | the run's range | guard band | limit the tester applies |
 |---|---|---|---|---|
-| residual offset, normal mode, from VIN = 0.8 and 1.0 V | offset, -1.5 to 1.5 mV | -0.181 to 0.769 mV (100 sample runs over the five corners) | 84 uV | -1.42 to 1.42 mV |
-| gain, the same two readings | gain, 3.976 to 4.024 | 3.9862 to 3.9950 | 0.0034 | 3.9794 to 4.0206 |
-| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, none (printed) | -1.21 to 4.14 mV, mean 1.11, standard deviation 1.28 (100 sample runs over the five corners) | a screen, not a specification: mean +- 4.5 standard deviations | -4.7 to 6.9 mV |
-| follower, mode 10, VOUT - VIN at VIN = 0.8, 0.9, 1.0 V | follower_error, -2 to 2 mV (without mismatch) | 0.709 to 1.43 mV | the raw-offset screen, widened by 0.1 mV each side for the follower's own part (INP from VCM to VIN, finite gain: under 0.1 mV without mismatch, follower against azhold bench) | -4.8 to 7.0 mV |
-| supply current, normal mode | supply_current, at most 650 uA (tt) | 369.5 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
+| residual offset, normal mode, from VIN = 0.8 and 1.0 V | offset, -1.5 to 1.5 mV | -0.186 to 0.686 mV (100 sample runs over the five corners) | 71 uV | -1.43 to 1.43 mV |
+| gain, the same two readings | gain, 3.976 to 4.024 | 3.9945 to 4.0030 | 0.0029 | 3.9789 to 4.0211 |
+| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, none (printed) | -2.22 to 1.61 mV, mean 0.04, standard deviation 1.03 (100 sample runs over the five corners) | a screen, not a specification: mean +- 4.5 standard deviations | -4.7 to 4.7 mV |
+| follower, mode 10, VOUT - VIN at VIN = 0.8, 0.9, 1.0 V | follower_error, -2 to 2 mV (without mismatch) | -0.0432 to 0.0712 mV | the raw-offset screen, widened by 0.1 mV each side for the follower's own part (INP from VCM to VIN, finite gain: under 0.1 mV without mismatch, follower against azhold bench) | -4.8 to 4.8 mV |
+| supply current, normal mode | supply_current, at most 650 uA (tt) | 430.4 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
 
 <!-- datasheet.py tester end -->
 
@@ -712,26 +768,23 @@ Inputs, from CI run at f79859e, 2026-12-25: input noise of one held sample at mo
 
 **Estimated.** The input-noise row is an estimate, and a stretch row: .noise
 in each phase with the sources present in both phases weighted by their two
-samples 500 ns apart (README, "Noise estimate"). It gives 303 to 447 uVrms
-(the run of section 6) against the stretch bound of 150 uVrms: missed. Its
-main parts are the op-amp's noise sampled in AZ above 1 MHz and the bias
-and VCM path (notes/failures.md, entry 18). The tester's guard bands in
-10.5 lean on it.
+samples 500 ns apart (README, "Noise estimate", with its breakdown by
+source). It gives 266 to 380 uVrms (the run of section 6) against the
+stretch bound of 150 uVrms and the margin step's 250 uVrms: missed. Its
+main parts are the op-amp's noise sampled in AZ (the sink M7 and the pair)
+and the VCM buffer's noise on INP (notes/failures.md, entries 18 and 32).
+The tester's guard bands in 10.5 lean on it.
 
 **Not met** (signoff/pending and notes/failures.md; figures from the run of
 section 6 unless named):
 
-- the op-amp's DC gain at ff, 85 C, 1.62 V with OUT at 1.3 V: 62.7 dB
-  against 66 dB (row dc_gain_ff_low_supply; entry 17); the five corners
-  hold (67.0 dB least);
+- the settling with the margin step's room: 348 ns at ss_hot against
+  340 ns (the specification's 400 ns is met; entry 35);
 - the X-to-OUT capacitance: 2.08 fF against the 0.4 fF budget (design
   review R8; entry 21); its effect on the gain is taken out by drawing Cf
-  2.1 fF short, and the gain rows hold on the extracted core;
-- the PSRR row holds with 0.03 dB to spare at ss_cold (40.03 dB), and is
-  missed at a crossing that no row can name, ss at -40 C with low resistors
-  and capacitors: 39.3 dB (entry 19, "Crossings", a run on 2026-12-25); the
-  plan's 46 dB budget is not reached;
-- the noise stretch row (above).
+  short, and the gain rows hold on the extracted core; the schematic alone
+  therefore gives a gain of 4.035 at tt (entry 33);
+- the noise stretch row and the margin step's noise bound (above).
 
 **Not covered by any row:**
 

@@ -325,10 +325,10 @@ low resistors and capacitors (ss_cold_lowrc); schematic unless named.
     decoupling gate three times as wide (MC2 W 60): 346 uVrms, the gain
     bench's INL from 0.03 to 0.09 mV at ff_hot; not kept, since it moves
     the figure by a tenth. Open, in signoff/pending (row noise_margin).
-33. **The schematic's gain is 4.028 at tt against the extracted stage's**
-    (gain bench; row gain_schematic): the schematic lacks the 2.08 fF that
-    the drawing puts across S3's PFET (entry 21), for which Cf is drawn
-    2.1 fF short. The coupling cannot be made a part of the core's
+33. **The schematic's gain is 4.035 at tt against the extracted stage's
+    4.0004** (gain bench, CI run at fb7ad85; row gain_schematic): the
+    schematic lacks the 2.08 fF that the drawing puts across S3's PFET
+    (entry 21), for which Cf is drawn short (2.5 fF with entry 36). The coupling cannot be made a part of the core's
     schematic: signoff's LVS fails any ideal element in a drawn cell's
     schematic (`signoff help drawn`), and the coupling is S3's own, so no
     kit device stands for it. Open, in signoff/pending, with entry 21's

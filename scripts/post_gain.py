@@ -11,17 +11,24 @@ VREF = 0.9
 LEVELS = 5
 
 
-def main(d):
+def levels(d, name, n):
+    """The last n framed frames of a gain deck's run: VIN at S1's opening
+    and the sampler's held output, each a list."""
     m.check_log(os.path.join(d, "run.log"))
-    tab = m.read_table(os.path.join(d, "gain.txt"),
+    tab = m.read_table(os.path.join(d, name),
                        need=("time", "az", "aze", "amp", "smp", "samp", "vin"))
     frs = m.frames(tab)
-    if len(frs) < LEVELS:
+    if len(frs) < n:
         raise m.MeasureError(f"{len(frs)} whole framed frames, the bench "
-                             f"needs {LEVELS}")
-    use = frs[-LEVELS:]
+                             f"needs {n}")
+    use = frs[-n:]
     vin = [m.value_at(tab["time"], tab["vin"], f["az_f"]) for f in use]
     vout = [m.held(tab, f) for f in use]
+    return vin, vout
+
+
+def main(d):
+    vin, vout = levels(d, "gain.txt", LEVELS)
     gain, inl = m.fit_gain(vin, vout, VREF)
     m.emit("gain", gain)
     m.emit("inl_mv", inl)

@@ -25,7 +25,9 @@ XDP X GN X VW sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.
 * the well keeps the supply's value of the instant X's charge is fixed: in
 * AMP neither moves. Power-up and the held modes keep AZE high. CW (a
 * 20 x 20 um gate, about 3.4 pF) holds VW: MWS's own charge moves it by
-* well under a millivolt, and the path X-VW-OUTS stays under 0.03 fF
+* well under a millivolt. In AMP the held well joins X to OUTS through the
+* junctions (about 20 and 23 fF with the drawn wiring) in series with CW:
+* about 0.1 fF beside Cf, an estimate; the extracted gain rows include it
 XMWS VW E1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCW VSS VW VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * follower NFET: X follows VIN down to 0.8 V in follower mode, where the PFET

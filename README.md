@@ -151,7 +151,8 @@ reviewer's G1 to G5; notes/failures.md, entries 29 to 34):
   its folding nodes would sit under N1 and follow VDD.
 - **S3's n-well held in AMP.** With the cascodes, X's junctions to S3's
   n-well (on VDD) were the supply path left: on the extracted core the PSRR
-  was 45.0 dB at ss_cold, 52.0 dB with that well on a quiet source. The
+  was 45.0 dB at ss_cold, 52.0 dB with that well on a quiet source (psrr
+  bench on copies of the extracted netlist, notes/failures.md, entry 34). The
   well of S3's PFET and its dummy is now its own net VW, tied to VDD by a
   small PFET only while AZE is high and held on a 3.4 pF gate in AMP: it
   keeps the supply's value of the instant X's charge is fixed. A filtered

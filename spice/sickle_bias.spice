@@ -1,5 +1,5 @@
 * sickle_bias: bias and VCM of sickle-zero
-.subckt sickle_bias VDD VSS IBIAS NB PB VCM VCMS
+.subckt sickle_bias VDD VSS IBIAS NB PB VCM VCMS PD PDB
 * chain: VR = Vgs(MB) + 10 uA x RV ~ 1.04 V, referred to VSS, not to VDD (R2, R13)
 * RF keeps the IBIAS wiring off the filtered VR node
 XRF IBIAS VR VSS sky130_fd_pr__res_high_po w=0.69 l=10
@@ -39,4 +39,15 @@ XMC2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.
 * it. Kept off the RV chain: tail and sink kicks on NB left 0.8 mV of memory
 XMP3 NB PB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XMN NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Power-down (mode 11, PD high, PDB low): the gates of every current path
+* pulled to the rail that turns it off, and the buffer's output to VSS. IBIAS
+* is then held by RF and RV (about 45 kOhm) to NB0 at VSS. Minimum devices:
+* each only discharges its node (NB 4 pF, VCM 3.5 pF, PB 2.2 pF: under
+* 0.2 us at ss_cold) against sources that are off. PFETs are HVT: a regular
+* PFET leaks 57 nA/um at ff_hot into its node, 86 pA/um as HVT
+XPD0 NB0 PD  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD1 NB  PD  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 VCM PD  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 PB  PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD4 PC  PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sickle_bias

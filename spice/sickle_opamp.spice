@@ -3,7 +3,7 @@
 * p2 = gm6/CL above the unity-gain frequency, I5 from the slew rate, and the
 * systematic-offset ratio (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 2 x 30/6 = 10.
 * Figures: signoff sim, schematic, 2026-12-25 (notes, entry 29).
-.subckt sickle_opamp VDD VSS INP INN OUT NB PB
+.subckt sickle_opamp VDD VSS INP INN OUT NB PB PD PDB
 * pair: LVT, 30 uA a side, L 2 (its drains are cascoded, so L buys no gain);
 * W 28 keeps Cgs at X small (feedback factor) and Vdsat ~ 0.1 V at ss_cold
 XM1 D1 INN TL VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=28 nf=4 ad=4.06 as=6.09 pd=31.2 ps=46.7
@@ -45,4 +45,10 @@ XMR9 RG NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
 * margin >= 65.8 deg and settling <= 334 ns at every corner (schematic)
 XCC1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 XCC2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
+* Power-down (PD high, PDB low; NB and PB are pulled in the bias block):
+* N1 to VDD turns M6 off (its 336 um then leak 0.31 uA at ff_hot into OUT,
+* which S4 and S5 hold at VREF); VCAS to VSS turns the cascodes off. W 1 on
+* N1: M6's gate is 2.7 pF. HVT PFET: off in normal mode, it leaks pA into N1
+XPD5 N1   PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD6 VCAS PD  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sickle_opamp

@@ -6,8 +6,9 @@ XG3 INP  ATB TE3 VDD VSS sickle_tmux_tg
 .ends sickle_tmux
 
 .subckt sickle_tmux_tg A B EN VDD VSS
-* select inverter, minimum size: switches only at a mode change
-XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* select inverter, minimum size: switches only at a mode change. HVT PFET:
+* with the gate closed (readable in power-down) it would leak 48 nA at ff_hot
+XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * LVT pass devices reach 0.5 to 1.3 V at ss_cold; L 0.5 for low off leakage
 * from the read nodes at the hot corners

@@ -15,12 +15,13 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # as text and leave the target empty.
 export ABC_CLOCK_PERIOD_IN_PS = 62500
 
-# 27 flops, 1,151 um^2 of cells after the flow (bash flow/run.sh,
-# 2026-12-25): 34 % of this core, 60 x 57 um once snapped to the rows, with
-# room for the tree and repair buffers; two VDD-VSS pairs of met4 and of met5
-# straps cross it.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+# 47 flops (the modes step: the 4-bit mode and gain synchroniser, the wake
+# count, the gain and the six group lines), 2,142 um^2 of cells after the
+# flow (bash flow/run.sh, 2026-12-26): 45 % of this core, 69 x 68 um once
+# snapped to the rows, with room for the tree and repair buffers (the 80 um
+# die of 27 flops held 34 %); VDD-VSS straps of met4 and met5 cross it.
+export DIE_AREA  = 0 0 90 90
+export CORE_AREA = 10 10 80 80
 
 # Port buffers: buf_4 in place of the stock pick, a delay cell
 # (clkdlybuf4s15_1) that gave the phase lines 0.78 ns edges into 50 fF at ss.

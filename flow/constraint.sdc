@@ -19,25 +19,28 @@ set_timing_derate -late 1.05
 # Every input, clk too, comes from the chip's logic through a buf_4.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 
-# mode, tsel and rst_n are asynchronous to clk. Each passes a two-flop
-# synchroniser (mode_m, tsel_m; rst_n into rst_m and rst_s, and the reset of
-# the pin synchronisers), so no phase is assumed: input delay 0 only gives
-# the pins a clock for the bound. The 5 ns bound keeps each pin's wire to its
-# first stage short, so the bits of mode and tsel reach their first stages
-# within a small part of a clock of each other.
-set async_in [get_ports {rst_n mode[*] tsel[*]}]
+# mode, gsel, tsel and rst_n are asynchronous to clk. Each passes a two-flop
+# synchroniser (mode and gsel as one word into sel_m, tsel into tsel_m;
+# rst_n into rst_m and rst_s, and the reset of the tsel synchroniser), so no
+# phase is assumed: input delay 0 only gives the pins a clock for the bound.
+# The 5 ns bound keeps each pin's wire to its first stage short, so the bits
+# of mode and gsel (one word, one agreement rule) and of tsel reach their
+# first stages within a small part of a clock of each other.
+set async_in [get_ports {rst_n mode[*] gsel[*] tsel[*]}]
 set_input_delay 0.0 -clock clk $async_in
 # Asynchronous pins: a bound on setup and recovery, no hold or removal.
 set_max_delay 5.0 -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
-# The phases drive the stage's switch cells: AZ and AMP each reach two,
-# whose inputs are minimum inverters, over about 40 fF of wire (CW_AZ,
-# CW_AMP in spice/sickle.spice). Every output is given that line's 50 fF.
-set phase_out [get_ports {az aze amp smp fol te[*]}]
+# The phases drive the stage's switch cells: each line now reaches one
+# (az S4, amp S5, azg[k] group k's S1, rfg[k] its S2; aze S3, fol SP, te the
+# test mux, pd the bias), whose input is a minimum inverter, over its wire:
+# about 50 fF a line, the load every output is given.
+set phase_out [get_ports {az aze amp smp fol te[*] pd azg[*] rfg[*]}]
 set_load 0.05 $phase_out
 
-# Phases move on both edges (aze and smp are cut by falling-edge flops).
+# Phases move on both edges (aze and smp are cut by falling-edge flops; pd,
+# azg and rfg on the rising edge only).
 # Each must settle within 5 ns of the edge that moves it: aze falls half a
 # clock (31.25 ns) before az and smp before amp, so 5 ns keeps the order and
 # the one-clock non-overlap by a wide margin. Referred to both edges, an

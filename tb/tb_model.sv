@@ -12,6 +12,8 @@
 //                        VIN = VREF + A sin(2 pi M k / N), k the frame from 1,
 //                        moved at every falling clock edge (coherent:
 //                        M cycles in N frames of 1 us)
+//   +gsel=N              the sequencer's gsel pins from the start: 0 gain 4
+//                        (the default), 1 gain 2, 2 gain 1
 //   +out=FILE            one line a frame (0, from reset, and 1 to N):
 //                        frame, time of the hold
 //                        (ns), az and amp at the hold, VIN as S3 opened,
@@ -29,22 +31,33 @@ module tb_model;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
-    logic       az, aze, amp, smp, fol;
-    logic [3:1] te;
+    logic       az, aze, amp, smp, fol, pd;
+    logic [3:1] te, azg, rfg;
+    logic [1:0] gsel = 2'b00;
     real        vdd, vin, vout, vsamp, atb;
     logic       atb_on;
     real        vref = VREF;
 
     sickle_seq u_seq (
-        .clk(clk), .rst_n(rst_n), .mode(2'b00), .tsel(2'b00),
-        .az(az), .aze(aze), .amp(amp), .smp(smp), .fol(fol), .te(te)
+        .clk(clk), .rst_n(rst_n), .mode(2'b00), .tsel(2'b00), .gsel(gsel),
+        .az(az), .aze(aze), .amp(amp), .smp(smp), .fol(fol), .te(te),
+        .pd(pd), .azg(azg), .rfg(rfg)
     );
 
     sickle_model u_model (
         .vdd(vdd), .vref(vref), .vin(vin), .az(az), .aze(aze), .amp(amp),
-        .smp(smp), .fol(fol), .te(te), .vout(vout), .vsamp(vsamp),
-        .atb(atb), .atb_on(atb_on)
+        .smp(smp), .fol(fol), .te(te), .pd(pd), .azg(azg), .rfg(rfg),
+        .vout(vout), .vsamp(vsamp), .atb(atb), .atb_on(atb_on)
     );
+
+    // gsel from the start: the pin synchroniser fills in reset.
+    initial begin
+        integer gs;
+        if ($value$plusargs("gsel=%d", gs)) begin
+            if (gs < 0 || gs > 2) $fatal(1, "tb_model: +gsel=%0d, not 0, 1 or 2", gs);
+            gsel = 2'(gs);
+        end
+    end
 
     initial begin
         #(TCLK / 2);

@@ -12,7 +12,7 @@ IIB   vdd ibias dc 10u
 VAZE  aze 0 dc {paze*vdd}
 VFOL  fol 0 dc {pfol*vdd}
 VIN   vin 0 dc 0.9
-XCORE vdd 0 ibias vin x out outs nb inp vcm vcm aze fol sickle_core
+XCORE vdd 0 ibias vin x out outs nb inp vcm vcm aze fol 0 sickle_core
 CARR  x xb 1.25p
 VXB   xb 0 dc 0.9
 CL    out 0 2p

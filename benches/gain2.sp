@@ -14,7 +14,9 @@ sickle gain2 bench: two-level gain in two frames
 * 10), while S1 is open.
 .param tf0=1u
 .param tchg={tf0 + 10*62.5n}
-VIN vin 0 pwl(0 0.80 {tchg+1u} 0.80 {tchg+1u+5n} 1.00)
+* At gain g (.param g) the levels are VREF -+ 0.4/g V: VOUT 0.5 and 1.3 V.
+.param k={4/g}
+VIN vin 0 pwl(0 {0.9-0.1*k} {tchg+1u} {0.9-0.1*k} {tchg+1u+5n} {0.9+0.1*k})
 .control
 set wr_singlescale
 set wr_vecnames

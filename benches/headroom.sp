@@ -10,7 +10,7 @@ sickle headroom bench: op-amp saturation margins and switch resistances
 * Switch resistances (review R1, R2): test copies of the cells, each passing
 * 1 uA with both sides at its working level, Ron = dV / 1 uA:
 *   S3 (sickle_s3, follower NFET off) with X at the op point of VCM, closed
-*   S1 (sickle_sw) with VIN at 0.8, 0.9 and 1.0 V, closed
+*   S1 of gain group 1 (sickle_sw1, one unit) with VIN at 0.8, 0.9 and 1.0 V, closed
 * Then INP's DC output resistance, rout_inp_ohm: the VCM buffer through SP
 * with 100 nA drawn from INP (second review, case 1: the ATB load rule).
 * Last, follower mode at VIN 0.8 and 1.0 V: the same margins of M1 to M7
@@ -30,9 +30,9 @@ VEN3 en3 0 dc {vdd}
 VS1A s1a 0 dc 0.8
 VS1B s1b 0 dc 0.9
 VS1C s1c 0 dc 1.0
-XT1A s1a s1ax en3 vdd 0 sickle_sw
-XT1B s1b s1bx en3 vdd 0 sickle_sw
-XT1C s1c s1cx en3 vdd 0 sickle_sw
+XT1A s1a s1ax en3 vdd 0 sickle_sw1
+XT1B s1b s1bx en3 vdd 0 sickle_sw1
+XT1C s1c s1cx en3 vdd 0 sickle_sw1
 IT1A 0 s1ax dc 1u
 IT1B 0 s1bx dc 1u
 IT1C 0 s1cx dc 1u

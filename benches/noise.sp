@@ -27,16 +27,23 @@ VTE   te  0 dc 0
 VIN   vin 0 dc 0.9 ac 1
 * the stage as spice/sickle.spice wires it, with X and the S3 path brought
 * out (keep the two in step)
-XCORE vdd 0 ibias vinp x out outs nb inp vcm vcm aze fol sickle_core
-XCAP  x b f sickle_caps
-XS1   vinp  b az  vdd 0 sickle_sw
-XS2   vrefp b amp vdd 0 sickle_sw
+XCORE vdd 0 ibias vinp x out outs nb inp vcm vcm aze fol 0 sickle_core
+XCAP  x b1 b2 b3 f sickle_caps
+* gain 4: every group's S1 on AZ and S2 on AMP
+XS1A  vinp  b1 az  vdd 0 sickle_sw1
+XS2A  vrefp b1 amp vdd 0 sickle_sw1
+XS1B  vinp  b2 az  vdd 0 sickle_sw1
+XS2B  vrefp b2 amp vdd 0 sickle_sw1
+XS1C  vinp  b3 az  vdd 0 sickle_sw2
+XS2C  vrefp b3 amp vdd 0 sickle_sw2
 XS4   vrefp f az  vdd 0 sickle_sw
 XS5   out  f amp vdd 0 sickle_sw
 XTM   vdd 0 atb out nb inp te te te sickle_tmux
 * the stage's routing estimates, as spice/sickle.spice
 CW_X   x    0 8f
-CW_B   b    0 15f
+CW_B1  b1   0 4f
+CW_B2  b2   0 4f
+CW_B3  b3   0 7f
 CW_F   f    0 8f
 CW_VO  out  0 30f
 CW_VIN vinp 0 15f

@@ -8,6 +8,10 @@ sickle offset bench: residual offset after auto-zero, and raw op-amp offset
 *   vos_res_mv = (held VOUT - VREF)/4 in the last frame
 *   vos_raw_mv = mean of VOUT - INP over count 5 of the last frame (R12)
 .param tedge=200p rsup=0.001 vrip=0
+* The internal time step's cap: 0.25 ns (the print step) for the
+* specification's rows; the modes step's gain rows run at 1 ns (.param tmax)
+.param tmax=0.25n
+.csparam tmaxc={tmax}
 .include spice/sickle.spice
 .include benches/seq_frame.spice
 .include benches/stage_fixture.spice
@@ -16,7 +20,7 @@ VIN vin 0 dc 0.9
 set wr_singlescale
 set wr_vecnames
 save v(az) v(aze) v(amp) v(smp) v(vout) v(samp) v(xdut.inp)
-tran 0.25n 4.1u
+tran 0.25n 4.1u 0 $&tmaxc
 let inp = v(xdut.inp)
 wrdata offset.txt v(az) v(aze) v(amp) v(smp) v(vout) v(samp) inp
 echo sickle_bench_done

@@ -19,10 +19,15 @@ VAZE  aze 0 dc {paze*vdd}
 VAMP  amp 0 dc {pamp*vdd}
 VFOL  fol 0 dc {pfol*vdd}
 VTE   te  0 dc 0
-XCORE vdd 0 ibias vinp x out outs nb inp vcm vcms aze fol sickle_core
-XCAP  x b f sickle_caps
-XS1   vinp b az  vdd 0 sickle_sw
-XS2   vrefp b amp vdd 0 sickle_sw
+XCORE vdd 0 ibias vinp x out outs nb inp vcm vcms aze fol 0 sickle_core
+XCAP  x b1 b2 b3 f sickle_caps
+* gain 4: every group's S1 on AZ and S2 on AMP
+XS1A  vinp  b1 az  vdd 0 sickle_sw1
+XS2A  vrefp b1 amp vdd 0 sickle_sw1
+XS1B  vinp  b2 az  vdd 0 sickle_sw1
+XS2B  vrefp b2 amp vdd 0 sickle_sw1
+XS1C  vinp  b3 az  vdd 0 sickle_sw2
+XS2C  vrefp b3 amp vdd 0 sickle_sw2
 XS4   vrefp f az  vdd 0 sickle_sw
 XS5   out  f amp vdd 0 sickle_sw
 XTM   vdd 0 atb out nb inp te te te sickle_tmux

@@ -29,7 +29,14 @@ BAZ   azs  0 v = min(v(az), v(vdd))
 BAZE  azes 0 v = min(v(aze), v(vdd))
 BAMP  amps 0 v = min(v(amp), v(vdd))
 BSMP  smps 0 v = min(v(smp), v(vdd))
-XDUT  vdd 0 vrefp ibias vinp vout atb azs azes amps fol te1 te2 te3 sickle
+BAG1  azg1s 0 v = min(v(azg1), v(vdd))
+BAG2  azg2s 0 v = min(v(azg2), v(vdd))
+BAG3  azg3s 0 v = min(v(azg3), v(vdd))
+BRG1  rfg1s 0 v = min(v(rfg1), v(vdd))
+BRG2  rfg2s 0 v = min(v(rfg2), v(vdd))
+BRG3  rfg3s 0 v = min(v(rfg3), v(vdd))
+XDUT  vdd 0 vrefp ibias vinp vout atb azs azes amps fol te1 te2 te3
++ pd azg1s azg2s azg3s rfg1s rfg2s rfg3s sickle
 * SAR sampler as in benches/stage_fixture.spice (whose supply cannot ramp:
 * keep the two in step)
 SSMP  vout samp smps 0 ssar

@@ -13,7 +13,10 @@ its run folder it
      between S3's opening and S1's (the sampling instant).
 The 20 steps cover VIN 0.8 to 1.0 V in 20 levels, in a fixed shuffled order
 so that each frame's output also carries a step from the last; none is a
-level of the characterisation.
+level of the characterisation. At gain g (.param g: rows
+model_agreement_gains at 2 and 1) every level moves 4/g as far from VREF,
+the transistor stage and the model run with the gain pins at g from reset,
+and the characterisation adds its transient at that gain.
 """
 import os
 import subprocess
@@ -36,25 +39,33 @@ ALL = STEPS + WINDOW
 COUNTS = (10,) * len(STEPS) + (10, WINDOW_COUNT)
 
 
-def steps_deck(run_dir):
+GSEL = {4: 0, 2: 1, 1: 2}      # gsel's code for each gain
+
+
+def scaled(levels, g):
+    """Levels at gain g: VREF + (L - VREF) 4/g (VOUT 0.5 to 1.3 V)."""
+    return tuple(round(mc.VREF + (v - mc.VREF) * 4.0 / g, 6) for v in levels)
+
+
+def steps_deck(run_dir, g=4):
     return mc.deck(os.path.join(run_dir, "steps.sp"), run_dir,
                    "sickle agree bench: the transistor stage on 20 steps",
-                   mc.vin_pwl(ALL, counts=COUNTS),
+                   mc.vin_pwl(scaled(ALL, g), counts=COUNTS),
                    mc.TF0 + (len(ALL) + 1) * mc.TFRAME + 0.1e-6,
-                   out="steps.txt")
+                   out="steps.txt", g=g)
 
 
-def transistor_held(path):
+def transistor_held(path, want_levels=ALL):
     tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp", "samp",
                                    "vin"))
     frs = m.frames(tab)
-    if len(frs) < len(ALL):
+    if len(frs) < len(want_levels):
         raise m.MeasureError(f"{len(frs)} framed frames, the bench needs "
-                             f"{len(ALL)}")
-    frs = frs[:len(ALL)]
+                             f"{len(want_levels)}")
+    frs = frs[:len(want_levels)]
     vin = np.array([m.value_at(tab["time"], tab["vin"], f["aze_f"])
                     for f in frs])
-    want = np.array(ALL)
+    want = np.array(want_levels)
     if np.max(np.abs(vin - want)) > 1e-4:
         raise m.MeasureError("the transistor frames do not carry the steps "
                              "in order")
@@ -111,16 +122,20 @@ def read_model(path):
 
 def main():
     d = m.run_dir()
+    g = m.gain_setting()
+    levels = scaled(ALL, g)
     p_char = mc.start(mc.char_deck(d), os.path.join(d, "char.log"))
-    p_steps = mc.start(steps_deck(d), os.path.join(d, "steps.log"))
-    p, info, params = mc.characterise(d, p_char)
+    p_steps = mc.start(steps_deck(d, g), os.path.join(d, "steps.log"))
+    p, info, params = mc.characterise(d, p_char,
+                                      gains=() if g == 4 else (g,))
     mc.finish(p_steps, os.path.join(d, "steps.log"))
-    held_t = transistor_held(os.path.join(d, "steps.txt"))
-    want = np.array(ALL)
+    held_t = transistor_held(os.path.join(d, "steps.txt"), levels)
+    want = np.array(levels)
     steps_file = os.path.join(d, "steps.in")
     with open(steps_file, "w") as f:
-        f.write("".join(f"{v:.6f} {c:g}\n" for v, c in zip(ALL, COUNTS)))
-    rows = run_model(d, params, [f"+steps={steps_file}"], "model_steps.txt")
+        f.write("".join(f"{v:.6f} {c:g}\n" for v, c in zip(levels, COUNTS)))
+    rows = run_model(d, params, [f"+steps={steps_file}", f"+gsel={GSEL[g]}"],
+                     "model_steps.txt")
     missing = [k for k in range(1, len(ALL) + 1) if k not in rows]
     if missing:
         raise m.MeasureError(f"the model's record lacks frames {missing}")
@@ -138,8 +153,9 @@ def main():
     m.emit("max_err_mv", float(np.max(np.abs(err))))
     m.emit("rms_err_mv", float(np.sqrt(np.mean(err ** 2))))
     m.emit("window_err_mv", float(np.max(np.abs(err_w))))
-    m.emit("model_gain", p["gain"])
-    m.emit("model_vos_mv", 1e3 * p["vos"])
+    key = "" if g == 4 else str(g)
+    m.emit("model_gain", p["gain" + key])
+    m.emit("model_vos_mv", 1e3 * p["vos" + key])
 
 
 if __name__ == "__main__":

@@ -623,7 +623,7 @@ def plot_settle(run, label, warn):
             t, v = tab["time"], tab["vout"]
             ts_c = []
             for name, (t_frame, sign), ls in (
-                    ("up", (4e-6, +1), "-"), ("down", (6e-6, -1), "--")):
+                    ("up", (4e-6, +1), "-"), ("down", (7e-6, -1), "--")):
                 k = int(np.argmin(np.abs(starts - t_frame)))
                 if abs(starts[k] - t_frame) > 10e-9 or k < 1 \
                         or k + 1 >= len(frs):
@@ -982,6 +982,41 @@ def tester_section(runs, label):
                        "not derived |")
     else:
         out.append("| raw offset | offset_raw | no figure | | not derived |")
+    # Gains 2 and 1 (the modes step): the same two readings at VREF -+
+    # 0.4/g. The output-referred noise is gain 4's (the same feedback
+    # factor), so the offset's guard band grows as 4/g at the input and the
+    # gain's shrinks as g/4.
+    for g in (2, 1):
+        og, r_og = vals(f"offset_gain{g}")
+        gg, r_gg = vals(f"gain_gain{g}")
+        ro, rg = rowdef(r_og, f"offset_gain{g}"), rowdef(r_gg, f"gain_gain{g}")
+        if og and gg and ro.get("max") is not None and rg.get("max") is not None:
+            lo, hi, gb = ro.get("min", -ro["max"]), ro["max"], g_off * 4 / g
+            out.append(f"| residual offset at gain {g}, VIN = VREF -+ "
+                       f"{0.4 / g:g} V | offset_gain{g}, {lo:g} to {hi:g} mV "
+                       f"| {fmt(min(og), 'mV')} to {fmt(max(og), 'mV')} mV "
+                       f"({len(og)} sample runs) | {1e3 * gb:.0f} uV | "
+                       f"{lo + gb:.2f} to {hi - gb:.2f} mV |")
+            gb = g_gain * g / 4
+            out.append(f"| gain at gain {g}, the same two readings | "
+                       f"gain_gain{g}, {rg['min']} to {rg['max']} | "
+                       f"{fmt(min(gg), 'V/V')} to {fmt(max(gg), 'V/V')} | "
+                       f"{gb:.4f} | {rg['min'] + gb:.4f} to "
+                       f"{rg['max'] - gb:.4f} |")
+        else:
+            out.append(f"| gain {g} | offset_gain{g}, gain_gain{g} | no "
+                       f"figure | | not derived |")
+    pdc, r_pd = vals("pd_supply_current")
+    rp = rowdef(r_pd, "pd_supply_current")
+    if pdc and rp.get("max") is not None:
+        out.append(f"| supply current in power-down, mode 11, the bias "
+                   f"generator off | pd_supply_current, at most "
+                   f"{rp['max']:g} uA | {fmt(min(pdc), 'uA')} to "
+                   f"{fmt(max(pdc), 'uA')} uA | the meter's accuracy | at "
+                   f"most {rp['max']:g} uA less the meter's accuracy |")
+    else:
+        out.append("| power-down current | pd_supply_current | no figure | "
+                   "| not derived |")
     ri = rowdef(r_idd, "supply_current")
     if idd and ri.get("max") is not None:
         out.append(f"| supply current, normal mode | supply_current, at most "

@@ -8,8 +8,10 @@ tb/tb_sickle.sv (rtl/sickle_seq.sv and model/sickle_model.sv, Icarus) and
 prints its figures:
   failures       checks that failed (the row's figure)
   checks         checks made; held_checks, mode_checks, bus_checks: those
-                 of the model's output in normal mode, in the held modes
-                 and through the test bus
+                 of the model's output in normal mode (at gains 4, 2 and 1),
+                 in the held modes (power-down too) and through the test bus
+The bench runs frames at gains 2 and 1, so the parameter file must hold
+gain2, vos2, gain1 and vos1 (the model stops on a frame at a gain it lacks).
 A run that ends without its summary, or whose simulator reports an error,
 is refused: never read as zero failures.
 """
@@ -51,7 +53,7 @@ def parse(text):
 
 def main():
     d = m.run_dir()
-    _, _, params = mc.characterise(d)
+    _, _, params = mc.characterise(d, gains=(2, 1))
     rc, text = run_tb(d, params, os.environ["SIGNOFF_VDD"])
     fig = parse(text)
     if rc != 0:

@@ -1,7 +1,9 @@
 """Gain bench: least-squares slope and INL of the held outputs.
 
 Reads gain.txt (benches/gain.sp). The input of a frame is VIN sampled at
-S1's opening (AZ's fall); its output is the sampler's held value.
+S1's opening (AZ's fall); its output is the sampler's held value. At gain
+g (.param g) the deck scales VIN's levels by 4/g, and the slope is judged
+against g.
 """
 import os
 
@@ -23,13 +25,14 @@ def levels(d, name, n):
                              f"needs {n}")
     use = frs[-n:]
     vin = [m.value_at(tab["time"], tab["vin"], f["az_f"]) for f in use]
+    # VOUT spans 0.5 to 1.3 V at every gain
     vout = [m.held(tab, f) for f in use]
     return vin, vout
 
 
 def main(d):
     vin, vout = levels(d, "gain.txt", LEVELS)
-    gain, inl = m.fit_gain(vin, vout, VREF)
+    gain, inl = m.fit_gain(vin, vout, VREF, nominal=m.gain_setting())
     m.emit("gain", gain)
     m.emit("inl_mv", inl)
     m.emit("vout_min", min(vout))

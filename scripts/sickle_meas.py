@@ -28,6 +28,22 @@ _LOG_ERRORS = re.compile(
     re.IGNORECASE)
 
 
+GAINS = (4, 2, 1)          # the gain settings, gsel 00, 01, 10
+
+
+def gain_setting():
+    """The run's gain setting: the row's .param g (signoff sets SIGNOFF_G
+    for the post scripts), 4 without one. Anything but 4, 2 or 1 is refused."""
+    text = os.environ.get("SIGNOFF_G", "4")
+    try:
+        g = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_G = {text!r} is no gain") from None
+    if g not in GAINS:
+        raise MeasureError(f"SIGNOFF_G = {text!r}: the stage's gains are 4, 2 and 1")
+    return int(g)
+
+
 class MeasureError(Exception):
     """A measurement that cannot be trusted; the bench prints no figure."""
 
@@ -199,12 +215,18 @@ _NORMAL = {"aze_f": 6.5, "az_f": 7.0, "amp_r": 8.0, "smp_r": 8.0,
            "smp_f": 14.5, "amp_f": 15.0}
 _HELD = {"smp_r": 8.0, "smp_f": 14.5}
 _AT_START = ("az_r", "aze_r", "fol_r", "fol_f")
+# Into and out of power-down (PD, mode 11: AZ, AZE and AMP all high), AMP
+# and PD move at the boundary too: into a power-down frame, or into the
+# azhold frame that follows one.
+_AT_START_PD = ("amp_r", "amp_f", "pd_r", "pd_f")
 
 
 def _edges(tab, thr):
     t = tab["time"]
     out = {}
-    for name in ("az", "aze", "amp", "smp", "fol"):
+    for name in ("az", "aze", "amp", "smp", "fol", "pd"):
+        if name == "pd" and name not in tab:
+            continue                      # benches without power-down
         if name not in tab:
             raise MeasureError(f"no phase waveform {name}")
         out[name + "_r"] = crossings(t, tab[name], thr, True)
@@ -219,8 +241,10 @@ def mode_frames(tab, vdd=None, tclk=T_CLK):
     edges (those from t0 - 0.25 clock on) must be exactly those of a normal
     or a held frame at the plan's counts, within 0.15 clock; a held frame
     has AZ and AZE high and AMP low throughout, and is a follower frame if
-    FOL is high, azhold if low. Anything else is refused. Returns a list of
-    dicts: t0, mode, smp_f and, for a normal frame, its phase edges.
+    FOL is high, azhold if low. With a PD column, a frame with PD high is a
+    power-down frame: AZ, AZE and AMP high throughout. Anything else is
+    refused. Returns a list of dicts: t0, mode, smp_f and, for a normal
+    frame, its phase edges.
     """
     t = tab["time"]
     if vdd is None:
@@ -244,9 +268,14 @@ def mode_frames(tab, vdd=None, tclk=T_CLK):
                 raise MeasureError(f"frame at {t0:.4g} s: {k} {len(v)} "
                                      f"times in one frame")
             fr[k] = float(v[0])
+        pd_high = ("pd" in tab
+                   and np.interp(t0 + 11 * tclk, t, tab["pd"]) > thr)
         amp_high = np.interp(t0 + 11 * tclk, t, tab["amp"]) > thr
-        mode = "normal" if amp_high else "held"
-        want = _NORMAL if amp_high else _HELD
+        if pd_high:
+            mode, want = "powerdown", _HELD
+        else:
+            mode = "normal" if amp_high else "held"
+            want = _NORMAL if amp_high else _HELD
         for k, n in want.items():
             if k not in fr:
                 raise MeasureError(f"{mode} frame at {t0:.4g} s has no "
@@ -261,12 +290,20 @@ def mode_frames(tab, vdd=None, tclk=T_CLK):
                 continue
             if k in _AT_START and abs(fr[k] - t0) <= tol:
                 continue
+            if (mode != "normal" and k in _AT_START_PD
+                    and abs(fr[k] - t0) <= tol):
+                continue
             raise MeasureError(f"{mode} frame at {t0:.4g} s: a {k} edge "
                                  f"{(fr[k] - t0) / tclk:.2f} clocks after "
                                  f"its start does not belong to it")
         sel = (t > t0 + 0.25 * tclk) & (t < t0 + frame - 0.25 * tclk)
         fol_high = np.interp(t0 + 11 * tclk, t, tab["fol"]) > thr
-        if amp_high:
+        if pd_high:
+            if (np.min(tab["az"][sel]) < thr or np.min(tab["aze"][sel]) < thr
+                    or np.min(tab["amp"][sel]) < thr or fol_high):
+                raise MeasureError(f"power-down frame at {t0:.4g} s without "
+                                     f"AZ, AZE and AMP held, or with FOL")
+        elif amp_high:
             if fol_high:
                 raise MeasureError(f"normal frame at {t0:.4g} s with FOL "
                                      f"high")
@@ -276,6 +313,8 @@ def mode_frames(tab, vdd=None, tclk=T_CLK):
                 raise MeasureError(f"held frame at {t0:.4g} s without AZ "
                                      f"and AZE held, or with AMP")
             mode = "follower" if fol_high else "azhold"
+        if "pd" in tab and not pd_high and np.max(tab["pd"][sel]) > thr:
+            raise MeasureError(f"{mode} frame at {t0:.4g} s with PD high")
         fr["mode"] = mode
         out.append(fr)
     if not out:

@@ -7,7 +7,8 @@ C11), the fresh review of the changed plan in the corners step (F1 to
 F8), the cases found while the model, the modes and the flow were built
 (M1 to M10; M6 to M10 from a fresh review of this step), and the margin
 step: the review of the built stage that opened it (V1 to V4) and a fresh
-review of its changed plan (G1 to G5). Each row gives the failing case, its severity, the fix or the reason for
+review of its changed plan (G1 to G5), and the modes step's fresh review of
+its plan (P1 to P12). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. "Runs" means the bench runs at all
 five corners in ``signoff run signoff/sickle.toml``; whether its row is met
 is in that run's report and, where not, in signoff/pending. A case whose
@@ -504,3 +505,139 @@ the four crossing corners (not kept), 2026-12-25; notes, entries 29 to 33.
      - budget
      - DC gain at least 70 dB at the five corners (0.19 %)
      - gain bench (row gain_margin); loop bench (row dc_gain_margin)
+
+The modes step
+--------------
+
+P1 to P12 are a fresh reviewer's, given only the specification, the
+modes step's plan (power-down on mode 11, gains of 1, 2 and 4 from the
+four input units, the sequencer's and the model's part) and its targets,
+before the design work: hand analysis with short ngspice operating points
+and transients of its own on the committed cells with the plan's pull
+devices added (its scratch decks are not kept). Figures named "CI run" are
+from ``.ci/run`` at the commit the README names; "tt, schematic" are
+``signoff sim`` runs of the committed cells, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P1
+     - power-down current at ff_hot about 4.8 uA against 1 uA with the
+       plan's levels (OUT and X pulled to VDD): S5's LVT PFET with 1.08 V
+       across it leaks about 3 uA into VREF, and the switch drivers'
+       regular L 0.15 PFETs leak 57 nA/um at ff_hot (1.8 uA in all)
+     - budget
+     - VOUT parked at VREF through S4 and S5 (AZ, AZE and AMP all high in
+       power-down; no OUT pull-up), every off-state PFET of the edge
+       regenerators, the PD inverter, the tmux's select inverters and the
+       PFET pulls made HVT (86 pA/um at ff_hot), the regenerators' PFETs
+       at 1.4 x their width for the same drive; the drawn core's S3 and SP
+       regenerators likewise (LVS-clean)
+     - pd bench (row pd_supply_current, every corner); its figure is the
+       stage's VDD pin, the generator's current into IBIAS printed apart
+   * - P2
+     - a wake-up counted from the mode pins cannot be held: a change in
+       counts 13 to 15 waits a frame for the synchroniser
+     - budget
+     - the wake-up is counted from PD's fall (the boundary the sequencer
+       takes): three azhold frames, then the first normal frame, the
+       fourth; the pins' latency to the boundary (one or two frames) is in
+       the datasheet
+     - pd bench (row wake_up, at most 4 frames, every corner)
+   * - P3
+     - a reset during power-down releases straight into the pins' mode,
+       without wake frames: the first normal frame about 1.5 mV off at
+       ss_cold
+     - risk
+     - not mended in the sequencer: wake frames after every reset would
+       move every bench's and the start-up's first frame by 3 us; the
+       datasheet tells the channel to leave power-down through the pins,
+       or to hold azhold for three frames after a reset that came in
+       power-down
+     - datasheet (section 9); logic bench (resets in power-down and in
+       the wake frames, reference: the pins' mode at once)
+   * - P4
+     - the bias generator switched by the pins rather than by PD starves
+       the last normal frame; a generator that starts slowly breaks the
+       wake-up
+     - risk
+     - the benches' generator follows the sequencer's PD line with a
+       start-up time constant (0.25 us, benches/stage_fixture.spice); the
+       datasheet states it as a condition; with 0.5 us the first normal
+       frame after three azhold frames read 2.38 mV at tt (notes, entry
+       38), so a slower generator needs more azhold frames from the pins
+     - pd bench (rows wake_up, pd_supply_current; pre_pd_err_mv printed:
+       the last normal frame before power-down)
+   * - P5
+     - VOUT at VDD in power-down is out of the ADC's range and a
+       converting ADC's sampling charge comes from the stage's VDD
+     - budget
+     - VOUT parked at VREF (P1): the ADC reads mid-scale and its charge
+       comes from VREF
+     - pd bench (vout_pd_mv printed)
+   * - P6
+     - an idle plate left on VIN cannot fail a gain bench whose VIN is
+       still while the stage amplifies
+     - risk
+     - the fault is aimed at the tester's two-level check at gain 1, whose
+       VIN moves in AMP of its first frame (an idle plate on VIN moves X's
+       charge by 2 Cu x 0.8 V there); the model takes each plate from its
+       own lines (P9)
+     - fault idle_plate_on_vin (row gain_two_point_gain1)
+   * - P7
+     - an asynchronous reset can close a group's S1 and S2 together
+     - risk
+     - each group's lines gated as az and amp are: azg = azg_q & ~rfg_q,
+       rfg = rfg_q & ~azg_q; the reset state is gain 4's (every group
+       active); a role change at a boundary opens both lines for count 0
+     - logic bench (azg and rfg never high together, at every quarter
+       clock, resets at every phase); not seen in zero-delay simulation
+       is the gate itself (a mutant without it passes the bench, as today's
+       az gate would)
+   * - P8
+     - new coupling from X to OUT in the redrawn core moves the gain by
+       0.4 % per fF at every gain
+     - risk
+     - PD and PDB routed away from X, OUT and OUTS (no extracted coupling
+       from X to either; 0.02 fF OUT to PDB)
+     - cxo bench (2.076 fF, was 2.08); gain rows at gains 4, 2, 1
+   * - P9
+     - a model that takes the gain from the S1 lines alone misses a plate
+       left off VREF, and knows no wake-up
+     - risk
+     - the model follows each group's plate from its own lines and holds
+       charge conservation on X; it does not model the bias waking (its
+       header says so): the sequencer's wake frames hold the stage in
+       azhold meanwhile
+     - logic bench; agree bench at gains 2 and 1 (rows
+       model_agreement_gains, model_agreement_gains_aim)
+   * - P10
+     - at gain 1 the input range is 0.5 to 1.3 V, but follower mode reads
+       about 1 mV extra at VIN 0.5 V at ss_cold (tail in triode)
+     - risk
+     - follower mode stays a test of the op-amp over VIN 0.8 to 1.0 V at
+       every gain (datasheet); gsel does not act in follower mode's check
+     - follower bench (row follower_error at VIN 0.8, 0.9, 1.0 V)
+   * - P11
+     - with power-down on code 11, a bit-by-bit change between 10 and 01
+       can pass through power-down; mode and gsel synchronised apart can
+       act in different frames
+     - risk
+     - mode and gsel synchronised as one word with one agreement rule, so
+       a change written at once acts in one frame; the datasheet asks for
+       both bits of a code in one write
+     - logic bench (staggered bit changes, mode and gain changed together)
+   * - P12
+     - CI near 27 minutes with the new rows
+     - budget
+     - the power-down bench at a 1 ns time-step cap and ngspice's default
+       tolerance (77 s at tt, against 128 s at reltol 1e-5, figures within
+       2 nA and 1 uV); the new gain rows on the existing short benches
+     - ``.ci/run`` time (README)
+

@@ -30,6 +30,8 @@ SIZES = {
     "opamp.MR8": dict(m="pfet_01v8_lvt", L=0.5, wf=8.0, nf=2),
     "opamp.MR9": dict(m="nfet_01v8", L=2.0, wf=8.0, nf=1),
     "opamp.CC": dict(w=26.78, l=26.78, n=2),            # two MIM units
+    "opamp.PD5": dict(m="pfet_01v8_hvt", L=0.15, wf=1.0, nf=1),   # N1 to VDD on PDB
+    "opamp.PD6": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),      # VCAS to VSS on PD
     # sickle_bias (folded-cascode VCM buffer)
     "bias.MB":  dict(m="nfet_01v8", L=2.0, wf=8.0, nf=1),
     "bias.MC1": dict(m="nfet_01v8", L=20.0, wf=20.0, nf=1),
@@ -49,18 +51,23 @@ SIZES = {
     "bias.MC2": dict(m="nfet_01v8", L=20.0, wf=20.0, nf=1),
     "bias.MP3": dict(m="pfet_01v8", L=2.0, wf=8.0, nf=4),
     "bias.MN":  dict(m="nfet_01v8", L=2.0, wf=8.0, nf=1),
+    "bias.PD0": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),       # power-down pulls
+    "bias.PD1": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),
+    "bias.PD2": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),
+    "bias.PD3": dict(m="pfet_01v8_hvt", L=0.15, wf=1.0, nf=1),
+    "bias.PD4": dict(m="pfet_01v8_hvt", L=0.15, wf=0.42, nf=1),
     "bias.RF":  dict(w=0.69, l=10.0),
     "bias.RV1": dict(w=0.69, l=24.0),
     "bias.RV2": dict(w=0.69, l=24.0),
     "bias.RV3": dict(w=0.69, l=24.0),
-    # sickle_swx (S3, SPC, SPI)
-    "swx.I0P": dict(m="pfet_01v8", L=0.15, wf=1.0, nf=1),
+    # sickle_swx (SPC, SPI): the chains' inverter PFETs are HVT, the TG's not
+    "swx.I0P": dict(m="pfet_01v8_hvt", L=0.15, wf=1.4, nf=1),
     "swx.I0N": dict(m="nfet_01v8", L=0.15, wf=0.5, nf=1),
-    "swx.I1P": dict(m="pfet_01v8", L=0.15, wf=1.0, nf=1),
+    "swx.I1P": dict(m="pfet_01v8_hvt", L=0.15, wf=1.4, nf=1),
     "swx.I1N": dict(m="nfet_01v8", L=0.15, wf=0.5, nf=1),
-    "swx.I2P": dict(m="pfet_01v8", L=0.15, wf=3.0, nf=1),
+    "swx.I2P": dict(m="pfet_01v8_hvt", L=0.15, wf=4.2, nf=1),
     "swx.I2N": dict(m="nfet_01v8", L=0.15, wf=1.5, nf=1),
-    "swx.I3P": dict(m="pfet_01v8", L=0.15, wf=2.0, nf=1),
+    "swx.I3P": dict(m="pfet_01v8_hvt", L=0.15, wf=2.8, nf=1),
     "swx.I3N": dict(m="nfet_01v8", L=0.15, wf=1.0, nf=1),
     "swx.TGN": dict(m="nfet_01v8", L=0.15, wf=2.0, nf=1),
     "swx.TGP": dict(m="pfet_01v8", L=0.15, wf=2.0, nf=1),
@@ -69,13 +76,13 @@ SIZES = {
     "swx.DP": dict(m="pfet_01v8_lvt", L=0.35, wf=6.5, nf=1),
     "swx.DN": dict(m="nfet_01v8_lvt", L=0.15, wf=4.0, nf=1),
     # sickle_s3 (S3, PFET only)
-    "s3.I0P":  dict(m="pfet_01v8", L=0.15, wf=1.0, nf=1),
+    "s3.I0P":  dict(m="pfet_01v8_hvt", L=0.15, wf=1.4, nf=1),
     "s3.I0N":  dict(m="nfet_01v8", L=0.15, wf=0.5, nf=1),
-    "s3.I1P":  dict(m="pfet_01v8", L=0.15, wf=1.0, nf=1),
+    "s3.I1P":  dict(m="pfet_01v8_hvt", L=0.15, wf=1.4, nf=1),
     "s3.I1N":  dict(m="nfet_01v8", L=0.15, wf=0.5, nf=1),
-    "s3.I2P":  dict(m="pfet_01v8", L=0.15, wf=3.0, nf=1),
+    "s3.I2P":  dict(m="pfet_01v8_hvt", L=0.15, wf=4.2, nf=1),
     "s3.I2N":  dict(m="nfet_01v8", L=0.15, wf=1.5, nf=1),
-    "s3.I3P":  dict(m="pfet_01v8", L=0.15, wf=2.0, nf=1),
+    "s3.I3P":  dict(m="pfet_01v8_hvt", L=0.15, wf=2.8, nf=1),
     "s3.I3N":  dict(m="nfet_01v8", L=0.15, wf=1.0, nf=1),
     "s3.TGN":  dict(m="nfet_01v8", L=0.15, wf=2.0, nf=1),
     "s3.TGP":  dict(m="pfet_01v8", L=0.15, wf=2.0, nf=1),
@@ -84,9 +91,11 @@ SIZES = {
     "s3.MF":   dict(m="nfet_01v8_lvt", L=0.15, wf=4.0, nf=1),
     "s3.MWS":  dict(m="pfet_01v8", L=0.15, wf=0.42, nf=1),
     "s3.CW":   dict(m="nfet_01v8", L=20.0, wf=10.0, nf=2),  # two 10 um fingers: W 20 under S3, SPC
-    # sickle_core: FOL inverter for SP's VCM half
+    # sickle_core: FOL inverter for SP's VCM half; PD inverter (PDB)
     "core.IFP": dict(m="pfet_01v8", L=0.15, wf=0.84, nf=1),
     "core.IFN": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),
+    "core.IDP": dict(m="pfet_01v8_hvt", L=0.15, wf=0.84, nf=1),
+    "core.IDN": dict(m="nfet_01v8", L=0.15, wf=0.42, nf=1),
 }
 
 LAYERS = {
@@ -94,7 +103,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44), "rpm": (86, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "capm": (89, 44), "rpm": (86, 20),
     "polyres": (66, 13), "li_t": (67, 5), "m1_t": (68, 5), "m2_t": (69, 5),
     "m3_t": (70, 5), "m4_t": (71, 5),
 }
@@ -158,6 +167,13 @@ class Lay:
                 x = sx + i * (size + space)
                 y = sy + j * (size + space)
                 self.box(lay, x, y, x + size, y + size)
+
+    def hvtp(self, m, x0, y0, x1, y1):
+        """HVT PFET: hvtp 0.18 past its diffusion. Magic wants its gate 0.36
+        from any other PFET's gate and 0.74 from an LVT one: row() and
+        chain() keep at least 0.88 and 1.68."""
+        if m.endswith("hvt"):
+            self.box("hvtp", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
     def via1(self, x, y):
         self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -224,6 +240,7 @@ class Lay:
         self.box(imp, x0 - 0.275, y0 - 0.125, x1 + 0.275, y1 + 0.125)
         if m.endswith("lvt"):
             self.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+        self.hvtp(m, x0, y0, x1, y1)
         for i, net in enumerate(sd):
             cx = xs[i] + SDW / 2
             if i in far and i == n:
@@ -331,8 +348,8 @@ class Lay:
 
     # -- rows -----------------------------------------------------------
     def row(self, x0, y0, items, sdside, chans, well=None, gap=0.3):
-        """Islands left to right, 0.3 apart (0.8 more where the threshold
-        implant changes). items: (dev, sd, g, kw), ('tap', net, height),
+        """Islands left to right, 0.3 apart (0.8 more where LVT meets another
+        kind; an HVT island's hvtp stops 0.12 short of its neighbour). items: (dev, sd, g, kw), ('tap', net, height),
         ('res', dev, top net, bottom net) or ('gap', dx). well: the row's
         n-well net (its taps are then n-taps; the caller draws the well).
         Returns the right edge; self.islands keeps each device's left edge."""
@@ -380,8 +397,11 @@ def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS"), ws
     through both with its contact in the gap, each output one first-metal
     line from NFET to PFET, so the chain's nets stay a few um long. GP and
     GN drop into cgp. ws: S3's well net, which the well switch MWS (gate
-    E1) ties to VDD from left of the chain's taps. Returns the EN and E3
-    channels in the gap, the channel above and the right edge."""
+    E1) ties to VDD from left of the chain's taps. The inverters' PFETs are
+    HVT (hvtp over each), the TG's PFET between I2 and I3 regular; the PFETs
+    stand on one baseline, so GN's line runs 0.8 um further up I3P than GP's
+    up the TG's. Returns the EN and E3 channels in the gap, the channel
+    above and the right edge."""
     G = 1.6
     cols = [  # (N device, P device, gate: (kind, net), in from, out)
         ("I0N", "I0P", EN, E1), ("I1N", "I1P", E1, E2), ("I2N", "I2P", E2, E3),
@@ -412,6 +432,8 @@ def chain(L, xi, yb, c, EN, E1, E2, E3, GP, GN, cgp, cht_nets=("VDD", "VSS"), ws
         for (y0, y1), imp in (((ynt - dn["wf"], ynt), "nsdm"), ((ypb, ypb + dp["wf"]), "psdm")):
             L.box("diff", x, y0, x + w, y1)
             L.box(imp, x - 0.275, y0 - 0.125, x + w + 0.275, y1 + 0.125)
+        # I0P to I3P are HVT (their hvtp 0.41 clear of the TG's PFET gate)
+        L.hvtp(dp["m"], x, ypb, x + w, ypb + dp["wf"])
         if gin is None:
             # the TG: its source column is E3, gates tied off through pads
             # under the NFET (to VDD in cgp) and over the PFET (to VSS)
@@ -590,7 +612,9 @@ def cw(L, xr, bus, VW):
     return cws, cwv
 
 
-# the channels over the tail row and under the lower pair row, bottom to top
+# the channels under and over the tail row and under the lower pair row,
+# bottom to top
+M5G = ["NB", "PD"]
 M5S = ["VSS", "TL", "VCAS"]
 P2S = ["N1", "N0", "D2", "D1", "INP", "TL", "VSS"]
 
@@ -598,7 +622,7 @@ P2S = ["N1", "N0", "D2", "D1", "INP", "TL", "VSS"]
 def pair_ymid(yb):
     """The height of the pair's X bar above the column's foot yb."""
     h5 = max(SIZES["opamp.M5"]["wf"], SIZES["opamp.MCB"]["wf"])
-    return (yb + 0.9 + 0.9 + h5 + 0.4 + 0.6 + len(M5S + P2S) * TRK + 0.9
+    return (yb + 0.3 + len(M5G) * TRK + 0.9 + h5 + 0.4 + 0.6 + len(M5S + P2S) * TRK + 0.9
             + SIZES["opamp.M1"]["wf"] + 0.535)
 
 
@@ -609,6 +633,9 @@ def pair_column(L, x0, yb, bus):
     BAAB, VCAS gates on one bar); the mirror M3/M4 in two rows (ABBAABBA
     over BAABBAAB, N0 gates on one bar) with MCP. Every matched row ends in
     a dummy of its own kind with all four terminals on its rail, then a tap.
+    The power-down pulls stand at the rows' ends by the devices of their
+    nodes: XPD6 (VCAS) by MCB, XPD5 (N1) by MCP, their PD and PDB risers
+    in the lane's far end, away from the X bar.
     Returns the X bar's y, its left end and the lane."""
     p1, p2 = dev("opamp.M1"), dev("opamp.M2")
     c1, c2 = dev("opamp.MC1"), dev("opamp.MC2")
@@ -619,7 +646,8 @@ def pair_column(L, x0, yb, bus):
     wp, hm = p1["wf"], m3["wf"]
     m5, mcb, mcp = dev("opamp.M5"), dev("opamp.MCB"), dev("opamp.MCP")
     h5 = max(m5["wf"], mcb["wf"])
-    c_m5g = Chan(L, yb, ["NB"])
+    pd5, pd6 = dev("opamp.PD5"), dev("opamp.PD6")
+    c_m5g = Chan(L, yb, M5G)
     y_m5 = c_m5g.top + 0.9
     c_m5s = Chan(L, y_m5 + h5 + 0.4, M5S)
     c_mid = Chan(L, c_m5s.top, P2S)
@@ -635,7 +663,7 @@ def pair_column(L, x0, yb, bus):
     y_m1 = c_mirl.top + 0.9
     y_m2 = y_m1 + hm + 1.07
     nbar = Chan(L, y_m2 - 0.535 + 0.05 - 0.3, ["N0"])
-    c_mirs = Chan(L, y_m2 + hm + 0.4, ["N1", "N0", "VDD", "VCAS", "PB"])
+    c_mirs = Chan(L, y_m2 + hm + 0.4, ["N1", "N0", "VDD", "VCAS", "PB", "PDB"])
     # pair: nf/2 fingers of each device a row, cross-coupled; the first
     # stage's drains D1, D2 are the cascodes' sources, so no N0, N1 here
     dmy = ("VSS", "VSS")
@@ -674,10 +702,12 @@ def pair_column(L, x0, yb, bus):
     # tail under the pair, and MCB: VCAS = V(TL) + Vgs(MCB)
     xe = max(xe, L.row(xa + 2.0, y_m5, [
         ("tap", "VSS", h5), (m5, ["VSS", "TL"] * (m5["nf"] // 2) + ["VSS"], ["NB"] * m5["nf"], {}),
-        (mcb, ["TL", "VCAS"], ["VCAS"], dict(gside=["T"])), ("tap", "VSS", h5)],
+        (mcb, ["TL", "VCAS"], ["VCAS"], dict(gside=["T"])),
+        (pd6, ["VCAS", "VSS"], ["PD"], {}), ("tap", "VSS", h5)],
         "T", {"T": c_m5s, "B": c_m5g}))
     # mirror: M3 (A, drain N0) and M4 (B) share sources; their gates on the
-    # N0 bar between the rows; MCP (VCAS from PB) at the upper row's end
+    # N0 bar between the rows; MCP (VCAS from PB) at the upper row's end,
+    # then XPD5, its gate up to PDB between S/D columns set wide apart
     seqa = ["N0", "VDD", "N1", "VDD"] * 2 + ["N0"]      # ABBAABBA
     seqb = ["N1", "VDD", "N0", "VDD"] * 2 + ["N1"]      # BAABBAAB
     mk = dict(gext=0.35)
@@ -690,6 +720,8 @@ def pair_column(L, x0, yb, bus):
                                   (m3, seqb, ["N0"] * 8, mk), (m3, vd, ["VDD"], dict(gside=["T"])),
                                   ("tap", "VDD", hm),
                                   (mcp, ["VDD", "VCAS"], ["PB"], dict(gside=["T"])),
+                                  (pd5, ["VDD", "N1"], ["PDB"],
+                                   dict(gside=["T"], far={0: 0.5, 1: 0.5})),
                                   ("tap", "VDD", hm)],
                        "T", {"T": c_mirs, "B": nbar}, well="VDD"))
     L.box("nwell", xa + 0.1, y_m1 - 0.5, xm + 0.2, y_m2 + hm + 0.4)
@@ -699,7 +731,8 @@ def pair_column(L, x0, yb, bus):
                   ("VCAS", [c_m5s, vbar, c_mirs]), ("N0", [c_mid, c_p1s, c_mirl, nbar, c_mirs]),
                   ("N1", [c_mid, c_p1s, c_mirl, c_mirs, "busT"]), ("INP", [c_mid, c_p1s, bus]),
                   ("VSS", [c_m5s, c_mid, c_p1s, bus]), ("NB", [c_m5g, bus]), ("PB", [c_mirs, bus]),
-                  ("VDD", [c_mirl, c_mirs, bus, "busT"])):
+                  ("VDD", [c_mirl, c_mirs, bus, "busT"]), ("PDB", [c_mirs, bus]),
+                  ("PD", [c_m5g, bus])):
         lane[n] = x
         L.riser(n, x, cs)
         x += 0.8
@@ -862,7 +895,10 @@ def rows_block(L, x0, y0, rows, bus, bus_nets):
 
 def bias(L, x0, y0, bus):
     """sickle_bias: chain RF, RV1 to RV3 and MB; VR filter MC1; folded-cascode
-    VCM buffer; NB diode MN; VCM decoupling MC2."""
+    VCM buffer; NB diode MN; VCM decoupling MC2. The power-down pulls stand
+    beside the device of the node each pulls: XPD0 by MB (NB0), XPD2 by MN2
+    (VCM), XPD1 by MN (NB) on PD; XPD3 by MP3 (PB) and XPD4 by MPC (PC) on
+    PDB, whose track tops the PFET row's gate channel."""
     d = dev
     caps = [("tap", "VSS"),
             ("res", d("bias.RF"), "IBIAS", "VR"),
@@ -876,12 +912,15 @@ def bias(L, x0, y0, bus):
             ("tap", "VSS")]
     nrow = [("tap", "VSS"),
             (d("bias.MB"), ["VSS", "NB0"], ["NB0"], {}),
+            (d("bias.PD0"), ["NB0", "VSS"], ["PD"], {}),
             (d("bias.MA5"), ["VSS", "TA"], ["NB0"], {}),
             (d("bias.MB1"), ["VSS", "PB"], ["NB0"], {}),
             (d("bias.MB2"), ["VSS", "PC"], ["NB0"], {}),
             (d("bias.MN1"), ["VSS", "DM"], ["DM"], {}),
             (d("bias.MN2"), ["VSS", "VCM"], ["DM"], {}),
+            (d("bias.PD2"), ["VCM", "VSS"], ["PD"], {}),
             (d("bias.MN"), ["VSS", "NB"], ["NB"], {}),
+            (d("bias.PD1"), ["NB", "VSS"], ["PD"], {}),
             ("tap", "VSS"),
             (d("bias.MA1"), ["TA", "FA", "TA"], ["VR", "VR"], {}),
             (d("bias.MA2"), ["TA", "FB", "TA"], ["VCMS", "VCMS"], {}),
@@ -893,18 +932,21 @@ def bias(L, x0, y0, bus):
             ("tap", "VDD"),
             (d("bias.MPB"), alt("VDD", "PB"), ["PB"] * 4, {}),
             (d("bias.MP3"), alt("VDD", "NB"), ["PB"] * 4, {}),
+            (d("bias.PD3"), ["VDD", "PB"], ["PDB"], {}),
             ("tap", "VDD"),
             (d("bias.MC3"), ["FA", "DM", "FA"], ["PC", "PC"], {}),
             (d("bias.MC4"), ["FB", "VCM", "FB"], ["PC", "PC"], {}),
             (d("bias.MPC"), ["VDD", "PC"], ["PC"], {}),
+            (d("bias.PD4"), ["PC", "VDD"], ["PDB"], {}),
             ("tap", "VDD")]
     return rows_block(L, x0, y0, [(nrow + caps[1:], "n"), (prow, "p")], bus,
-                      ["VSS", "VDD", "NB", "PB", "VCM", "VCMS", "IBIAS"])
+                      ["VSS", "VDD", "NB", "PB", "VCM", "VCMS", "IBIAS", "PD", "PDB"])
 
 
-def inverter(L, x0, y0, IN, OUT, bus):
-    """The FOL inverter (XIFP, XIFN): one NFET under one PFET."""
-    pn, pp = dev("core.IFN"), dev("core.IFP")
+def inverter(L, x0, y0, IN, OUT, bus, n="core.IFN", p="core.IFP"):
+    """A minimum inverter, one NFET under one PFET: the FOL inverter (XIFP,
+    XIFN) or, with n, p the PD one (XIDP, XIDN)."""
+    pn, pp = dev(n), dev(p)
     lane = [x0 + 0.4 + i * 0.8 for i in range(4)]
     xi = x0 + 0.4 + 4 * 0.8
     cgn = Chan(L, y0, [IN])
@@ -928,12 +970,14 @@ def main(gds, png):
     L = Lay("sickle_core")
     # PB (referred to VDD) and VDD at the bottom, VSS between them and NB:
     # VDD ripple coupled onto NB (the tail's and sink's gate) reaches the
-    # output (PSRR)
-    bus = Chan(L, 0.0, ["PB", "VDD", "VSS", "NB", "INP", "VCM", "VCMS", "FOL", "FOLB",
-                        "VIN", "AZE", "IBIAS", "OUTS"])
+    # output (PSRR). PD and PDB (static: at VSS and VDD in normal operation)
+    # under them, PDB beside PB, far from OUTS and INP
+    bus = Chan(L, 0.0, ["PD", "PDB", "PB", "VDD", "VSS", "NB", "INP", "VCM", "VCMS", "FOL",
+                        "FOLB", "VIN", "AZE", "IBIAS", "OUTS"])
     yb = bus.top + 1.0
     x = 0.0
     x, _ = bias(L, x, yb, bus)
+    x = inverter(L, x, yb, "PD", "PDB", bus, n="core.IDN", p="core.IDP")
     x = inverter(L, x, yb, "FOL", "FOLB", bus)
     # switches: SP's halves, then S3 beside the pair (X on the pair's bar height)
     ym = pair_ymid(yb)
@@ -954,7 +998,8 @@ def main(gds, png):
     busT = Chan(L, top, ["VDD", "N1"])
     L.named["busT"] = busT
     L.finish()
-    for n in ("VSS", "VDD", "NB", "INP", "VCM", "VCMS", "FOL", "VIN", "AZE", "IBIAS", "OUTS"):
+    for n in ("VSS", "VDD", "NB", "INP", "VCM", "VCMS", "FOL", "VIN", "AZE", "IBIAS", "OUTS",
+              "PD"):
         xs = bus.xs[n]
         if xs:
             L.label(n, "m2", min(xs), bus.y[n])

@@ -18,9 +18,13 @@ through the stock OpenROAD flow; a real-number model characterised from the
 extracted stage at each corner; the mode benches on transistors; and the
 datasheet with the tester procedure (doc/datasheet.md). The margin step
 then moved the binding rows off their limits: NMOS cascodes on the pair and
-S3's n-well held in AMP (section "Design choices of the margin step"). What
-is not met stands in [signoff/pending](signoff/pending), with its recorded
-attempts in notes/failures.md.
+S3's n-well held in AMP (section "Design choices of the margin step"). The
+modes step added two modes beyond the specification: power-down on mode
+code 11, and gains of 1 and 2 beside 4 from the four input units, with
+their benches, rows, sequencer, model and datasheet sections (section
+"Design choices of the modes step"). What is not met stands in
+[signoff/pending](signoff/pending), with its recorded attempts in
+notes/failures.md.
 
 The project needs `signoff`, the sign-off command on the design machine, to
 judge it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
@@ -162,21 +166,84 @@ reviewer's G1 to G5; notes/failures.md, entries 29 to 34):
 The trade that remains is the op-amp's unity-gain frequency: the phase
 margin at ff_hot against the settling at ss_hot (notes, entry 29).
 
+## Design choices of the modes step
+
+A fresh reviewer, given only the specification, the modes step's plan and
+its targets, found twelve cases before the design work
+(doc/design_review.rst, P1 to P12); the plan below carries their fixes.
+
+**Power-down (mode 11).** The sequencer's new PD line (taken at the frame
+boundary like every mode) turns the core off with small pull devices on
+the gates of every current path: NB0 (the bias chain's diode), NB and VCM
+to VSS, PB and PC (the PFET sources' and cascodes' gates) to VDD in the
+bias block; N1 (M6's gate) to VDD and VCAS to VSS in the op-amp. IBIAS is
+then held by the resistor chain to NB0. The phases are AZ, AZE and AMP all
+high, every gain group's S2 closed: S4 and S5 hold VOUT and Cf's plate at
+VREF, S3 ties X to them, every input plate sits on VREF and VIN is not
+loaded. VOUT is parked at VREF, not at a rail: at VDD, S5's LVT PFET would
+leak about 3 uA into VREF at ff_hot, and at VSS the output PFET M6 leaks
+0.40 uA (at VREF 0.31 uA, the leakage left); the ADC reads mid-scale and
+its sampling charge comes from VREF (P1, P5). The switches' edge
+regenerators, the PD inverter, the test mux's select inverters and the
+PFET pulls use HVT PFETs (86 pA/um at ff_hot against 57 nA/um for a
+regular L 0.15 PFET), the regenerators' at 1.4 times the width for the same
+drive; the drawn core's S3 and SP regenerators likewise. Leaving
+power-down the sequencer gives three azhold frames (WAKE_FRAMES) before the
+requested mode; the bias generator, which the channel turns off with the
+stage, follows PD in the benches with a 0.25 us start-up time constant,
+a condition the datasheet states (a 0.5 us generator needed six frames:
+notes, entry 38). The wake-up is counted from PD's fall, the boundary the
+sequencer takes (P2). A reset releases into the pins' mode at once, as
+before: wake frames after every reset would move every bench's first
+frame; the datasheet tells the channel to leave power-down through the
+pins (P3).
+
+**Gains of 4, 2 and 1 (gsel 00, 01, 10).** The four input units are three
+groups with their own bottom plates: unit 1 (every gain), unit 2 (gains 2
+and 4), units 3 and 4 (gain 4), each with its own S1 and S2 switch cell
+sized for its unit count (sickle_sw1 a quarter of sickle_sw, sickle_sw2 a
+half, so every unit's RC is as before; S4 and S5 stay sickle_sw). An idle
+group's S2 stays closed through the whole frame, so X's capacitance and
+the feedback factor, and with them the settling, the loop and the share of
+Cf that centres the gain, do not change with the gain. The sequencer makes
+each group's lines from flops (an active group's are AZ's and AMP's, an
+idle group's S2 line is high); a group that changes role at a boundary has
+both lines low for count 0 (break before make between VIN and VREF on its
+plate), and each group's two lines are gated against each other for a reset
+in mid-frame (P7). mode and gsel pass one synchroniser with one agreement
+rule, so a change written to both acts in one frame (P11). The gain rows
+run the specification's benches with VIN scaled by 4/g (.param g), so VOUT
+spans 0.5 to 1.3 V at every gain; the residual offset limit is the
+specification's held at the output, +-1.5 mV x 4/g at the input.
+
+**What the gains showed.** At gain 1 a VIN step of 0.8 V while the stage
+amplifies reaches INP through SP's open VIN half (6.5 fF from VIN to INP in
+the extracted core) and moves that frame's held output: -0.97 mV at
+ss_hot (settle bench, extracted core, 2026-12-26; -0.48 and -0.24 mV at
+gains 2 and 4, whose steps are 0.4 and 0.2 V). The settle bench read its
+up step's final value in the frame where VIN moved for the down step, so
+at gain 1 it refused to measure; its final values now come from frames in
+which no input moves, and the kick is printed beside (vin_kick_mv). The
+settle figure at gain 4 moved from 348 to 346 ns at ss_hot (the same
+cause, 4 times smaller). The kick is the noise step's to mend with SP's
+VIN half (architecture, "Revisions after the margin step: noise", N3).
+
 ## Block diagram
 
 ```
-            S1 (AZ)        Cs = 4 x 250 fF MIM
-  VIN  -----o/o-----+-----||-----+
-                    B            |                S3 (AZE): PFET + half-size PFET
+            S1k (AZGk)     Cs: unit 1 on B1, unit 2 on B2, units 3, 4 on B3
+  VIN  -----o/o-----+-----||-----+     (gain groups k = 1, 2, 3; 250 fF MIM units)
+                    Bk           |                S3 (AZE): PFET + half-size PFET
   VREF -----o/o-----+            X ----+-----o/o------ OUTS --+   dummy; NFET on FOL
-            S2 (AMP)             |     |                      |
+            S2k (RFGk)           |     |                      |
             S4 (AZ)        Cf    |    -|\                     |
   VREF -----o/o-----+-----||-----+     |  >---- OUT ----------+---- VOUT --> SAR sampler
                     F   248 fF     +---|/                     |
   VOUT -----o/o-----+              |     sickle_opamp         +--o/o-- ATB (sickle_tmux:
             S5 (AMP)              INP <-- SP <-- VCM <-- folded-cascode buffer (VCMS)
                                              <-- VIN (follower mode)
-  rtl/sickle_seq.sv: 16 MHz clock -> AZ (S1, S4), AZE (S3), AMP (S2, S5), SMP (sampler)
+  rtl/sickle_seq.sv: 16 MHz clock -> AZ (S4), AZE (S3), AMP (S5), AZGk (S1k), RFGk
+  (S2k), SMP (sampler), PD (power-down: mode 11); gain g = 4, 2, 1 from gsel
 ```
 
 | block | file | what it is |
@@ -185,26 +252,31 @@ margin at ff_hot against the settling at ss_hot (notes, entry 29).
 | op-amp | spice/sickle_opamp.spice | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output at 300 uA sized by the procedure's systematic-offset rule, Cc 2.9 pF MIM, triode-PFET Rz with a replica of M6 |
 | S3 | spice/sickle_s3.spice | the summing-node switch: LVT PFET 2 x 8 um with a half-size PFET dummy on the opposite drive, both in an n-well that is tied to VDD only while AZE is high and held on a 3.4 pF gate in AMP; an NFET gated by FOL only (follower mode) |
 | SP halves | spice/sickle_swx.spice | LVT transmission gate with half-size dummies and matched drives: INP from VCM or VIN |
-| bottom-plate switch | spice/sickle_sw.spice | LVT transmission gate with half-size dummies and matched drives (S1, S2, S4, S5) |
-| capacitors | spice/sickle_caps.spice | four 250 fF cap_mim_m3_1 units and a feedback unit drawn 2.1 fF short, so that it and the core's X-to-OUT capacitance make 250 fF |
+| bottom-plate switches | spice/sickle_sw.spice, spice/sickle_sw1.spice, spice/sickle_sw2.spice | LVT transmission gates with half-size dummies and matched drives, HVT PFETs in their edge regenerators: sickle_sw for S4 and S5, sickle_sw1 (a quarter) for S1 and S2 of gain groups 1 and 2 (one unit each), sickle_sw2 (a half) for group 3 (units 3 and 4) |
+| capacitors | spice/sickle_caps.spice | four 250 fF cap_mim_m3_1 units on three bottom plates (the gain groups) and a feedback unit drawn 2.1 fF short, so that it and the core's X-to-OUT capacitance make 250 fF |
 | test mux | spice/sickle_tmux.spice | three transmission gates onto the analog test bus |
-| core, stage | spice/sickle_core.spice, spice/sickle.spice | bias, op-amp, S3, SP; the whole stage with the routing estimates between cells |
+| core, stage | spice/sickle_core.spice, spice/sickle.spice | bias, op-amp, S3, SP, the PD inverter and the power-down pulls (in the bias and op-amp files); the whole stage with the routing estimates between cells |
 | drawn core | layout/sickle_core.py | klayout.db script: build/layout/sickle_core.gds and doc/sickle_core_layout.png |
-| sequencer | rtl/sickle_seq.sv | frame counter, the four phases, the modes (normal, azhold, follower, reserved) and the test-bus decode; simulated in the benches through ngspice's d_cosim with Icarus, and taken through the stock OpenROAD flow on sky130hd (flow/) |
+| sequencer | rtl/sickle_seq.sv | frame counter, the phases, the gain groups' lines, the modes (normal, azhold, follower, power-down with its three wake frames) and the test-bus decode; simulated in the benches through ngspice's d_cosim with Icarus, and taken through the stock OpenROAD flow on sky130hd (flow/) |
 | model | model/sickle_model.sv | real-number SystemVerilog model of the stage with its sampler: gain, offset, output nonlinearity, settling, supply coupling, the held modes and the test bus, on parameters that scripts/model_char.py fits from a transistor run at the corner |
 
 ![The drawn core](doc/sickle_core_layout.png)
 
-The drawn core (330 x 75 um, 24,626 um^2), written by `make layout`: from
-left, the bias (resistor string, filter and decoupling gates, the
-folded-cascode buffer), the FOL inverter, SP's two halves, S3 in its own
+The drawn core (344.3 x 77.0 um, 26,526 um^2), written by `make layout`:
+from left, the bias (resistor string, filter and decoupling gates, the
+folded-cascode buffer, each power-down pull beside the device whose node it
+pulls), the PD inverter, the FOL inverter, SP's two halves, S3 in its own
 n-well (VW) with the well switch beside its drive chain and the well's
 3.4 pF gate under it, the input pair in common centroid (ABBA over BAAB,
 dummy fingers at the row ends, a guard ring) with its cascodes beside it
 (ABBA over BAAB, dummies, their VCAS gates on one bar), the tail with the
 cascode bias MCB, the mirror interdigitated (ABBAABBA over BAABBAAB, MCP at
-its end), the output stage with the Rz replica, and Cc. The picture is written by the script; it is committed with
-it.
+its end; N1's pull after MCP), the output stage with the Rz replica, and
+Cc. PD and PDB run on two tracks at the bottom, away from X, OUT and OUTS:
+the extracted core has no capacitance from X to either, and X to OUT and
+OUTS is 2.076 fF (2.08 before). The regenerators' PFETs in S3 and SP are
+HVT, each under its own hvtp. The picture is written by the script; it is
+committed with it.
 
 ## Pins
 
@@ -215,14 +287,23 @@ The stage (spice/sickle.spice):
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | in | 0.9 V reference |
 | IBIAS | in | 10 uA bias current |
-| VIN | in | 0.8 to 1.0 V |
-| VOUT | out | VREF + 4 (VIN - VREF), 0.5 to 1.3 V, to the SAR sampler |
+| VIN | in | VREF +- 0.4/g: 0.8 to 1.0 V at gain 4, 0.7 to 1.1 V at 2, 0.5 to 1.3 V at 1 |
+| VOUT | out | VREF + g (VIN - VREF), 0.5 to 1.3 V, to the SAR sampler; VREF in power-down |
 | ATB | analog | test bus (open in normal operation) |
-| AZ, AZE, AMP | in, logic | phases from the sequencer: AZ closes S1, S4; AZE closes S3 and opens half a clock before AZ; AMP closes S2, S5 after one clock of non-overlap |
+| AZ, AZE, AMP | in, logic | phases from the sequencer: AZ closes S4; AZE closes S3 and opens half a clock before AZ; AMP closes S5 after one clock of non-overlap; all three high in power-down |
+| AZG1, AZG2, AZG3 | in, logic | S1 of gain group k (VIN onto Bk): AZ's timing while the group is active, low while idle |
+| RFG1, RFG2, RFG3 | in, logic | S2 of gain group k (VREF onto Bk): AMP's timing while active, high through the frame while idle or in power-down |
+| PD | in, logic | power-down (mode 11): bias, VCM buffer and op-amp off |
 | FOL | in, logic | follower select: INP from VIN, S3's follower NFET on |
 | TE1, TE2, TE3 | in, logic | test-bus selects: VOUT, NB, INP onto ATB |
 
-The core (spice/sickle_core.spice), beside VDD, VSS, IBIAS, VIN, AZE, FOL:
+The sequencer (rtl/sickle_seq.sv) takes clk, rst_n, mode[1:0] (00 normal,
+01 azhold, 10 follower, 11 power-down), tsel[1:0] and gsel[1:0] (00 gain 4,
+01 gain 2, 10 gain 1, 11 as 00), mode and gsel through one synchroniser,
+taken at the frame boundary; it drives every logic pin above and the
+sampler's SMP.
+
+The core (spice/sickle_core.spice), beside VDD, VSS, IBIAS, VIN, AZE, FOL, PD:
 
 | pin | what it is |
 |---|---|
@@ -242,13 +323,14 @@ impedances (benches/open_fixture.spice).
 |---|---|
 | VIN source | 1 kOhm |
 | VREF source | 0.9 V through 100 Ohm, 10 pF at the pin |
-| bias current | 10 uA from a source of 20 MOhm (a cascoded PFET mirror), 50 fF at the pin, drawn from the stage's VDD |
+| bias current | 10 uA from a source of 20 MOhm (a cascoded PFET mirror), 50 fF at the pin, drawn from the stage's VDD; the generator follows PD: off in power-down (its 20 MOhm stays, counted apart from the stage's current) and back with a 0.25 us start-up time constant |
 | supply | 10 Ohm source in the psrr bench; 1 mOhm elsewhere |
 | SAR sampler | 100 Ohm switch on SMP, 2 pF holding its last sample |
 | phase edges | 200 ps (also 0.1 and 1 ns: row offset_edge_rate) |
 | test bus load, azhold reads of INP | INP's DC output resistance is 9 to 13 kOhm (headroom bench, rout_inp_ohm): a load drawing under ~ 8 nA (above ~ 150 MOhm at VCM up to 1.12 V) moves it by less than 0.1 mV |
 | tester's meter on ATB (azhold bench) | 1 GOhm beside 50 pF of bus and probe |
-| mode pins, rst_n | set before rst_n rises; rst_n low for three clocks or more (the mode synchroniser fills then) |
+| mode and gain pins, rst_n | set before rst_n rises; rst_n low for three clocks or more (the synchroniser fills then); both bits of a code written at once |
+| VIN while the stage amplifies | may move; a step of dV moves that frame's held output by about 1.2 mV per V at ss_hot (vin_kick_mv, settle bench) |
 
 ## Noise estimate
 
@@ -328,7 +410,7 @@ extracted core), signoff/sickle_op.toml (operating-point margins, switch
 resistances and the systematic-offset condition on the schematic, which
 need device names, and the schematic's gain), signoff/sickle.toml (every
 bench at every corner with the extracted core, judged against the
-specification and the margin step's targets) and signoff/sickle_cross.toml
+specification, the margin step's targets and the modes step's rows) and signoff/sickle_cross.toml
 (the PSRR and loop benches at the two passive crossings, which `at` cannot
 name). The stage's run, the long one, runs beside the other three. Each
 writes its verdict as its last line, and build/signoff-NAME.log keeps it.
@@ -346,7 +428,8 @@ and generated tables from the run folders of `make signoff`) and `make mc`
 (the offset bench over 100 fixed-seed samples at each corner: too long for
 CI; its summary is recorded in doc/offset_mc.md).
 
-While working, one bench at one corner: `make sim BENCH=gain CORNER=tt`.
+While working, one bench at one corner: `make sim BENCH=gain CORNER=tt`
+(a gain setting: `signoff sim signoff/sickle.toml gain --corner tt --at g=2`).
 `.ci/run` installs what the project uses, runs both commands and prints the
 pending list.
 
@@ -358,13 +441,14 @@ pending list.
   (tb/tb_sickle.sv) and the model's driver for the agree and sfdr benches
   (tb/tb_model.sv); model/: the real-number model; flow/: the sequencer's
   OpenROAD flow (config, constraints, flow/run.sh).
-- benches/: plain ngspice decks, one a row of the specification, and the
-  fixtures they share; scripts/: the Python that turns their waveforms into
+- benches/: plain ngspice decks, one a row of the specification (and
+  benches/pd.sp, power-down and the wake-up), and the fixtures they share; scripts/: the Python that turns their waveforms into
   figures (numpy, scipy).
 - signoff/: the four configurations, the locked limits
   (signoff/sickle.limits.toml) and the pending list.
 - tests/: the measurement scripts' tests, their cases (tests/cases/, written
-  by tests/cases/make_cases.py) and the planted faults (tests/faults/).
+  by tests/cases/make_cases.py, make_mode_cases.py, make_sfdr_cases.py and
+  make_pd_cases.py) and the planted faults (tests/faults/).
 - doc/datasheet.md: the user guide, with the tester procedure, its plots
   (doc/plots/) and the table of every row at every corner (generated by
   scripts/datasheet.py); doc/offset_mc.md: the long mismatch run;

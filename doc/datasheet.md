@@ -13,6 +13,7 @@ extracted (capacitance only) unless a figure says "schematic". The table of
 rows, the curves and the tester's limits are generated from that run's
 folders by scripts/datasheet.py (`make datasheet`); the rest of this file is
 written by hand. Section 11 says what is an estimate and what is not covered.
+A figure from a single run outside CI names its run.
 
 ## 1. What the stage is
 
@@ -36,9 +37,26 @@ op-amp's offset removed by offset memorization:
 What is left of the offset (the residual offset) is the charge that S3
 leaves on X when it opens; there is no trim. A sequencer (rtl/sickle_seq.sv,
 synthesised beside the stage) makes the phases and, from two mode pins,
-selects normal operation or one of the held modes used by the production
-test; a three-way analog test multiplexer puts VOUT, NB or INP onto a test
-bus (ATB).
+selects normal operation, power-down or one of the held modes used by the
+production test, and from two gain pins the gain; a three-way analog test
+multiplexer puts VOUT, NB or INP onto a test bus (ATB).
+
+Beyond the specification the stage has two more modes, held by rows of the
+project's own (section 6). **Gains 4, 2 and 1**: the gain pins gsel[1:0]
+choose how many of the four input units sample VIN (4, 2 or 1), so that
+
+    VOUT = VREF + g (VIN - VREF)        VIN = VREF +- 0.4/g -> VOUT 0.5 to 1.3 V
+
+with g = 4, 2 or 1: VIN 0.8 to 1.0 V at gain 4, 0.7 to 1.1 V at gain 2,
+0.5 to 1.3 V at gain 1. The units left out keep their plates on VREF through
+the whole frame, so Cf, X's capacitance and the feedback factor are the same
+at every gain. In the CI run the gain lies within [[CI: row gain_gain2]] at
+gain 2 and [[CI: row gain_gain1]] at gain 1 (limits 2.00 and 1.00 within
+0.6 %, as at gain 4). **Power-down** (mode 11): the op-amp, the bias and the
+VCM buffer are off and VOUT is parked at VREF; the stage draws
+[[CI: row pd_supply_current]] (limit 1 uA). Leaving it, the sequencer puts
+three azhold frames before the mode you ask for, while the bias wakes
+(section 4.6).
 
 In the CI run at fb7ad85 the residual offset lies within -0.19 to +0.69 mV
 (limit 1.5 mV) over 20 mismatch samples at each of five corners, the gain
@@ -51,22 +69,32 @@ is 430.4 uA at tt (limit 650 uA). Section 6 has every row at every corner.
 ## 2. Block diagram
 
 ```
-            S1 (AZ)        Cs = 4 x 250 fF MIM
+      gain group k (three of them): group 1 unit 1, group 2 unit 2, group 3 units 3 and 4
+            S1 (AZGk)      Csk: 250 fF MIM units
   VIN  -----o/o-----+-----||-----+
-                    B            |                S3 (AZE): PFET + half-size PFET
+                    Bk           |                S3 (AZE): PFET + half-size PFET
   VREF -----o/o-----+            X ----+-----o/o------ OUTS --+   dummy; NFET on FOL
-            S2 (AMP)             |     |                      |
+            S2 (RFGk)            |     |                      |
             S4 (AZ)        Cf    |    -|\                     |
   VREF -----o/o-----+-----||-----+     |  >---- OUT ----------+---- VOUT --> SAR sampler
                     F   248 fF     +---|/                     |     (SMP, 100 Ohm, 2 pF)
   VOUT -----o/o-----+              |     op-amp               +--o/o-- ATB (test mux:
             S5 (AMP)              INP <-- SP <-- VCM <-- bias, VCM buffer   VOUT, NB, INP)
                                              <-- VIN (follower mode, FOL)
+                                  PD: op-amp, bias and VCM buffer off
 
-  sequencer: CLK 16 MHz, rst_n, mode[1:0], tsel[1:0]
-             -> AZ (S1, S4), AZE (S3), AMP (S2, S5), SMP (your sampler),
+  sequencer: CLK 16 MHz, rst_n, mode[1:0], gsel[1:0], tsel[1:0]
+             -> AZ (S4), AZE (S3), AMP (S5), AZG1..3 (each group's S1),
+                RFG1..3 (each group's S2), PD (power-down), SMP (your sampler),
                 FOL (SP, S3's follower NFET), TE1..TE3 (test mux)
 ```
+
+The four input units are in three gain groups, each with its own S1 and S2
+on its own bottom plate: group 1 is unit 1 (in use at every gain), group 2
+unit 2 (gains 4 and 2), group 3 units 3 and 4 (gain 4). An active group's
+S1 closes in AZ and its S2 in AMP; an idle group's S2 stays closed and its S1 open through the
+whole frame, so its plate sits on VREF, holds no charge and does not load
+VIN. S4 (AZ) and S5 (AMP) on Cf's plate F are shared by every gain.
 
 | block | what it is |
 |---|---|
@@ -74,14 +102,16 @@ is 430.4 uA at tt (limit 650 uA). Section 6 has every row at every corner.
 | op-amp | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output stage at 300 uA sized by the systematic-offset rule, Cc 2.9 pF, a triode-PFET nulling resistor that tracks the output stage |
 | S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive, both in an n-well tied to VDD while AZE is high and held on 3.4 pF in AMP; an NFET closed by FOL only, for the follower mode |
 | SP | two transmission gates: INP from VCM, or from VIN in follower mode |
-| S1, S2, S4, S5 | bottom-plate switches: LVT transmission gates with half-size dummies and delay-matched drives |
-| capacitors | four 250 fF MIM input units (Cs = 1 pF) and a feedback unit drawn 2.5 fF short (247.5 fF): with the drawn core's X-to-OUT capacitance (2.08 fF) it makes 249.6 fF, which centres the gain over the corners |
+| S1, S2, S4, S5 | bottom-plate switches: LVT transmission gates with half-size dummies and delay-matched drives. S4 and S5 are the full-size switch, sized for 1 pF; each group's S1 and S2 are a quarter of it (groups 1 and 2, one unit) or a half (group 3, two units), so each unit's time constant is that of the full switch into all four units. Their edge regenerators' PFETs are HVT, for the leakage in power-down |
+| capacitors | four 250 fF MIM input units (Cs = 1 pF at gain 4) in three gain groups, and a feedback unit drawn 2.5 fF short (247.5 fF): with the drawn core's X-to-OUT capacitance (2.08 fF) it makes 249.6 fF, which centres the gain over the corners. The idle groups' plates on VREF keep X's capacitance, and with it the share of Cf that centres the gain, the same at every gain |
+| power-down | minimum pull devices on PD and its inverse: NB, VCM and the cascode bias to VSS, PB, PC and the output stage's gate N1 to VDD; HVT where a PFET would leak |
 | test mux | three transmission gates onto ATB, all open in normal operation |
-| sequencer | frame counter, the four phases, the mode and test-bus decode (section 9) |
+| sequencer | frame counter, the four phases, the gain groups' lines, power-down, the mode and test-bus decode (section 9) |
 
-The core (bias, op-amp, S3 and SP) is drawn and extracted; the capacitors,
-the bottom-plate switches and the test mux are schematics with estimated
-wire loads (section 11).
+The core (bias, op-amp, S3 and SP, with their power-down pulls) is drawn and
+extracted; the capacitors, the bottom-plate switches (each group's S1 and
+S2, S4, S5) and the test mux are schematics with estimated wire loads
+(section 11).
 
 ## 3. Pins
 
@@ -91,11 +121,14 @@ The stage (spice/sickle.spice):
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | in | 0.9 V reference; the stage draws switching charge from it (decouple it: section 5) |
-| IBIAS | in | 10 uA bias current, sunk by the stage; from a source of high output resistance (section 5) |
-| VIN | in | 0.8 to 1.0 V |
-| VOUT | out | VREF + 4 (VIN - VREF), 0.5 to 1.3 V, to your SAR sampler; valid at SMP's fall |
+| IBIAS | in | 10 uA bias current, sunk by the stage; from a source of high output resistance that follows PD (section 5) |
+| VIN | in | VREF +- 0.4/g at gain g: 0.8 to 1.0 V at gain 4, 0.7 to 1.1 V at gain 2, 0.5 to 1.3 V at gain 1 |
+| VOUT | out | VREF + g (VIN - VREF), 0.5 to 1.3 V, to your SAR sampler; valid at SMP's fall; VREF in power-down |
 | ATB | analog | the test bus; open in normal operation |
-| AZ, AZE, AMP | in, logic | the phases, from the sequencer's az, aze, amp |
+| AZ, AZE, AMP | in, logic | the phases, from the sequencer's az, aze, amp: AZ closes S4 (VREF onto Cf's plate F), AMP S5 (VOUT onto F), AZE S3 |
+| AZG1, AZG2, AZG3 | in, logic | S1 of gain groups 1, 2, 3 (VIN onto the group's plate), from the sequencer's azg[1], azg[2], azg[3] |
+| RFG1, RFG2, RFG3 | in, logic | S2 of gain groups 1, 2, 3 (VREF onto the group's plate), from the sequencer's rfg[1], rfg[2], rfg[3] |
+| PD | in, logic | power-down: the op-amp, the bias and the VCM buffer off; from the sequencer's pd |
 | FOL | in, logic | follower select, from the sequencer's fol |
 | TE1, TE2, TE3 | in, logic | test-bus gates (VOUT, NB, INP onto ATB), from the sequencer's te[1], te[2], te[3] |
 
@@ -105,12 +138,24 @@ The sequencer (rtl/sickle_seq.sv), in the 1.8 V logic beside the stage:
 |---|---|---|
 | clk | in | 16 MHz (62.5 ns), 50 % duty |
 | rst_n | in | asynchronous assert, synchronised release (section 4.4) |
-| mode[1:0] | in | 00 normal, 01 azhold, 10 follower, 11 reserved (as azhold); asynchronous to clk, synchronised inside |
-| tsel[1:0] | in | 00 open, 01 VOUT, 10 NB, 11 INP onto ATB, in the held modes only; asynchronous to clk, synchronised inside |
+| mode[1:0] | in | 00 normal, 01 azhold, 10 follower, 11 power-down; asynchronous to clk, synchronised inside with gsel as one word |
+| gsel[1:0] | in | 00 gain 4, 01 gain 2, 10 gain 1, 11 gain 4; asynchronous to clk, synchronised inside with mode as one word |
+| tsel[1:0] | in | 00 open, 01 VOUT, 10 NB, 11 INP onto ATB, in the held modes only (power-down too); asynchronous to clk, synchronised inside |
 | az, aze, amp | out | to the stage's AZ, AZE, AMP |
+| azg[3:1] | out | to the stage's AZG3, AZG2, AZG1 |
+| rfg[3:1] | out | to the stage's RFG3, RFG2, RFG1 |
+| pd | out | to the stage's PD, and to your bias generator, which must follow it (section 5) |
 | smp | out | to your SAR sampler's track switch: tracks while high, holds on its fall |
 | fol | out | to the stage's FOL |
 | te[3:1] | out | to the stage's TE3, TE2, TE1 |
+
+The gain groups a gain uses:
+
+| gsel[1:0] | gain | active groups (units) | idle groups | VIN |
+|---|---|---|---|---|
+| 00, 11 | 4 | 1, 2, 3 (all four units) | none | 0.8 to 1.0 V |
+| 01 | 2 | 1, 2 (units 1, 2) | 3 | 0.7 to 1.1 V |
+| 10 | 1 | 1 (unit 1) | 2, 3 | 0.5 to 1.3 V |
 
 ## 4. Timing
 
@@ -122,52 +167,72 @@ and its first half is clk high. Times are from the frame's start (count 0).
 ```
 count          0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
 CLK            ==__==__==__==__==__==__==__==__==__==__==__==__==__==__==__==__==
-AZ   (S1, S4)  ============================____________________________________==
+AZ   (S4)      ============================____________________________________==
 AZE  (S3)      ==========================______________________________________==
-AMP  (S2, S5)  ________________________________============================______
+AMP  (S5)      ________________________________============================______
 SMP  (sampler) ________________________________==========================________
 ```
+
+An active gain group's AZGk (its S1) is AZ and its RFGk (its S2) is AMP,
+edge for edge; an idle group's AZGk stays low and its RFGk high through the
+frame (section 4.5).
 
 | edge | count | time from the frame's start |
 |---|---|---|
 | AZ and AZE rise | 0 | 0 |
 | AZE falls (S3 opens first: bottom-plate order) | 6, at clk's fall | 406.25 ns |
-| AZ falls (S1, S4 open) | 7 | 437.5 ns |
+| AZ falls (S4 and the active groups' S1 open) | 7 | 437.5 ns |
 | AMP and SMP rise (one clock of non-overlap) | 8 | 500 ns |
 | SMP falls: your sampler holds | 14, at clk's fall | 906.25 ns |
-| AMP falls (S2, S5 open, half a clock after the hold) | 15 | 937.5 ns |
+| AMP falls (S5 and the active groups' S2 open, half a clock after the hold) | 15 | 937.5 ns |
 | next frame | 16 = 0 | 1000 ns |
 
-AZ and AMP are never high together. Each switch regenerates its phase's
+AZ and AMP are never high together but in power-down (section 4.2), and a
+group's AZGk and RFGk never. Each switch regenerates its phase's
 edge itself: phase edges of 0.1 ns and 1 ns instead of the benches' 200 ps
 move the residual offset by at most 0.035 mV at any corner (row
 offset_edge_rate against the startup bench's steady offset, without
 mismatch, CI run at fb7ad85).
 
-### 4.2 Held modes (01 azhold, 10 follower, 11 reserved)
+### 4.2 Held modes (01 azhold, 10 follower, 11 power-down)
 
 ```
 count          0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
 AZ, AZE        ====================================================================
-AMP            ____________________________________________________________________
+AMP            ____________________________________________________________________ (01, 10)
+AMP            ==================================================================== (11 only)
 SMP            ________________________________==========================________
 FOL            ==================================================================== (10 only)
+PD             ==================================================================== (11 only)
 ```
 
-AZ and AZE stay high through the frame and AMP stays low: the op-amp sits in
-unity feedback through S3, so VOUT = INP + Vos, where Vos is the op-amp's own
-(raw) offset. In azhold and reserved INP is VCM; in follower FOL is high, SP
-puts VIN on INP and VOUT = VIN + Vos. SMP keeps its frame in every mode, so
-your ADC goes on converting VOUT.
+In azhold and follower AZ and AZE stay high through the frame and AMP stays
+low: the op-amp sits in unity feedback through S3, so VOUT = INP + Vos,
+where Vos is the op-amp's own (raw) offset. In azhold INP is VCM; in
+follower FOL is high, SP puts VIN on INP and VOUT = VIN + Vos. The gain
+groups keep their roles at the gain that gsel sets: an active group's S1
+is closed (AZGk = AZ), an idle group's S2. SMP keeps its frame in every
+mode, so your ADC goes on converting VOUT.
+
+In power-down AZ, AZE and AMP are all high, the one mode where AZ and AMP
+are high together: S4 and S5 together park VOUT and Cf's plate F at VREF,
+and S3 ties X to them. Every gain group is idle, whatever gsel says: each
+group's S2 is closed and its S1 open, so every plate sits on VREF and VIN
+is unloaded. PD is high and FOL low: the op-amp, the bias and the VCM
+buffer are off, NB and INP sit at 0 V, and VOUT stays at VREF through S4
+and S5. SMP keeps its frame here too: your ADC converts VREF, mid-scale,
+and its sampling charge comes from VREF, not from the stage's VDD.
 
 ### 4.3 A mode change
 
-The mode pins pass a two-flop synchroniser and act only at a frame boundary
-(count 15 to 0); az, amp and fol change there together. The two bits are
-synchronised apart, so the sequencer takes a new mode only if the
+The mode pins, with the gain pins gsel as one four-bit word, pass a
+two-flop synchroniser and act only at a frame boundary (count 15 to 0); az,
+amp, fol, pd and the gain groups' roles change there together. The bits are
+synchronised apart, so the sequencer takes a new word only if the
 synchronised pins have held it for two clocks by the boundary's edge: a
-change of both bits that meets the boundary waits one frame rather than
-passing through a third mode. Pins that move before the rising edge that
+change of two bits that meets the boundary waits one frame rather than
+passing through a third code. A change of mode and gain written together
+acts in one frame. Pins that move before the rising edge that
 begins count 13 act at the coming boundary; later ones at the boundary
 after (rtl/sickle_seq.sv, checked by the logic bench).
 
@@ -199,26 +264,121 @@ the first AMP moves its 2 pF by 0.59 V.
 
 ### 4.4 Reset
 
-| when | az | aze | amp | smp | fol | te[3:1] |
-|---|---|---|---|---|---|---|
-| rst_n low (at once, asynchronous) | 1 | 1 | 0 | 0 | 0 | 000 |
-| rst_n high, until the third rising clk edge after it rises | 1 | 1 | 0 | 0 | 0 | 000 |
+| when | az | aze | amp | smp | fol | pd | azg[3:1] | rfg[3:1] | te[3:1] |
+|---|---|---|---|---|---|---|---|---|---|
+| rst_n low (at once, asynchronous) | 1 | 1 | 0 | 0 | 0 | 0 | 111 | 000 | 000 |
+| rst_n high, until the third rising clk edge after it rises | 1 | 1 | 0 | 0 | 0 | 0 | 111 | 000 | 000 |
 
-From that third edge the first frame begins (count 0), in the mode that the
-pins held at the first of those edges and at the last edge in reset (else
-one azhold frame comes first). Set the mode pins before you release rst_n,
-and hold rst_n low for three clocks or more: the mode synchroniser has no
-reset and fills then. A reset is azhold with the bus
-open. A reset out of follower mode into normal skips the azhold frame that
-a mode change puts between (section 4.3), but the reset itself holds SP on
-VCM: after a three-clock reset at ss_hot, VIN = 0.8 V, the first normal
-frame lay 0.038 mV from the steady output (a scratch run of the design
-review, 2026-12-25, on the design before the margin step; not a row). A reset that comes during AMP lets az (and so aze) rise only after amp
-has fallen: S2/S5 open before S1/S4 close. In the benches rst_n rises at
-850 ns and the first frame begins at 1 us. The startup row ramps VDD and
-the bias current up from zero over 10 us: three frames after the release
-the residual offset equals its steady value (0.00 mV difference at every
-corner, CI run at fb7ad85).
+From that third edge the first frame begins (count 0), in the mode and gain
+that the pins (mode and gsel) held at the first of those edges and at the
+last edge in reset (else one azhold frame at gain 4 comes first). Set the
+mode and gain pins before you release rst_n, and hold rst_n low for three
+clocks or more: the pin synchroniser has no reset and fills then. A reset is
+azhold at gain 4 with the bus open: every group active, each S1 closed with
+AZ. A group that the pins' gain leaves idle changes role at the first
+boundary, with the break of section 4.5. A reset out of follower mode into
+normal skips the azhold frame that a mode change puts between (section 4.3),
+but the reset itself holds SP on VCM: after a three-clock reset at ss_hot,
+VIN = 0.8 V, the first normal frame lay 0.038 mV from the steady output (a
+scratch run of the design review, 2026-12-25, on the design before the
+margin step; not a row). A reset that comes during AMP lets az (and so aze)
+rise only after amp has fallen: S2/S5 open before S1/S4 close. In the
+benches rst_n rises at 850 ns and the first frame begins at 1 us. The
+startup row ramps VDD and the bias current up from zero over 10 us: three
+frames after the release the residual offset equals its steady value
+(0.00 mV difference at every corner, CI run at fb7ad85).
+
+**A reset is no wake-up.** Its release goes straight into the pins' mode at
+the first boundary, with none of the three azhold frames that leaving
+power-down through the pins gives (section 4.6). A reset that comes during
+power-down (pd falls at once, with rst_n) and releases into normal mode
+gives a first normal frame with the bias still waking: about 1.5 mV off at
+ss_cold (design review, case P3). Leave power-down through the pins (any
+other mode, then the wake frames); if a reset came during power-down, hold
+azhold (pins 01) for three frames after the release before normal mode.
+
+### 4.5 A gain change
+
+The gain pins gsel[1:0] are taken with the mode pins as one word, at a
+frame boundary only (section 4.3): pins that move before the rising edge
+that begins count 13 act at the coming boundary, later ones at the boundary
+after. Write a change of mode and gain in one write and it acts in one
+frame.
+
+At the boundary, a group whose role changes (active to idle, idle to
+active, or into and out of power-down, where every group is idle) has both
+its S1 and its S2 open for count 0 of the new frame, and takes its new
+lines from count 1: break before make on its plate. A group that joins
+samples VIN from count 1, through the rest of AZ; a group that leaves has
+its plate on VREF from count 1. Groups that keep their role, and S4 and S5,
+do not break. An idle group's S2 stays closed through the whole frame, the
+non-overlap clock included, so its plate holds no charge and VIN does not
+see it.
+
+In this example the gain pins go from gain 4 (00) to gain 1 (10) in count
+10 of the first frame and back in count 10 of the second (group 1 is
+active throughout, its lines are AZ and AMP; groups 2 and 3 leave and
+rejoin):
+
+```
+frame          gain 4           gain 1           gain 4
+count          0123456789abcdef 0123456789abcdef 0123456789abcdef
+AZ, AZG1       =======_________ =======_________ =======_________
+AMP, RFG1      ________=======_ ________=======_ ________=======_
+AZG2, AZG3     =======_________ ________________ _======_________
+RFG2, RFG3     ________=======_ _=============== ________=======_
+```
+
+By design the first frame at a new gain is a normal frame at that gain:
+S3 resets X in its AZ as in any frame, and the groups that join sample VIN
+through counts 1 to 6. The logic bench checks the lines at every change of
+gain and mode; no transistor bench changes the gain inside a run
+(section 11).
+
+### 4.6 Power-down and the wake-up
+
+**Entry.** Write 11 to the mode pins, both bits in one write (section 9).
+At the boundary that takes it PD rises, AZ, AZE and AMP are high together
+from count 0 (section 4.2), and every group turns idle with the break of
+section 4.5: S1 and S2 both open for count 0, every S2 closed from count 1.
+The last normal frame is whole: its sampler held at count 14, and count 15
+had AZ = AMP = 0. The bias generator turns off with PD, at that boundary;
+one switched by the mode pins instead could turn off before the boundary and
+starve the last normal frame (design review, case P4).
+
+**Leaving.** Write any other mode. At the boundary that takes it PD falls,
+and the sequencer gives three azhold frames (WAKE_FRAMES in the sequencer:
+PD low, S3 closed, the groups back at gsel's gain) while the bias, the VCM
+buffer and the op-amp wake; then the mode you asked for. A power-down
+written during the wake frames is taken at the next boundary.
+
+```
+frame              n-1      n        ...      m        m+1      m+2      m+3      m+4
+mode pins          00->11   11       11       11->00   00       00       00       00
+mode taken         normal   p-down   p-down   p-down   azhold   azhold   azhold   normal
+PD                 low      high     high     high     low      low      low      low
+from PD's fall                                         1        2        3        4
+```
+
+The wake_up row counts frames from PD's fall (the frame after it is 1) to
+the first normal frame whose held output lies within 0.1 mV of the steady
+one: at most 4, the first normal frame itself ([[CI: row wake_up]]). The
+pd bench read 4 frames at tt on the schematic, with the first normal frame
++0.004 mV from steady, and 4 frames at ff_hot and ss_cold with the core
+extracted, the first normal frame within 0.004 mV (signoff sim runs,
+2026-12-26). The row counts from PD's fall, not from your write: PD falls
+at the first or the second boundary after the pins move (section 4.3), so
+from the pins add one or two frames.
+
+**Condition on the bias generator.** It must follow PD (section 5): off at
+PD's rise, and back at PD's fall, reaching its 10 uA with a time constant of
+at most 0.25 us, as the benches' generator does. With a slower generator,
+hold azhold (pins 01) for more frames before normal mode (the generator's
+tail moves VCM between a frame's two samples, which the auto-zero does not
+cancel): a 0.5 us generator needed six frames from PD's fall at tt on the
+schematic; after the three
+azhold frames the first normal frames read +2.38, +0.32 and +0.043 mV from
+steady (pd bench, schematic, tt, 2026-12-26).
 
 ## 5. Operating conditions
 
@@ -233,13 +393,14 @@ small-signal benches use the same source impedances
 | temperature | -40 to 85 C |
 | corners | tt (1.8 V, 27 C); ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), both with high resistors and capacitors; ff_hot (1.98 V, 85 C), ff_cold (1.98 V, -40 C), both low |
 | VREF | 0.9 V through 100 Ohm, with 10 pF at the pin |
-| VIN | 0.8 to 1.0 V from 1 kOhm |
+| VIN | VREF +- 0.4/g at gain g (0.8 to 1.0 V at gain 4, 0.7 to 1.1 V at gain 2, 0.5 to 1.3 V at gain 1), from 1 kOhm |
 | bias current | 10 uA from a source of 20 MOhm (a cascoded PFET mirror), 50 fF at the pin, drawn from the stage's VDD |
+| bias generator | follows the sequencer's PD line: off at PD's rise, back at its fall with a start-up time constant of 0.25 us (at most 0.25 us in your chip: section 4.6) |
 | SAR sampler | 2 pF through a 100 Ohm switch on SMP, holding its last sample between conversions |
 | clock | 16 MHz, frames of 1 us |
 | phase edges | 200 ps (0.1 and 1 ns in row offset_edge_rate) |
 | test bus | open (TE1 to TE3 low) in every row but the azhold bench's, which loads ATB with 1 GOhm and 50 pF |
-| mode pins, rst_n | set before rst_n rises; rst_n low for three clocks or more |
+| mode and gain pins, rst_n | set before rst_n rises; rst_n low for three clocks or more |
 
 What follows for your chip:
 
@@ -248,6 +409,16 @@ What follows for your chip:
   reaching the VCM path at -31 to -39 dB (design review table, case F1),
   against the 51.0 to 54.7 dB that the vcm_psrr row shows with 20 MOhm.
   Use a cascoded mirror.
+- **Bias generator and power-down.** Drive its enable from the sequencer's
+  pd, not from the mode pins, and let it reach its 10 uA with a time
+  constant of at most 0.25 us; a slower one needs more azhold frames after
+  power-down (section 4.6).
+- **VIN steps while the stage amplifies.** A VIN step during AMP reaches INP
+  through SP's open VIN half (6.5 fF in the extracted core) and moves that
+  frame's held output: about 1 mV for a 0.8 V step at gain 1 at ss_hot
+  (settle bench probe, extracted core, 2026-12-26). The settle bench prints
+  it as vin_kick_mv at every corner. Change VIN in the non-overlap (count
+  7) or early in AMP, or expect that error in the frame where VIN moves.
 - **VREF** carries the stage's switching charge; the figures assume 10 pF at
   the pin behind 100 Ohm.
 - **Load on VOUT**: the phase-margin row is for 2 pF; the stage's own wiring
@@ -538,7 +709,8 @@ clean in that run (section 6, signoff/sickle_core.toml).
 For your chip-level simulation, model/sickle_model.sv is a real-number
 SystemVerilog model of the stage with its SAR sampler, frame by frame on
 the phases that rtl/sickle_seq.sv makes. Its ports are the stage's (VDD,
-VREF and VIN as `real`; AZ, AZE, AMP, SMP, FOL, TE[3:1]) and its outputs
+VREF and VIN as `real`; AZ, AZE, AMP, SMP, FOL, TE[3:1], PD, AZG[3:1],
+RFG[3:1]) and its outputs
 are VOUT, the sampler's held value, and ATB with a flag that a test-bus
 gate is closed. It runs in Icarus (`iverilog -g2012`) and needs
 `+sickle_params=FILE`.
@@ -548,8 +720,10 @@ What it does, in its own terms:
 | phase | VOUT moves towards |
 |---|---|
 | AZ (AZE high) | vcm + vos_raw; in follower mode VIN + vos_raw |
-| AMP | VREF + gain (d + vos + psr_az (VDD_az - vdd0) + psr_amp (VDD - VDD_az)) + a2 d^2 + a3 d^3, with d = VIN - VREF and VDD_az the supply as S3 opened (bottom-plate sampling fixes the charge on X then) |
+| AMP, gain 4 | VREF + gain (d + vos + psr_az (VDD_az - vdd0) + psr_amp (VDD - VDD_az)) + a2 d^2 + a3 d^3, with d = VIN - VREF and VDD_az the supply as S3 opened (bottom-plate sampling fixes the charge on X then) |
+| AMP, gains 2 and 1 | VREF + gain_g (d + vos_g), g = 2 or 1 |
 | between | holds |
+| power-down (PD high) | VREF, at once and throughout |
 
 Each move slews at `sr` until it is `sr x tau` from its target, then closes
 with time constant `tau`; AMP's move starts `vstart` of the way from the AZ
@@ -563,6 +737,18 @@ shapes VOUT before the hold. In the held modes the sampler holds VOUT. TE1
 puts VOUT on ATB, TE2 NB, TE3 INP. VIN is taken as S3 opens (AZE falls),
 where bottom-plate sampling fixes the charge on X.
 
+The model reads each gain group's plate from its own lines: VIN while AZGk
+is high, VREF while RFGk is high, held otherwise. The gain of a frame is the
+number of units whose plate was on VIN as S3 opened, and d is the plates'
+move from that instant to now, summed over the units and divided by that
+number (charge conservation on X): with every plate back on VREF it is
+VIN - VREF, and a plate left off VREF in AMP shows in it. In power-down VOUT
+is VREF, and NB and INP on the bus read 0 V. When PD falls the model moves from
+VREF to the AZ level as any move does; it has no wake-up dynamics of the
+bias: the sequencer's three wake frames hold the stage in azhold while the
+bias wakes (section 4.6), and a generator slower than 0.25 us is not
+modelled.
+
 Its parameters are never typed in: scripts/model_char.py writes the file
 from one transistor transient of the stage (the drawn core extracted, the
 other cells from their schematics) at the corner you name. It runs
@@ -570,8 +756,15 @@ thirteen VIN levels (0.801 to 0.999 V) for the gain, offset and the
 quadratic and cubic terms (their standard errors are written beside them),
 reads the raw offset, VCM and NB in AZ and the slew rate and time constant
 from the output's fall to 0.5 V and its rise to 1.3 V, and fits the supply
-terms on the specification's tone (25 mV at 100 kHz). Every bench that
-runs the model characterises first, in its own run folder; you can do the
+terms on the specification's tone (25 mV at 100 kHz). gain_g and vos_g at
+gains 2 and 1 come from one more characterising transient at that gain,
+when a bench asks for it: the gain pins at that setting from reset, five
+VIN levels moved 4/g as far from VREF (VOUT 0.5 to 1.3 V), and the
+least-squares line through the held outputs. At gains 2 and 1 the model
+therefore has no supply terms and no quadratic or cubic term. A file
+without them (a characterisation at gain 4 only) stops the simulation at
+the first frame at gain 2 or 1, naming the missing parameter. Every bench
+that runs the model characterises first, in its own run folder; you can do the
 same with `signoff sim signoff/sickle.toml sfdr --corner CORNER` and take
 sickle_model.params from the run folder.
 
@@ -583,7 +776,11 @@ What it is good for, and what it is not:
   2 mV, and the project's row model_agreement_aim holds it to the plan's
   0.5 mV (a model on the ideal transfer, gain 4 and no offset, reads about
   1.5 mV: a planted fault shows the aim row refuses it). Two frames more
-  move VIN between S3's opening and S1's (row model_sampling_instant).
+  move VIN between S3's opening and S1's (row model_sampling_instant). At
+  gains 2 and 1 it runs the same steps moved 4/g as far from VREF, with the
+  gain pins at that setting in both the model and the transistor stage:
+  rows model_agreement_gains (limit 2 mV) and model_agreement_gains_aim
+  (0.5 mV), [[CI: row model_agreement_gains]].
 - Its supply terms hold the stage's answer at 100 kHz only: they are the
   in-phase and quadrature parts of that answer, not two mechanisms measured
   apart. A slow VDD ramp inside AMP gave ten times less and of the other
@@ -601,17 +798,25 @@ What it is good for, and what it is not:
   two standard errors away from zero; sfdr_fit_db, with the fitted terms,
   is printed beside it.
 - The agree bench runs at typical only, and with VDD flat: the supply
-  terms, the held modes and the test bus are checked by the logic bench
-  against the model's own equations, not against transistors.
+  terms, the held modes (power-down too), the gain changes and the test bus
+  are checked by the logic bench against the model's own equations, not
+  against transistors.
 
 ## 9. The sequencer's modes and the test bus
 
 | mode[1:0] | mode | phases | INP | VOUT | use |
 |---|---|---|---|---|---|
-| 00 | normal | framed AZ / AMP (4.1) | VCM | VREF + 4 (VIN - VREF) at SMP's fall | the product |
+| 00 | normal | framed AZ / AMP (4.1) | VCM | VREF + g (VIN - VREF) at SMP's fall | the product |
 | 01 | azhold | AZ, AZE held (4.2) | VCM | VCM + Vos | raw offset: ATB(VOUT) - ATB(INP) |
-| 10 | follower | AZ, AZE held, FOL high | VIN | VIN + Vos | the op-amp and the input path over the input range |
-| 11 | reserved | as azhold | VCM | VCM + Vos | output parked |
+| 10 | follower | AZ, AZE held, FOL high | VIN | VIN + Vos | the op-amp and the input path over VIN 0.8 to 1.0 V, at every gain |
+| 11 | power-down | AZ, AZE, AMP held high, PD high, every group idle (4.2) | 0 V | VREF | low current; VOUT parked at VREF |
+
+| gsel[1:0] | gain g | active groups | VIN |
+|---|---|---|---|
+| 00 | 4 | 1, 2, 3 (units 1 to 4) | 0.8 to 1.0 V |
+| 01 | 2 | 1, 2 (units 1, 2) | 0.7 to 1.1 V |
+| 10 | 1 | 1 (unit 1) | 0.5 to 1.3 V |
+| 11 | 4 | as 00 | 0.8 to 1.0 V |
 
 | tsel[1:0] | gate closed | ATB carries |
 |---|---|---|
@@ -620,18 +825,44 @@ What it is good for, and what it is not:
 | 10 | TE2 | NB, the NFET bias gate |
 | 11 | TE3 | INP, the op-amp's non-inverting input |
 
-- The mode is taken only at a frame boundary, after its synchroniser
-  (section 4.3). Reset gives azhold with the bus open (section 4.4).
-- The bus gates close in the held modes only: in normal mode every gate
-  stays open whatever tsel says, so the bus and your tester's load never
-  hang on VOUT while your sampler takes it. Select the mode first; the gate
-  closes at the held frame's first clock, or 3 to 4 clocks after tsel moves.
+- The mode and the gain are taken only at a frame boundary, after their
+  synchroniser, as one word (sections 4.3 and 4.5). Reset gives azhold at
+  gain 4 with the bus open (section 4.4).
+- **Write both bits of a code in one write.** With power-down on code 11, a
+  change between 01 and 10 written bit by bit passes through 11 or 00. The
+  synchroniser keeps two bits that move together from acting as a third
+  code, but a code that your pins hold for two clocks or more at a
+  boundary is taken like any other: 11 there is a power-down, with its
+  three wake frames after it (design review, case P11). The same holds for
+  gsel, and for a change of mode and gain: written at once, it acts in one
+  frame.
+- **Power-down** (mode 11): PD turns off the op-amp, the bias and the VCM
+  buffer; S4 and S5 park VOUT at VREF, every group's S2 holds its plate on
+  VREF (VIN unloaded), and your ADC goes on converting VREF. Leaving it, the
+  sequencer gives three azhold frames before the mode you asked for
+  (section 4.6). A reset is no way out of power-down: it releases straight
+  into the pins' mode, without the wake frames (section 4.4, design review,
+  case P3).
+- **The gains** use 4, 2 or 1 of the input units. The idle groups' plates
+  sit on VREF through the whole frame: they hold no charge, load neither VIN
+  nor the gain, and switch only at a change of gain (section 4.5). In the
+  held modes the groups keep the gain's roles; in power-down every group is
+  idle. Follower mode does not depend on gsel (VOUT = VIN + Vos at every
+  gain), and is checked over VIN 0.8 to 1.0 V only (section 11).
+- The bus gates close in the held modes only (azhold, follower and
+  power-down): in normal mode every gate stays open whatever tsel says, so
+  the bus and your tester's load never hang on VOUT while your sampler takes
+  it. Select the mode first; the gate closes at the held frame's first
+  clock, or 3 to 4 clocks after tsel moves. In power-down the bus works: a
+  tester reads VOUT = VREF, NB = 0 V and INP = 0 V.
 - tsel passes its own two-flop synchroniser and acts at any clock. Every
   change opens all three gates for one clock before the new one closes
   (break before make on the bus).
 - The logic bench (row logic_bench) checks all of this in Icarus around the
   model: every change between two of the four modes, tsel's codes in each,
-  and resets in the middle of frames, failing on any unknown output.
+  changes of gain (alone, with the mode, and bit by bit), the groups' lines
+  and their break clock, resets in the middle of frames, in power-down and
+  in the wake frames, failing on any unknown output.
 
 ## 10. Production test
 
@@ -647,7 +878,7 @@ through the ADC only.
 
 ### 10.2 Gain and offset (normal mode, two input levels)
 
-1. mode = 00, tsel = 00.
+1. mode = 00, gsel = 00 (gain 4), tsel = 00.
 2. VIN = VIN1 = 0.8 V. Let three frames pass, then average the ADC's reading
    of VOUT over N = 128 frames: V1.
 3. VIN = VIN2 = 1.0 V; the same: V2.
@@ -667,6 +898,20 @@ input-referred in one held sample (ff_hot, CI run at fb7ad85), so one level
 reads to about 34 uV rms (if the frames' noise is independent, which the
 estimate's low-frequency part is not quite); section 10.5 turns this into
 guard bands. The test takes about 0.3 ms.
+
+**At gains 2 and 1.** Repeat steps 2 to 4 at gsel = 01 (gain 2) and
+gsel = 10 (gain 1), with VIN1 and VIN2 = VREF -+ 0.4/g: 0.7 and 1.1 V at
+gain 2, 0.5 and 1.3 V at gain 1, so that VOUT is 0.5 and 1.3 V again. The
+gain pins act at the first or second boundary after you write them
+(section 4.5): let five frames pass after the write before the first
+reading. In step 4, Vos is then the residual input offset at that gain,
+(held VOUT - VREF)/g at VIN = VREF, as the rows offset_gain2 and
+offset_gain1 define it; their limits, +-1.5 mV x 4/g (+-3 mV at gain 2,
++-6 mV at gain 1), hold the specification's offset at the output. G is
+checked against the rows gain_gain2 (1.988 to 2.012) and gain_gain1
+(0.994 to 1.006). The row gain_two_point_gain1 runs this check at gain 1 at
+tt in its shortest form, one frame at each level with VIN moving in the
+first frame's AMP: [[CI: row gain_two_point_gain1]].
 
 ### 10.3 Raw offset in azhold, through the test bus
 
@@ -745,8 +990,17 @@ How each limit is derived from the rows:
   common-mode rejection over INP's 0.17 to 0.32 V move) is not simulated,
   and the screen's 4.5 standard deviations are what cover it.
 - **Supply current** (row supply_current): the row's limit, at tt only.
+- **Gain and offset at gains 2 and 1** (rows gain_gain2, gain_gain1,
+  offset_gain2, offset_gain1; section 10.2): the rows' limits, with the
+  guard bands the table gives. The noise row is simulated at gain 4 only
+  (section 11).
+- **Power-down current** (row pd_supply_current; section 10.6): the row's
+  limit, 1 uA, less the meter's accuracy; the row runs at every corner.
+- **Wake-up** (row wake_up): not a limit the tester reads, but the frames it
+  discards after power-down (section 10.6).
 
-The table is generated from the same run folders as section 6:
+The table (10.5) is generated by scripts/datasheet.py from the same run
+folders as section 6; do not edit it by hand:
 
 <!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
 
@@ -763,6 +1017,34 @@ Inputs, from CI run at fb7ad85: input noise of one held sample at most 380 uVrms
 | supply current, normal mode | supply_current, at most 650 uA (tt) | 430.4 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
 
 <!-- datasheet.py tester end -->
+
+### 10.6 Power-down current and the wake check
+
+1. After section 10.2 at gain 4 (V1 read at VIN1 = 0.8 V), write mode = 11,
+   both bits in one write. PD rises at the first or second boundary after
+   the write (section 4.6).
+2. Wait at least three frames after PD's rise (five after the write), with
+   your bias generator off (it follows PD). Read the current into the
+   stage's VDD pin: at most 1 uA (row pd_supply_current), less your meter's
+   accuracy. The row's figure is the stage's own current; a generator that
+   shares the pin adds its own off current.
+3. Optionally, with tsel = 10 and then 11, read NB and INP on the bus:
+   0 V each; tsel = 01 reads VOUT = VREF (section 9).
+4. Write mode = 00 (the bus gates open at the boundary that takes it). PD
+   falls at the first or second boundary after the write; the sequencer
+   gives three azhold frames, then normal frames.
+5. Discard the first four frames after PD's fall (counting the pins'
+   latency: the frame of the write and the five after it), then read V1
+   again as in section 10.2, step 2: it should agree with the reading
+   before power-down within the reading's noise.
+
+The current across the corners is [[CI: row pd_supply_current]]. The pd
+bench read 0.0092 uA at tt on the schematic, and with the core extracted
+0.315 uA at ff_hot (M6, the op-amp's output device, off but leaking into
+VOUT at VREF) and 0.00085 uA at ss_cold (signoff sim runs, 2026-12-26). The
+fourth frame after PD's fall, the first normal one, is the one the row
+wake_up holds within 0.1 mV of steady at every corner (section 4.6);
+discarding it too leaves the reading clear of the wake-up.
 
 ## 11. What is estimated and what is not covered
 
@@ -790,12 +1072,13 @@ section 6 unless named):
 
 - only the core is drawn; the capacitor array, the bottom-plate switches and
   the test mux are schematics with estimated wire loads, and the extraction
-  is of capacitance only (no wire resistance);
-- mismatch: 20 fixed-seed samples a corner in the offset rows; the gain,
-  settling and PSRR rows run without mismatch, so the capacitor ratio's
-  mismatch is not in the gain figures; the offset's mismatch samples run at
-  each corner's own supply, the supply ends without mismatch (row
-  offset_supply_ends);
+  is of capacitance only (no wire resistance); the gain groups' new S1 and
+  S2 switch cells (one unit and two units) are schematics too, not drawn;
+- mismatch: 20 fixed-seed samples a corner in the offset rows, 5 in the
+  offset rows at gains 2 and 1; the gain, settling and PSRR rows run without
+  mismatch, so the capacitor ratio's mismatch is not in the gain figures at
+  any gain; the offset's mismatch samples run at each corner's own supply,
+  the supply ends without mismatch (row offset_supply_ends);
 - the SAR sampler is an ideal 100 Ohm switch onto 2 pF: the ADC's
   comparator kick-back and its reference are not modelled;
 - the supply is clean but for the PSRR row's single 100 kHz tone: no
@@ -806,7 +1089,29 @@ section 6 unless named):
   simulated); the azhold bench loads it in azhold only;
 - resets in the middle of a frame on transistors: the logic bench covers
   them in zero-delay simulation, where the order "AMP falls before AZ
-  rises" (section 4.4) cannot show; mode changes at VIN other than 0.8 V;
+  rises" (section 4.4), and a group's S1 line falling before its S2 line
+  rises (design review, case P7), cannot show; mode changes at VIN other
+  than 0.8 V;
+- a change of gain on transistors: the logic bench checks the lines and
+  their break clock around the model; no transistor bench changes gsel
+  inside a run (section 4.5);
+- the input noise at gains 2 and 1: the noise row is at gain 4 only;
+- follower mode beyond VIN 0.8 to 1.0 V: it is checked there at every gain,
+  not over gain 1's 0.5 to 1.3 V, where the review found about 1 mV more at
+  VIN = 0.5 V at ss_cold, the tail in triode (design review, case P10);
+- a VIN step while the stage amplifies: it moves that frame's held output
+  (about 1 mV for 0.8 V at gain 1 at ss_hot, section 5); the settle bench
+  prints it as vin_kick_mv at every corner, and no row limits it;
+- a reset during power-down: it releases into the pins' mode without the
+  wake frames, and the first normal frame was about 1.5 mV off at ss_cold
+  (design review, case P3); not mended in the sequencer: leave power-down
+  through the pins, or hold azhold for three frames after such a reset
+  (section 4.4);
+- the bias generator: the benches' is an ideal 10 uA source that follows PD
+  with a single 0.25 us start-up pole, not a circuit; a 0.5 us one was run
+  once, at tt on the schematic (section 4.6);
+- the model at gains 2 and 1 is linear (no supply, quadratic or cubic
+  terms), and it has no wake-up dynamics (section 8);
 - the model's supply coupling at frequencies other than 100 kHz (section 8);
 - mismatch beyond CI's 20 samples a corner: `make mc` runs 100 a corner
   outside CI, recorded in doc/offset_mc.md;
@@ -822,7 +1127,7 @@ section 6 unless named):
 - README.md, sections "Results", "Conditions the figures assume" and
   "Noise estimate".
 - doc/design_review.rst, the design review table: cases R1 to R15, S1, C1 to
-  C11, F1 to F8, M1 to M10.
+  C11, F1 to F8, M1 to M10, and section "The modes step", cases P1 to P12.
 - notes/failures.md, entries 17 to 28 and "Crossings".
 - doc/offset_mc.md, the summary of `make mc`.
 - signoff/pending, the project's list of what is not met.

@@ -389,6 +389,52 @@ low resistors and capacitors (ss_cold_lowrc); schematic unless named.
     -0.009 to +0.001 mV over the corners and both sequences. The earlier
     figures of this row (-0.070 mV at ss_hot) were of the same noise.
 
+## Modes step
+
+Runs are `signoff sim` runs of the working tree on 2026-12-26, on the
+schematic unless they say "extracted core" (the drawn core with its power-
+down devices, LVS-clean).
+
+38. **Wake-up after power-down: the first normal frame +2.38 mV at tt**
+    (pd bench, schematic, the bias generator following PD with a 0.5 us
+    start-up time constant). After the three azhold frames the normal
+    frames read +2.38, +0.32, +0.043, +0.005 mV from steady: six frames
+    from PD's fall to the first within 0.1 mV, against the four the
+    sequencer's wake frames aim at. Cause: the generator's own tail. Its
+    relative error e^(-t/0.5 us) moves VR and so VCM through RV, and INP's
+    drift between a frame's two samples (500 ns apart) is not cancelled;
+    the stage itself had woken (the fresh reviewer's transient with an
+    ideal source: VOUT within 10 uV 1.3 us after PD's fall at ss_cold).
+    Fix: none in the stage; the generator's start-up is the channel's.
+    The benches' generator has a 0.25 us time constant, the datasheet
+    states it as the wake-up row's condition, and a slower generator takes
+    more azhold frames from the pins. At 0.25 us: +0.004 mV at tt
+    (schematic), -0.003 mV at ss_cold and +0.002 mV at ff_hot (extracted
+    core), four frames at each.
+39. **Power-down current about 4.8 uA at ff_hot with the plan's levels**
+    (the fresh reviewer's operating points, its own decks, before the
+    design work; review P1). With OUT and X pulled to VDD, S5's LVT PFET
+    held 1.08 V from VOUT to VREF and leaked about 3 uA; the switches' edge
+    regenerators, regular PFETs at L 0.15, leak 57 nA/um at ff_hot (1.8 uA
+    in all, off in either state of their input). Fix: VOUT parked at VREF
+    through S4 and S5 (no OUT pull-up), HVT PFETs in every regenerator, the
+    PD inverter, the test mux's select inverters and the PFET pulls (86
+    pA/um), at 1.4 times the width in the regenerators. pd bench: 0.315 uA
+    at ff_hot (extracted core; M6's leakage into VOUT at VREF), 0.009 uA at
+    tt, 0.0009 uA at ss_cold.
+40. **The settle bench refused gain 1 at ss_hot: "the output never settles
+    inside the band"** (extracted core). The frames with one input held
+    differed by 1 mV: the up step's final value came from the frame in
+    whose AMP VIN stepped down by 0.8 V, and that step reaches INP through
+    SP's open VIN half (6.5 fF from VIN to INP in the extracted core: INP
+    jumped 1.4 mV and decayed with the VCM buffer). Fix: the bench's final
+    values come from frames where no input moves (one frame more, 9.1 us),
+    and the kick is printed (vin_kick_mv: -0.97, -0.48, -0.24 mV at gains
+    1, 2, 4, ss_hot). Settling at ss_hot: 345, 345 and 346 ns at gains 1,
+    2, 4 (the gain-4 figure was 348 ns with the kick in its final value).
+    The kick itself stays: SP's VIN half is the noise step's to redraw
+    (architecture, "Revisions after the margin step: noise", N3).
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

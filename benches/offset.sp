@@ -8,9 +8,13 @@ sickle offset bench: residual offset after auto-zero, and raw op-amp offset
 *   vos_res_mv = (held VOUT - VREF)/4 in the last frame
 *   vos_raw_mv = mean of VOUT - INP over count 5 of the last frame (R12)
 .param tedge=200p rsup=0.001 vrip=0
-* The internal time step's cap: 0.25 ns (the print step) for the
-* specification's rows; the modes step's gain rows run at 1 ns (.param tmax)
-.param tmax=0.25n
+* The internal time step's cap (.param tmax): 1 ns. At 0.25 ns (the print
+* step, the cap until the modes step) a run took 2.5 times as long; the
+* residual offset moved by at most 23 uV (ff_cold; rms 1.6 to 7.3 uV by
+* corner) over the 116 runs of CI (notes/failures.md, entry 41), the size
+* of ngspice's own error at its default reltol (entry 37). `make mc` runs
+* at 0.25 ns.
+.param tmax=1n
 .csparam tmaxc={tmax}
 .include spice/sickle.spice
 .include benches/seq_frame.spice

@@ -56,6 +56,14 @@
 *   .include benches/seq_frame.spice   (plain ngspice, from the root)
 *   .param tedge=200p
 
+* Matrix solver: KLU, built into ngspice 45, for every transient bench that
+* includes this frame. Against ngspice's default sparse solver it gave the
+* same rows to within 0.2 uV (offset, gain, settling, PSRR, modes, follower,
+* azhold, start-up, power-down; tt, 2026-12-26, notes/failures.md entry 41)
+* and ran 10 to 25 % faster. The AC benches keep the default solver (the
+* loop bench's phase margin moved 0.2 deg under KLU).
+.options klu
+
 .param mode=0
 .param tsel=0
 .param g=4

@@ -22,10 +22,14 @@ def load(path):
         for r in csv.DictReader(f):
             if r["row"] not in ("offset", "offset_raw"):
                 continue
+            # "tt sample 3", or "tt tmax=0.25n sample 3" from make mc's
+            # --at tmax=0.25n; the edge-rate and supply-end runs have no
+            # sample and are left out
             where = r["where"].split()
-            if len(where) != 3 or where[1] != "sample":
-                continue          # the edge-rate and supply-end rows
-            rows.setdefault((r["row"], where[0]), {})[int(where[2])] = \
+            if (len(where) < 3 or where[-2] != "sample"
+                    or any(not w.startswith("tmax=") for w in where[1:-2])):
+                continue
+            rows.setdefault((r["row"], where[0]), {})[int(where[-1])] = \
                 float(r["value"])
     return rows
 

@@ -435,6 +435,29 @@ down devices, LVS-clean).
     The kick itself stays: SP's VIN half is the noise step's to redraw
     (architecture, "Revisions after the margin step: noise", N3).
 
+41. **CI took 30.0 minutes on 8 cores against the 25 allowed** (`.ci/run`
+    in a clean clone at dc0633c, green). The modes step's rows added about
+    2,400 CPU-seconds, and every transient of the stage became 10 to 40 %
+    slower per time step: the six gain-group switch cells (14 devices
+    each, against two before) and the power-down devices; the offset run
+    took 37.5 s against 26.5 s at 58e337c beside each other at tt. The
+    time step was unchanged (18,150 points in both). Fix, with no bench
+    shortened and no limit or sample count changed: (1) every transient
+    bench uses ngspice's KLU solver (`.options klu` in the frame fragment):
+    at tt each row of offset, gain, gain2, settle, psrr, idd, startup,
+    follower, azhold, modes and pd read the same as with the default
+    solver to within 0.2 uV (5 pA for the power-down current), 10 to 25 %
+    faster (psrr 157 to 135 s, startup 161 to 136 s); the loop bench's
+    phase margin moved 0.2 deg under KLU in its AC analysis, so the AC
+    and noise benches keep the default. (2) The offset bench's time-step
+    cap from 0.25 ns to 1 ns (the gain rows of the modes step already ran
+    at 1 ns): all 116 runs of CI's offset rows again (`signoff sim
+    signoff/sickle.toml offset`, every corner, 2026-12-26) moved the
+    residual offset by at most 23 uV (ff_cold; rms 2.6, 1.6, 3.3, 4.2 and
+    7.3 uV at tt, ss_hot, ss_cold, ff_hot, ff_cold), the raw offset by
+    under 0.001 uV; the worst sample, ss_cold sample 1, read 0.687 and
+    0.692 mV. The 166 runs took 4.5 minutes alone. `make mc` keeps 0.25 ns.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

@@ -638,6 +638,12 @@ from ``.ci/run`` at the commit the README names; "tt, schematic" are
      - budget
      - the power-down bench at a 1 ns time-step cap and ngspice's default
        tolerance (77 s at tt, against 128 s at reltol 1e-5, figures within
-       2 nA and 1 uV); the new gain rows on the existing short benches
-     - ``.ci/run`` time (README)
+       2 nA and 1 uV); the new gain rows on the existing short benches.
+       Not enough: the first CI run of the modes step took 30.0 minutes
+       (dc0633c), the stage's transients being 10 to 40 % slower a time
+       step with the gain groups' switch cells. Then KLU in every
+       transient bench (the same rows within 0.2 uV at tt) and the offset
+       bench's time-step cap at 1 ns (CI's 116 offset runs within 23 uV)
+       (notes, entry 41)
+     - ``.ci/run``: 20.5 minutes at 8bcee67 (README, "Results")
 

@@ -32,106 +32,142 @@ OPEN means that everything that failed is on the pending list.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of main at commit fb7ad85 on
-2026-12-25 (19.8 minutes on 8 cores; SIGNOFF PASS for the drawn core and
+Figures from `.ci/run` in a clean clone of main at commit 8bcee67 on
+2026-12-26 (20.5 minutes on 8 cores; SIGNOFF PASS for the drawn core and
 the passive crossings, SIGNOFF OPEN for the operating points and the stage
 with everything failed in signoff/pending). "Extracted" means the stage's
 benches with the drawn core extracted (capacitance only) and the other
 cells (switches, capacitors, test mux) from their schematics; "schematic"
 means the whole stage from its schematics. The offset rows have 20
-fixed-seed mismatch samples at each of the five corners. "Worst" is the
-figure nearest its limit. The datasheet (doc/datasheet.md, section 6) has
-every row at every corner, generated from the same run.
+fixed-seed mismatch samples at each of the five corners (5 at gains 2 and
+1), with the internal time step capped at 1 ns (notes/failures.md, entry
+41). "Worst" is the figure nearest its limit. The datasheet
+(doc/datasheet.md, section 6) has every row at every corner, generated
+from the same run. The modes step's first CI run (dc0633c) was green but
+took 30.0 minutes; the solver and time-step changes of entry 41 brought it
+to 20.5 with no limit, bench or sample count changed.
 
 The specification's rows:
 
 | row | limit | worst (where) | range over the runs | netlist | state |
 |---|---|---|---|---|---|
-| residual input offset | -1.5 to 1.5 mV | +0.69 mV (ss_cold, sample 14) | -0.19 to +0.69 mV | extracted | met |
-| raw op-amp offset (printed beside) | none | | -2.22 to +1.61 mV | extracted | printed |
-| closed-loop gain | 3.976 to 4.024 | 3.9945 (ff_hot) | 3.9945 to 4.0030 | extracted | met |
-| settling, 0.1 % of 0.8 V | at most 400 ns | 348 ns (ss_hot) | 199 to 348 ns | extracted | met |
-| phase margin, AZ, 2 pF | at least 60 deg | 65.2 deg (ff_hot) | 65.2 to 85.0 deg | extracted | met |
+| residual input offset | -1.5 to 1.5 mV | +0.69 mV (ss_cold, sample 1) | -0.47 to +0.69 mV | extracted | met |
+| raw op-amp offset (printed beside) | none | | -2.13 to +3.07 mV | extracted | printed |
+| closed-loop gain | 3.976 to 4.024 | 3.9954 (ff_hot) | 3.9954 to 4.0030 | extracted | met |
+| settling, 0.1 % of 0.8 V | at most 400 ns | 346 ns (ss_hot) | 203 to 346 ns | extracted | met |
+| phase margin, AZ, 2 pF | at least 60 deg | 65.1 deg (ff_hot) | 65.1 to 82.9 deg | extracted | met |
 | op-amp DC gain | at least 66 dB | 70.7 dB (ss_hot, OUT 1.3 V) | 70.7 to 79.9 dB | extracted | met |
-| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 49.4 dB (ss_hot) | 49.4 to 52.5 dB | extracted | met |
-| supply current, tt | at most 650 uA | 430.4 uA | | extracted | met |
-| model agreement, 20 steps, tt | at most 2 mV | 0.040 mV | | model against extracted | met |
-| start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.00 mV | 0.00 mV at every corner | extracted | met |
-| logic bench (sequencer around the model) | 0 failures | 0 of 38,193 checks | | Icarus | met |
-| flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | 2.431 ns setup, 0.143 ns hold | | routed, sky130hd | met |
+| PSRR, 100 kHz, 50 mVpp through 10 Ohm | at least 40 dB | 49.4 dB (ss_hot) | 49.4 to 52.7 dB | extracted | met |
+| supply current, tt | at most 650 uA | 430.6 uA | | extracted | met |
+| model agreement, 20 steps, tt | at most 2 mV | 0.050 mV | | model against extracted | met |
+| start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.0015 mV (ff_hot) | 0.0000 to 0.0015 mV | extracted | met |
+| logic bench (sequencer around the model) | 0 failures | 0 of 225,993 checks | | Icarus | met |
+| flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | 2.419 ns setup, 0.101 ns hold | | routed, sky130hd | met |
 | flow: routing DRC and antenna violations | 0 | 0 | | routed, sky130hd | met |
-| SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 74.8 dB (ss_cold) | 74.8 to 87.6 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
+| SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 75.1 dB (ss_cold) | 75.1 to 91.2 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
 | input noise, estimate (stretch) | at most 150 uVrms | 380 uVrms (ff_hot) | 266 to 380 uVrms | extracted | missed (pending) |
+
+The modes step's rows (gains 2 and 1, power-down; the project's own, at
+the five corners unless the row says tt):
+
+| row | limit | worst (where) | range over the runs | netlist | state |
+|---|---|---|---|---|---|
+| gain at gain 2, gsel 01 (gain_gain2) | 1.988 to 2.012 | 1.9976 (ff_hot) | 1.9976 to 2.0018 | extracted | met |
+| gain at gain 1, gsel 10 (gain_gain1) | 0.994 to 1.006 | 0.99876 (ff_hot) | 0.99876 to 1.0009 | extracted | met |
+| settling to 0.1 % of 0.8 V at gains 2 and 1 (settling_gains) | at most 400 ns | 344 ns (ss_hot, both gains) | 196 to 344 ns | extracted | met |
+| residual offset at gain 2, 5 samples (offset_gain2) | -3 to 3 mV | +1.38 mV (ss_cold, sample 1) | -0.42 to +1.38 mV | extracted | met |
+| residual offset at gain 1, 5 samples (offset_gain1) | -6 to 6 mV | +2.75 mV (ss_cold, sample 1) | -0.91 to +2.75 mV | extracted | met |
+| tester's two-frame gain check at gain 1, tt (gain_two_point_gain1) | 0.994 to 1.006 | 1.0001 | | extracted | met |
+| supply current in power-down (pd_supply_current) | at most 1 uA | 0.315 uA (ff_hot) | 0.0009 to 0.315 uA | extracted | met |
+| frames from PD's fall to the first normal frame within 0.1 mV (wake_up) | at most 4 | 4 at every corner (that frame within 0.005 mV) | | extracted | met |
+| model agreement at gains 2 and 1, 20 steps, tt (model_agreement_gains) | at most 2 mV | 0.035 mV (gain 1) | 0.034 mV at gain 2 | model against extracted | met |
+| the same, the plan's aim (model_agreement_gains_aim) | at most 0.5 mV | 0.035 mV (gain 1) | | model against extracted | met |
+
+The offset rows at gains 2 and 1 are the gain-4 samples' charge errors
+referred to a smaller gain: ss_cold sample 1 reads +0.69, +1.38 and +2.75
+mV at gains 4, 2 and 1, about 2.76 mV at the output each. Four frames is the
+least the wake-up can take: three azhold frames, then the first normal
+frame. In power-down IBIAS sits at 3.5 to 4.1 mV: the generator's 10 uA
+is off and its 20 MOhm output resistance, to VDD, feeds 0.08 to 0.10 uA
+into the pulled-down bias chain (counted apart from the stage's current);
+VOUT sits at VREF (within 0.1 mV).
 
 The margin step's targets (rows of the project's own):
 
 | row | limit | worst (where) | range over the runs | netlist | state |
 |---|---|---|---|---|---|
-| PSRR with room (psrr_margin) | at least 46 dB | 49.4 dB (ss_hot) | 49.4 to 52.5 dB | extracted | met |
-| PSRR at tt on 1.62 V (psrr_tt_low_supply) | at least 46 dB | 50.6 dB | | extracted | met |
-| PSRR at the passive crossings (sickle_cross) | at least 46 dB | 50.2 dB (ff, 85 C, high R and C) | 50.2 dB and 52.4 dB (ss, -40 C, low R and C) | extracted | met |
+| PSRR with room (psrr_margin) | at least 46 dB | 49.4 dB (ss_hot) | 49.4 to 52.7 dB | extracted | met |
+| PSRR at tt on 1.62 V (psrr_tt_low_supply) | at least 46 dB | 50.9 dB | | extracted | met |
+| PSRR at the passive crossings (sickle_cross) | at least 46 dB | 51.3 dB (ff, 85 C, high R and C) | 51.3 dB and 52.4 dB (ss, -40 C, low R and C) | extracted | met |
 | DC gain with room, OUT 0.5 V to 1.3 V (dc_gain_margin) | at least 70 dB | 70.7 dB (ss_hot) | 70.7 to 79.9 dB | extracted | met |
 | DC gain at the passive crossings (sickle_cross) | at least 70 dB | 75.0 dB | 75.0 and 75.4 dB | extracted | met |
-| phase margin with room (phase_margin_room) | at least 65 deg | 65.2 deg (ff_hot) | 65.2 to 85.0 deg | extracted | met |
-| phase margin at tt and ff_hot on 1.62 and 1.98 V | at least 65 deg | 65.2 deg (ff_hot, 1.98 V) | 65.2 to 74.0 deg | extracted | met |
-| phase margin at the passive crossings (sickle_cross) | at least 65 deg | 72.3 deg | 72.3 and 74.9 deg | extracted | met |
-| settling with room (settling_margin) | at most 340 ns | 348 ns (ss_hot) | 199 to 348 ns | extracted | missed (pending; notes, entry 35) |
-| gain within 0.3 % (gain_margin) | 3.988 to 4.012 | 3.9945 (ff_hot) | 3.9945 to 4.0030 | extracted | met |
-| two-frame gain check (gain_two_point) | 3.976 to 4.024 | 3.9944 (ff_hot) | 3.9944 to 4.0028 | extracted | met |
-| residual offset with room, 20 samples (offset_margin) | -1.0 to 1.0 mV | +0.69 mV (ss_cold, sample 14) | -0.19 to +0.69 mV | extracted | met |
+| phase margin with room (phase_margin_room) | at least 65 deg | 65.1 deg (ff_hot) | 65.1 to 82.9 deg | extracted | met |
+| phase margin at tt and ff_hot on 1.62 and 1.98 V | at least 65 deg | 65.1 deg (ff_hot, 1.98 V) | 65.1 to 73.9 deg | extracted | met |
+| phase margin at the passive crossings (sickle_cross) | at least 65 deg | 72.2 deg | 72.2 and 74.8 deg | extracted | met |
+| settling with room (settling_margin) | at most 340 ns | 346 ns (ss_hot) | 203 to 346 ns | extracted | missed (pending; notes, entry 35) |
+| gain within 0.3 % (gain_margin) | 3.988 to 4.012 | 3.9954 (ff_hot) | 3.9954 to 4.0030 | extracted | met |
+| two-frame gain check (gain_two_point) | 3.976 to 4.024 | 3.9953 (ff_hot) | 3.9953 to 4.0030 | extracted | met |
+| residual offset with room, 20 samples (offset_margin) | -1.0 to 1.0 mV | +0.69 mV (ss_cold, sample 1) | -0.47 to +0.69 mV | extracted | met |
 | input noise estimate (noise_margin) | at most 250 uVrms | 380 uVrms (ff_hot) | 266 to 380 uVrms | extracted | missed (pending; notes, entry 32) |
 | Vsg3 - Vsg6, OUT at VCM (systematic_offset_rule, sickle_op) | -20 to 20 mV | +13.9 mV (ff_cold) | -8.7 to +13.9 mV | schematic | met |
-| the schematic's gain at tt (gain_schematic, sickle_op) | 3.988 to 4.012 | 4.0353 | against 4.0004 extracted | schematic | missed (pending; notes, entry 33) |
-| supply current at tt (the plan's 450 uA) | | 430.4 uA | | extracted | within |
+| the schematic's gain at tt (gain_schematic, sickle_op) | 3.988 to 4.012 | 4.0355 | against 4.0005 extracted | schematic | missed (pending; notes, entry 33) |
+| supply current at tt (the plan's 450 uA) | | 430.6 uA | | extracted | within |
 
 The project's rows kept from the earlier steps:
 
 | row | limit | worst (where) | range over the runs | netlist | state |
 |---|---|---|---|---|---|
-| offset at 0.1 and 1 ns edges | -1.5 to 1.5 mV | +0.47 mV (ss_cold, 0.1 ns) | +0.01 to +0.47 mV | extracted | met |
-| offset at 1.62 and 1.98 V | -1.5 to 1.5 mV | +0.30 mV (tt, 1.62 V) | +0.04 to +0.30 mV (tt, ff_hot, ff_cold) | extracted | met |
-| phase margin at ff, 85 C, 1.62 V | at least 60 deg | 66.6 deg | | extracted | met |
+| offset at 0.1 and 1 ns edges | -1.5 to 1.5 mV | +0.46 mV (ss_cold, 0.1 ns) | -0.01 to +0.46 mV | extracted | met |
+| offset at 1.62 and 1.98 V | -1.5 to 1.5 mV | +0.28 mV (tt, 1.62 V) | +0.01 to +0.28 mV (tt, ff_hot, ff_cold) | extracted | met |
+| phase margin at ff, 85 C, 1.62 V | at least 60 deg | 66.5 deg | | extracted | met |
 | DC gain at ff, 85 C, 1.62 V | at least 66 dB | 67.1 dB | | extracted | met (missed before the cascodes: 62.7 dB) |
 | VCM buffer's phase margin | at least 60 deg | 84.4 deg (ss_cold) | 84.4 to 84.7 deg | extracted | met |
-| VDD to INP rejection at 100 kHz | at least 50 dB | 51.1 dB (ss_hot) | 51.1 to 54.8 dB | extracted | met |
-| X-to-OUT capacitance, review R8 | at most 0.4 fF | 2.08 fF | | extracted | missed (pending); taken out of the gain by Cf |
+| VDD to INP rejection at 100 kHz | at least 50 dB | 51.0 dB (ss_hot) | 51.0 to 54.7 dB | extracted | met |
+| X-to-OUT capacitance, review R8 | at most 0.4 fF | 2.076 fF | | extracted | missed (pending); taken out of the gain by Cf |
 | follower: VOUT - VIN at VIN 0.8, 0.9, 1.0 V | -2 to 2 mV | +0.071 mV (ff_cold, 0.8 V) | -0.043 to +0.071 mV | extracted | met |
 | azhold: ATB(VOUT) - ATB(INP) against the nodes, 1 GOhm and 50 pF | -0.05 to 0.05 mV | +0.04 uV (ss_hot) | -2.1 to +0.04 uV | extracted | met |
 | azhold: the reading against the op-amp's offset | -0.1 to 0.1 mV | +13.7 uV (ss_hot) | +9.3 to +13.7 uV | extracted | met |
-| first normal frame after a mode change | -0.1 to 0.1 mV | -0.009 mV (ss_cold) | -0.009 to +0.001 mV | extracted | met (at reltol 1e-5; notes, entry 37) |
-| model's gain | 3.976 to 4.024 | 3.9951 (ff_hot) | 3.9951 to 4.0034 | model | met |
-| model agreement, the plan's aim | at most 0.5 mV | 0.040 mV (tt) | | model against extracted | met |
+| first normal frame after a mode change | -0.1 to 0.1 mV | -0.011 mV (ss_cold) | -0.011 to -0.002 mV | extracted | met (at reltol 1e-5; notes, entry 37) |
+| model's gain | 3.976 to 4.024 | 3.9955 (ff_hot) | 3.9955 to 4.0035 | model | met |
+| model agreement, the plan's aim | at most 0.5 mV | 0.050 mV (tt) | | model against extracted | met |
 | model, VIN moved between S3's and S1's opening | at most 0.5 mV | 0.22 mV (tt) | | model against extracted | met |
 | S3 on-resistance (sickle_op) | at most 700 Ohm | 656 Ohm (ss_hot) | 536 to 656 Ohm | schematic | met |
 | op-amp saturation margin, cascodes included (sickle_op) | at least 100 mV | 100.9 mV (ss_cold, MC2 at OUT 1.3 V) | 100.9 to 142.1 mV | schematic | met |
 | VCM buffer saturation margin (sickle_op) | at least 50 mV | 77 mV (ss_cold) | 77 to 144 mV | schematic | met |
 | follower saturation margin, VIN 0.8 and 1.0 V (sickle_op) | at least 20 mV | 46.2 mV (ss_hot, the tail at VIN 0.8 V) | 46.2 to 87.1 mV | schematic | met |
-| core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 63.7 deg (ff_hot) | 63.7 to 74.4 deg (tt, ss_cold, ff_hot) | extracted | met |
+| core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 63.7 deg (ff_hot) | 63.7 to 74.3 deg (tt, ss_cold, ff_hot) | extracted | met |
 | core alone: Magic DRC, netgen LVS (sickle_core) | zero errors, a match | | | drawn | met |
 
 Faults planted in copies, each caught (the same run): S3's PFETs back in
 the supply's n-well, the margin step's mechanism undone (row
-psrr_tt_low_supply, 44.6 dB), S3's dummy on the main drive (row
-offset_supply_ends, -30.1 mV), Cf drawn without the X-to-OUT capacitance
-(rows gain_two_point, 3.9553, and model_gain_typical, 3.9620), the
-non-overlap clock between AZ and AMP cut out (row logic_bench, 68
-failures), the model on the ideal transfer (row model_agreement_aim, 1.07
+psrr_tt_low_supply, 44.5 dB), S3's dummy on the main drive (row
+offset_supply_ends, -30.0 mV), Cf drawn without the X-to-OUT capacitance
+(rows gain_two_point, 3.9562, and model_gain_typical, 3.9622), the
+non-overlap clock between AZ and AMP cut out (row logic_bench, 760
+failures), the model on the ideal transfer (row model_agreement_aim, 1.05
 mV), and a swapped pair-finger drain in the drawn core (LVS,
-signoff/sickle_core.toml). The faults took 166 s of the stage's run.
+signoff/sickle_core.toml); and the modes step's two: an idle gain group's
+plate left on VIN (group 3's S2 wired to VIN; row gain_two_point_gain1,
+1.626 at tt) and gsel taken at any clock rather than at the frame boundary
+(row logic_bench, 2,813 failures). The faults took 167 s of the stage's
+run.
 
 The long mismatch run, `make mc` (100 fixed-seed samples at each corner,
-outside CI, doc/offset_mc.md, at commit c8a3e32): residual offset -0.47
-to +0.86 mV, none of 500 outside 1.0 mV (the margin step's bound) or
-1.5 mV; sigma 0.15 to 0.20 mV by corner.
+outside CI, doc/offset_mc.md, at commit c8a3e32, before the modes step):
+residual offset -0.47 to +0.86 mV, none of 500 outside 1.0 mV (the margin
+step's bound) or 1.5 mV; sigma 0.15 to 0.20 mV by corner. It was not run
+again on the modes step's design; it now runs at gains 4, 2 and 1.
 
 The crossings that the specification's ranges allow (the supply ends of the
 five corners, ff at 1.62 V, ss at -40 C on 1.98 V, and ss and ff with the
 other passives) were run again on the extracted core with the margin
-step's design (commit 871065d; notes/failures.md, "Crossings"). The two
-passive crossings are rows of signoff/sickle_cross.toml, tt at 1.62 V is a
-PSRR row, and ff at 1.62 V and 85 C carries rows of its own. Everything
+step's design (commit 871065d; notes/failures.md, "Crossings"); on the
+modes step's design only the rows that stand for them in CI were run (the
+two passive crossings in signoff/sickle_cross.toml, tt at 1.62 V, ff at
+1.62 V and 85 C, the supply ends of tt, ff_hot and ff_cold). Everything
 holds the specification; of the margin step's targets only the settling
-misses there, as at ss_hot itself (348 ns at 1.62 V, 341 ns at 1.98 V).
+misses there, as at ss_hot itself (348 ns at 1.62 V, 341 ns at 1.98 V on
+the margin step's design).
 
 ## Design choices of the margin step
 
@@ -219,8 +255,8 @@ specification's held at the output, +-1.5 mV x 4/g at the input.
 **What the gains showed.** At gain 1 a VIN step of 0.8 V while the stage
 amplifies reaches INP through SP's open VIN half (6.5 fF from VIN to INP in
 the extracted core) and moves that frame's held output: -0.97 mV at
-ss_hot (settle bench, extracted core, 2026-12-26; -0.48 and -0.24 mV at
-gains 2 and 4, whose steps are 0.4 and 0.2 V). The settle bench read its
+ss_hot (settle bench, extracted core, CI run at 8bcee67; -0.48 and -0.24
+mV at gains 2 and 4, whose steps are 0.4 and 0.2 V). The settle bench read its
 up step's final value in the frame where VIN moved for the down step, so
 at gain 1 it refused to measure; its final values now come from frames in
 which no input moves, and the kick is printed beside (vin_kick_mv). The
@@ -425,8 +461,9 @@ characterises the stage first):
 More targets: `make flow` (the sequencer through the stock OpenROAD flow,
 the same script as the flow bench), `make datasheet` (the datasheet's plots
 and generated tables from the run folders of `make signoff`) and `make mc`
-(the offset bench over 100 fixed-seed samples at each corner: too long for
-CI; its summary is recorded in doc/offset_mc.md).
+(the offset bench over 100 fixed-seed samples at each corner, at gains 4,
+2 and 1 and the 0.25 ns time-step cap: too long for CI; its summary of
+gain 4 is recorded in doc/offset_mc.md).
 
 While working, one bench at one corner: `make sim BENCH=gain CORNER=tt`
 (a gain setting: `signoff sim signoff/sickle.toml gain --corner tt --at g=2`).

@@ -5,8 +5,8 @@ front of a data-acquisition channel that drives your chip's SAR ADC sampler.
 This guide is for you if you drop the stage beside a SAR ADC on a chip (the
 integrator), or if you write its production test (the test engineer).
 
-The figures in the text are from the CI run at fb7ad85 (`.ci/run` in a clean
-clone of main, 2026-12-25: `signoff run` of signoff/sickle.toml,
+The figures in the text are from the CI run at 8bcee67 (`.ci/run` in a clean
+clone of main, 2026-12-26: `signoff run` of signoff/sickle.toml,
 signoff/sickle_op.toml, signoff/sickle_core.toml and
 signoff/sickle_cross.toml), with the drawn core
 extracted (capacitance only) unless a figure says "schematic". The table of
@@ -50,21 +50,21 @@ choose how many of the four input units sample VIN (4, 2 or 1), so that
 with g = 4, 2 or 1: VIN 0.8 to 1.0 V at gain 4, 0.7 to 1.1 V at gain 2,
 0.5 to 1.3 V at gain 1. The units left out keep their plates on VREF through
 the whole frame, so Cf, X's capacitance and the feedback factor are the same
-at every gain. In the CI run the gain lies within [[CI: row gain_gain2]] at
-gain 2 and [[CI: row gain_gain1]] at gain 1 (limits 2.00 and 1.00 within
+at every gain. In the CI run the gain lies within 1.9976 to 2.0018 at
+gain 2 and 0.99876 to 1.0009 at gain 1 (limits 2.00 and 1.00 within
 0.6 %, as at gain 4). **Power-down** (mode 11): the op-amp, the bias and the
 VCM buffer are off and VOUT is parked at VREF; the stage draws
-[[CI: row pd_supply_current]] (limit 1 uA). Leaving it, the sequencer puts
+0.0009 to 0.315 uA over the corners (limit 1 uA). Leaving it, the sequencer puts
 three azhold frames before the mode you ask for, while the bias wakes
 (section 4.6).
 
-In the CI run at fb7ad85 the residual offset lies within -0.19 to +0.69 mV
+In the CI run at 8bcee67 the residual offset lies within -0.47 to +0.69 mV
 (limit 1.5 mV) over 20 mismatch samples at each of five corners, the gain
-within 3.9945 to 4.0030 (limit 4.00 within 0.6 %), the 0.8 V step settles
-to 0.1 % in at most 348 ns (limit 400 ns), the supply rejection is at least
-49.4 dB (limit 40 dB), the phase margin at least 65.2 deg (limit 60 deg),
+within 3.9954 to 4.0030 (limit 4.00 within 0.6 %), the 0.8 V step settles
+to 0.1 % in at most 346 ns (limit 400 ns), the supply rejection is at least
+49.4 dB (limit 40 dB), the phase margin at least 65.1 deg (limit 60 deg),
 the op-amp's DC gain at least 70.7 dB (limit 66 dB) and the supply current
-is 430.4 uA at tt (limit 650 uA). Section 6 has every row at every corner.
+is 430.6 uA at tt (limit 650 uA). Section 6 has every row at every corner.
 
 ## 2. Block diagram
 
@@ -98,12 +98,12 @@ VIN. S4 (AZ) and S5 (AMP) on Cf's plate F are shared by every gain.
 
 | block | what it is |
 |---|---|
-| bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.96 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at fb7ad85) |
+| bias | 10 uA into a diode and a resistor string: VR about 1.04 V referred to VSS; a folded-cascode unity-gain buffer copies it to VCM, the op-amp's non-inverting input in normal mode (VCM 0.96 to 1.12 V over the corners, 1.04 V at tt: loop bench, CI run at 8bcee67) |
 | op-amp | two-stage Miller op-amp: LVT NFET pair (30 uA a side) with LVT NFET cascodes whose gate is referred to the tail, LVT PFET mirror, LVT PFET output stage at 300 uA sized by the systematic-offset rule, Cc 2.9 pF, a triode-PFET nulling resistor that tracks the output stage |
 | S3 | the summing-node switch: an LVT PFET, 2 x 8 um, with a half-size PFET dummy on the opposite drive, both in an n-well tied to VDD while AZE is high and held on 3.4 pF in AMP; an NFET closed by FOL only, for the follower mode |
 | SP | two transmission gates: INP from VCM, or from VIN in follower mode |
 | S1, S2, S4, S5 | bottom-plate switches: LVT transmission gates with half-size dummies and delay-matched drives. S4 and S5 are the full-size switch, sized for 1 pF; each group's S1 and S2 are a quarter of it (groups 1 and 2, one unit) or a half (group 3, two units), so each unit's time constant is that of the full switch into all four units. Their edge regenerators' PFETs are HVT, for the leakage in power-down |
-| capacitors | four 250 fF MIM input units (Cs = 1 pF at gain 4) in three gain groups, and a feedback unit drawn 2.5 fF short (247.5 fF): with the drawn core's X-to-OUT capacitance (2.08 fF) it makes 249.6 fF, which centres the gain over the corners. The idle groups' plates on VREF keep X's capacitance, and with it the share of Cf that centres the gain, the same at every gain |
+| capacitors | four 250 fF MIM input units (Cs = 1 pF at gain 4) in three gain groups, and a feedback unit drawn 2.5 fF short (247.5 fF): with the drawn core's X-to-OUT capacitance (2.076 fF) it makes 249.6 fF, which centres the gain over the corners. The idle groups' plates on VREF keep X's capacitance, and with it the share of Cf that centres the gain, the same at every gain |
 | power-down | minimum pull devices on PD and its inverse: NB, VCM and the cascode bias to VSS, PB, PC and the output stage's gate N1 to VDD; HVT where a PFET would leak |
 | test mux | three transmission gates onto ATB, all open in normal operation |
 | sequencer | frame counter, the four phases, the gain groups' lines, power-down, the mode and test-bus decode (section 9) |
@@ -190,9 +190,9 @@ frame (section 4.5).
 AZ and AMP are never high together but in power-down (section 4.2), and a
 group's AZGk and RFGk never. Each switch regenerates its phase's
 edge itself: phase edges of 0.1 ns and 1 ns instead of the benches' 200 ps
-move the residual offset by at most 0.035 mV at any corner (row
+move the residual offset by at most 0.033 mV at any corner (row
 offset_edge_rate against the startup bench's steady offset, without
-mismatch, CI run at fb7ad85).
+mismatch, CI run at 8bcee67).
 
 ### 4.2 Held modes (01 azhold, 10 follower, 11 power-down)
 
@@ -286,7 +286,7 @@ rise only after amp has fallen: S2/S5 open before S1/S4 close. In the
 benches rst_n rises at 850 ns and the first frame begins at 1 us. The
 startup row ramps VDD and the bias current up from zero over 10 us: three
 frames after the release the residual offset equals its steady value
-(0.00 mV difference at every corner, CI run at fb7ad85).
+(at most 0.0015 mV difference, at ff_hot; CI run at 8bcee67).
 
 **A reset is no wake-up.** Its release goes straight into the pins' mode at
 the first boundary, with none of the three azhold frames that leaving
@@ -362,11 +362,9 @@ from PD's fall                                         1        2        3      
 
 The wake_up row counts frames from PD's fall (the frame after it is 1) to
 the first normal frame whose held output lies within 0.1 mV of the steady
-one: at most 4, the first normal frame itself ([[CI: row wake_up]]). The
-pd bench read 4 frames at tt on the schematic, with the first normal frame
-+0.004 mV from steady, and 4 frames at ff_hot and ss_cold with the core
-extracted, the first normal frame within 0.004 mV (signoff sim runs,
-2026-12-26). The row counts from PD's fall, not from your write: PD falls
+one: at most 4, the first normal frame itself (4 frames at every corner
+in the CI run, the first normal frame within 0.005 mV of steady: -0.003
+to +0.005 mV). The row counts from PD's fall, not from your write: PD falls
 at the first or the second boundary after the pins move (section 4.3), so
 from the pins add one or two frames.
 
@@ -415,9 +413,10 @@ What follows for your chip:
   power-down (section 4.6).
 - **VIN steps while the stage amplifies.** A VIN step during AMP reaches INP
   through SP's open VIN half (6.5 fF in the extracted core) and moves that
-  frame's held output: about 1 mV for a 0.8 V step at gain 1 at ss_hot
-  (settle bench probe, extracted core, 2026-12-26). The settle bench prints
-  it as vin_kick_mv at every corner. Change VIN in the non-overlap (count
+  frame's held output: -0.97 mV for a 0.8 V step at gain 1 at ss_hot
+  (settle bench, extracted core, CI run at 8bcee67; -0.48 and -0.24 mV at
+  gains 2 and 4). The settle bench prints it as vin_kick_mv at every
+  corner. Change VIN in the non-overlap (count
   7) or early in AMP, or expect that error in the frame where VIN moves.
 - **VREF** carries the stage's switching charge; the figures assume 10 pF at
   the pin behind 100 Ohm.
@@ -442,101 +441,121 @@ state that signoff gave it. A row with no figure in the run says so, with
 the report's reason. Below it, each corner's figures; then the run's other
 checks (lock, DRC, LVS, extraction, the planted faults).
 
-<!-- datasheet.py rows begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
+<!-- datasheet.py rows begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67).*
 
-**signoff/sickle.toml**: SIGNOFF OPEN, CI run at fb7ad85; run folder build/signoff/sickle.
+**signoff/sickle.toml**: SIGNOFF OPEN, CI run at 8bcee67; run folder build/signoff/sickle.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | residual input offset after auto-zero, without trim, each of 20 mismatch samples | -0.186 | 0.242 (mean of 20 samples) | 0.686 | 0.686 (ss_cold sample 14) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
-| offset_raw | raw op-amp input offset of the same samples, printed beside the residual (stretch row) | -2.22 | 0.0433 (mean of 20 samples) | 1.61 | -2.22 (ss_hot sample 8) | none (printed) | mV | extracted: sickle_core | printed (stretch) |
-| gain | closed-loop gain 4.00 within 0.6% | 3.9945 | 4.0004 | 4.0030 | 3.9945 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
-| settling | settling to 0.1% of a 0.8 V output step | 199 | 283 | 348 | 348 (ss_hot) | at most 400 | ns | extracted: sickle_core | met |
-| phase_margin | unity-feedback auto-zero configuration, 2 pF load | 65.2 | 72.7 | 85.0 | 65.2 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+| offset | residual input offset after auto-zero, without trim, each of 20 mismatch samples | -0.474 | 0.262 (mean of 20 samples) | 0.692 | 0.692 (ss_cold sample 1) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| offset_raw | raw op-amp input offset of the same samples, printed beside the residual (stretch row) | -2.13 | 0.252 (mean of 20 samples) | 3.07 | 3.07 (ss_cold sample 6) | none (printed) | mV | extracted: sickle_core | printed (stretch) |
+| gain | closed-loop gain 4.00 within 0.6% | 3.9954 | 4.0005 | 4.0030 | 3.9954 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| settling | settling to 0.1% of a 0.8 V output step | 203 | 282 | 346 | 346 (ss_hot) | at most 400 | ns | extracted: sickle_core | met |
+| phase_margin | unity-feedback auto-zero configuration, 2 pF load | 65.1 | 72.9 | 82.9 | 65.1 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
 | dc_gain | op-amp DC gain | 70.74 | 78.04 | 79.88 | 70.74 (ss_hot) | at least 66 | dB | extracted: sickle_core | met |
-| psrr | input-referred rejection of a 50 mVpp 100 kHz tone on VDD through a real source impedance | 49.37 | 51.32 | 52.46 | 49.37 (ss_hot) | at least 40 | dB | extracted: sickle_core | met |
-| supply_current | supply current in normal operation | 430.4 | 430.4 | 430.4 | 430.4 (tt) | at most 650 | uA | extracted: sickle_core | met |
-| model_agreement | real-number model against transistors, settled output, 20 input steps | 0.0396 | 0.0396 | 0.0396 | 0.0396 (tt) | at most 2 | mV | extracted: sickle_core | met |
-| startup | residual offset three frames after a 10 us ramp of supply and bias current from zero, less the steady offset | 0.00 | 0.00 | 0.00 | 0.00 (tt) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
+| psrr | input-referred rejection of a 50 mVpp 100 kHz tone on VDD through a real source impedance | 49.37 | 51.26 | 52.71 | 49.37 (ss_hot) | at least 40 | dB | extracted: sickle_core | met |
+| supply_current | supply current in normal operation | 430.6 | 430.6 | 430.6 | 430.6 (tt) | at most 650 | uA | extracted: sickle_core | met |
+| model_agreement | real-number model against transistors, settled output, 20 input steps | 0.0498 | 0.0498 | 0.0498 | 0.0498 (tt) | at most 2 | mV | extracted: sickle_core | met |
+| startup | residual offset three frames after a 10 us ramp of supply and bias current from zero, less the steady offset | 0.00 | 7e-05 | 0.00154 | 0.00154 (ff_hot) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
 | logic_bench | self-checking bench of the sequencer around the stage model, with a reset test that fails on any unknown output | 0 | 0 | 0 | 0 (tt) | at most 0 | failures | extracted: sickle_core | met |
-| flow_setup_slack | worst setup slack of the routed sequencer at the slow corner with a 5 % derate | 2.43 | 2.43 | 2.43 | 2.43 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
-| flow_hold_slack | worst hold slack of the routed sequencer at the fast corner with a 5 % derate | 0.143 | 0.143 | 0.143 | 0.143 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
+| flow_setup_slack | worst setup slack of the routed sequencer at the slow corner with a 5 % derate | 2.42 | 2.42 | 2.42 | 2.42 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
+| flow_hold_slack | worst hold slack of the routed sequencer at the fast corner with a 5 % derate | 0.101 | 0.101 | 0.101 | 0.101 (tt) | at least 0 | ns | gate level (sky130hd, routed) | met |
 | flow_violations | routing and DRC violations of the sequencer after the stock flow | 0 | 0 | 0 | 0 (tt) | at most 0 | violations | gate level (sky130hd, routed) | met |
-| sfdr | 0.8 Vpp output sine, on the real-number model (stretch row) | 74.85 | 83.40 | 87.63 | 74.85 (ss_cold) | at least 66 | dB | extracted: sickle_core | met (stretch) |
+| sfdr | 0.8 Vpp output sine, on the real-number model (stretch row) | 75.11 | 80.70 | 91.21 | 75.11 (ss_cold) | at least 66 | dB | extracted: sickle_core | met (stretch) |
 | noise | integrated input noise 10 Hz to 500 kHz; an estimate from .noise plus sampled kT/C (stretch row) | 266 | 321 | 380 | 380 (ff_hot) | at most 150 | uVrms | extracted: sickle_core | missed (stretch) |
-| offset_edge_rate | residual offset with 0.1 ns and 1 ns phase edges (review R11) | 0.00731 | 0.246 at tedge=100p; 0.232 at tedge=1n | 0.469 | 0.469 (ss_cold tedge=100p) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| offset_edge_rate | residual offset with 0.1 ns and 1 ns phase edges (review R11) | -0.0111 | 0.248 at tedge=100p; 0.237 at tedge=1n | 0.461 | 0.461 (ss_cold tedge=100p) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
 | vcm_buffer_pm | phase margin of the VCM buffer's loop | 84.4 | 84.6 | 84.7 | 84.4 (ss_cold) | at least 60 | deg | extracted: sickle_core | met |
-| vcm_psrr | rejection of a 100 kHz VDD tone at INP, auto-zero phase held | 51.07 | 53.15 | 54.78 | 51.07 (ss_hot) | at least 50 | dB | extracted: sickle_core | met |
-| offset_supply_ends | residual offset without mismatch at 1.62 V and 1.98 V (S3's charge followed VDD on the first cut) | 0.0383 | 0.301 at vdd=1.62; 0.238 at vdd=1.98 | 0.301 | 0.301 (tt vdd=1.62) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
-| phase_margin_ff_low_supply | auto-zero loop's phase margin at ff, 85 C, 1.62 V, low resistors and capacitors | 66.6 | not run at tt | 66.6 | 66.6 (ff_hot vdd=1.62) | at least 60 | deg | extracted: sickle_core | met |
+| vcm_psrr | rejection of a 100 kHz VDD tone at INP, auto-zero phase held | 51.04 | 53.11 | 54.74 | 51.04 (ss_hot) | at least 50 | dB | extracted: sickle_core | met |
+| offset_supply_ends | residual offset without mismatch at 1.62 V and 1.98 V (S3's charge followed VDD on the first cut) | 0.0111 | 0.28 at vdd=1.62; 0.242 at vdd=1.98 | 0.28 | 0.28 (tt vdd=1.62) | -1.5 to 1.5 | mV | extracted: sickle_core | met |
+| phase_margin_ff_low_supply | auto-zero loop's phase margin at ff, 85 C, 1.62 V, low resistors and capacitors | 66.5 | not run at tt | 66.5 | 66.5 (ff_hot vdd=1.62) | at least 60 | deg | extracted: sickle_core | met |
 | dc_gain_ff_low_supply | op-amp DC gain at ff, 85 C, 1.62 V, OUT up to 1.3 V | 67.10 | not run at tt | 67.10 | 67.10 (ff_hot vdd=1.62) | at least 66 | dB | extracted: sickle_core | met |
 | x_out_capacitance | X to OUT and OUTS in the extracted core (review R8) | 2.08 | 2.08 | 2.08 | 2.08 (tt) | at most 0.4 | fF | extracted: sickle_core | missed (pending) |
 | follower_error | VOUT - VIN in follower mode, VIN 0.8 to 1.0 V, without mismatch (review R15, fresh review F6) | -0.0432 | 0.0167 at vin=0.8; 0.0173 at vin=0.9; 0.0128 at vin=1.0 | 0.0712 | 0.0712 (ff_cold vin=0.8) | -2 to 2 | mV | extracted: sickle_core | met |
-| azhold_read_error | ATB(VOUT) - ATB(INP) less V(OUT) - V(INP) over the same frames, azhold, 1 GOhm and 50 pF on ATB | -2.08e-06 | -8.37e-07 | 3.89e-05 | 3.89e-05 (ss_hot) | -0.05 to 0.05 | mV | extracted: sickle_core | met |
+| azhold_read_error | ATB(VOUT) - ATB(INP) less V(OUT) - V(INP) over the same frames, azhold, 1 GOhm and 50 pF on ATB | -2.06e-06 | -7.48e-07 | 3.9e-05 | 3.9e-05 (ss_hot) | -0.05 to 0.05 | mV | extracted: sickle_core | met |
 | azhold_tester_error | ATB(VOUT) - ATB(INP) less the op-amp's VOUT - INP during the INP read: the load rule's budget | 0.00931 | 0.0115 | 0.0137 | 0.0137 (ss_hot) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
-| mode_change_first_frame | first normal frame's held output after the last change, less the steady output, VIN 0.8 V | -0.00894 | -0.00587 at seq=1; -0.00524 at seq=2 | 0.000947 | -0.00894 (ss_cold seq=2) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
-| model_gain | the real-number model's gain, characterised at the corner (least-squares slope over the sfdr bench's sine) | 3.9951 | 4.0008 | 4.0034 | 3.9951 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
-| model_agreement_aim | the model's held outputs against the transistors', 20 steps, the plan's aim | 0.0396 | 0.0396 | 0.0396 | 0.0396 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
-| model_sampling_instant | the model against the transistors with VIN moved between S3's opening and S1's | 0.218 | 0.218 | 0.218 | 0.218 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
-| psrr_margin | input-referred supply rejection with room: no VDD-following node faces X in AMP (the cascoded pair) | 49.37 | 51.32 | 52.46 | 49.37 (ss_hot) | at least 46 | dB | extracted: sickle_core | met |
-| psrr_tt_low_supply | input-referred supply rejection at tt on 1.62 V | 50.56 | 50.56 | 50.56 | 50.56 (tt vdd=1.62) | at least 46 | dB | extracted: sickle_core | met |
+| mode_change_first_frame | first normal frame's held output after the last change, less the steady output, VIN 0.8 V | -0.0108 | -0.0056 at seq=1; -0.00552 at seq=2 | -0.00202 | -0.0108 (ss_cold seq=1) | -0.1 to 0.1 | mV | extracted: sickle_core | met |
+| model_gain | the real-number model's gain, characterised at the corner (least-squares slope over the sfdr bench's sine) | 3.9955 | 4.0010 | 4.0035 | 3.9955 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| model_agreement_aim | the model's held outputs against the transistors', 20 steps, the plan's aim | 0.0498 | 0.0498 | 0.0498 | 0.0498 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
+| model_sampling_instant | the model against the transistors with VIN moved between S3's opening and S1's | 0.217 | 0.217 | 0.217 | 0.217 (tt) | at most 0.5 | mV | extracted: sickle_core | met |
+| psrr_margin | input-referred supply rejection with room: no VDD-following node faces X in AMP (the cascoded pair) | 49.37 | 51.26 | 52.71 | 49.37 (ss_hot) | at least 46 | dB | extracted: sickle_core | met |
+| psrr_tt_low_supply | input-referred supply rejection at tt on 1.62 V | 50.92 | 50.92 | 50.92 | 50.92 (tt vdd=1.62) | at least 46 | dB | extracted: sickle_core | met |
 | dc_gain_margin | op-amp DC gain with room, the least over OUT at 0.5 V, VCM and 1.3 V | 70.74 | 78.04 | 79.88 | 70.74 (ss_hot) | at least 70 | dB | extracted: sickle_core | met |
-| phase_margin_room | auto-zero loop's phase margin with room, 2 pF | 65.2 | 72.7 | 85.0 | 65.2 (ff_hot) | at least 65 | deg | extracted: sickle_core | met |
-| phase_margin_supply_ends | auto-zero loop's phase margin at 1.62 V and 1.98 V | 65.2 | 74.0 at vdd=1.62; 71.7 at vdd=1.98 | 74.0 | 65.2 (ff_hot vdd=1.98) | at least 65 | deg | extracted: sickle_core | met |
-| settling_margin | settling to 0.1 % of a 0.8 V step with room | 199 | 283 | 348 | 348 (ss_hot) | at most 340 | ns | extracted: sickle_core | missed (pending) |
-| gain_margin | closed-loop gain within 0.3 % of 4 | 3.9945 | 4.0004 | 4.0030 | 3.9945 (ff_hot) | 3.988 to 4.012 | V/V | extracted: sickle_core | met |
-| gain_two_point | the tester's two-level gain check (VIN 0.8 and 1.0 V, two frames), the specification's gain limits | 3.9944 | 4.0003 | 4.0028 | 3.9944 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
-| offset_margin | residual input offset with room, each of the same 20 mismatch samples | -0.186 | 0.242 (mean of 20 samples) | 0.686 | 0.686 (ss_cold sample 14) | -1 to 1 | mV | extracted: sickle_core | met |
+| phase_margin_room | auto-zero loop's phase margin with room, 2 pF | 65.1 | 72.9 | 82.9 | 65.1 (ff_hot) | at least 65 | deg | extracted: sickle_core | met |
+| phase_margin_supply_ends | auto-zero loop's phase margin at 1.62 V and 1.98 V | 65.1 | 73.9 at vdd=1.62; 71.6 at vdd=1.98 | 73.9 | 65.1 (ff_hot vdd=1.98) | at least 65 | deg | extracted: sickle_core | met |
+| settling_margin | settling to 0.1 % of a 0.8 V step with room | 203 | 282 | 346 | 346 (ss_hot) | at most 340 | ns | extracted: sickle_core | missed (pending) |
+| gain_margin | closed-loop gain within 0.3 % of 4 | 3.9954 | 4.0005 | 4.0030 | 3.9954 (ff_hot) | 3.988 to 4.012 | V/V | extracted: sickle_core | met |
+| gain_two_point | the tester's two-level gain check (VIN 0.8 and 1.0 V, two frames), the specification's gain limits | 3.9953 | 4.0005 | 4.0030 | 3.9953 (ff_hot) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| offset_margin | residual input offset with room, each of the same 20 mismatch samples | -0.474 | 0.262 (mean of 20 samples) | 0.692 | 0.692 (ss_cold sample 1) | -1 to 1 | mV | extracted: sickle_core | met |
 | noise_margin | input noise estimate (.noise in both phases with sampled kT/C), the margin step's bound; the stretch row's 150 stays the aim | 266 | 321 | 380 | 380 (ff_hot) | at most 250 | uVrms | extracted: sickle_core | missed (pending) |
-| model_gain_typical | the real-number model's gain at typical | 4.0008 | 4.0008 | 4.0008 | 4.0008 (tt) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| model_gain_typical | the real-number model's gain at typical | 4.0010 | 4.0010 | 4.0010 | 4.0010 (tt) | 3.976 to 4.024 | V/V | extracted: sickle_core | met |
+| gain_gain2 | closed-loop gain at gain 2 (gsel 01), within 0.6 % | 1.9976 | 2.0004 | 2.0018 | 1.9976 (ff_hot g=2 tmax=1n) | 1.988 to 2.012 | V/V | extracted: sickle_core | met |
+| gain_gain1 | closed-loop gain at gain 1 (gsel 10), within 0.6 % | 0.9988 | 1.0001 | 1.0009 | 0.9988 (ff_hot g=1 tmax=1n) | 0.994 to 1.006 | V/V | extracted: sickle_core | met |
+| settling_gains | settling to 0.1 % of the 0.8 V output step at gains 2 and 1 | 196 | 279 at g=2 tmax=1n; 278 at g=1 tmax=1n | 344 | 344 (ss_hot g=2 tmax=1n) | at most 400 | ns | extracted: sickle_core | met |
+| offset_gain2 | residual input offset at gain 2, 5 fixed-seed mismatch samples (+-1.5 mV x 4/g) | -0.42 | 0.999 at g=2 tmax=1n sample 1; 0.167 at g=2 tmax=1n sample 2; 0.66 at g=2 tmax=1n sample 3; 0.375 at g=2 tmax=1n sample 4; 0.735 at g=2 tmax=1n sample 5 | 1.38 | 1.38 (ss_cold g=2 tmax=1n sample 1) | -3 to 3 | mV | extracted: sickle_core | met |
+| offset_gain1 | residual input offset at gain 1, 5 fixed-seed mismatch samples (+-1.5 mV x 4/g) | -0.908 | 1.98 at g=1 tmax=1n sample 1; 0.303 at g=1 tmax=1n sample 2; 1.29 at g=1 tmax=1n sample 3; 0.726 at g=1 tmax=1n sample 4; 1.44 at g=1 tmax=1n sample 5 | 2.75 | 2.75 (ss_cold g=1 tmax=1n sample 1) | -6 to 6 | mV | extracted: sickle_core | met |
+| gain_two_point_gain1 | the tester's two-level gain check at gain 1 (two frames, VIN 0.5 and 1.3 V) | 1.0001 | 1.0001 | 1.0001 | 1.0001 (tt g=1) | 0.994 to 1.006 | V/V | extracted: sickle_core | met |
+| pd_supply_current | supply current in power-down (the stage's VDD pin, from a transient) | 0.000862 | 0.00241 | 0.315 | 0.315 (ff_hot) | at most 1 | uA | extracted: sickle_core | met |
+| wake_up | frames from PD's fall to the first normal frame within 0.1 mV of steady | 4 | 4 | 4 | 4 (tt) | at most 4 | frames | extracted: sickle_core | met |
+| model_agreement_gains | the model's held outputs against the transistors', 20 steps, gains 2 and 1 | 0.0335 | 0.0335 at g=2; 0.0348 at g=1 | 0.0348 | 0.0348 (tt g=1) | at most 2 | mV | extracted: sickle_core | met |
+| model_agreement_gains_aim | the model against the transistors at gains 2 and 1, the plan's aim | 0.0335 | 0.0335 at g=2; 0.0348 at g=1 | 0.0348 | 0.0348 (tt g=1) | at most 0.5 | mV | extracted: sickle_core | met |
 
 Each corner, signoff/sickle.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| offset | 0.0547 to 0.506 (20 samples) | 0.235 to 0.621 (20 samples) | 0.299 to 0.686 (20 samples) | -0.186 to 0.322 (20 samples) | -0.0641 to 0.464 (20 samples) | mV |
-| offset_raw | -2.10 to 1.59 (20 samples) | -2.22 to 1.58 (20 samples) | -2.14 to 1.61 (20 samples) | -2.06 to 1.58 (20 samples) | -1.98 to 1.59 (20 samples) | mV |
-| gain | 4.0004 | 4.0008 | 4.0030 | 3.9945 | 3.9962 | V/V |
-| settling | 283 | 348 | 301 | 259 | 199 | ns |
-| phase_margin | 72.7 | 76.9 | 85.0 | 65.2 | 68.5 | deg |
+| offset | -0.174 to 0.518 (20 samples) | 0.0142 to 0.617 (20 samples) | 0.0953 to 0.692 (20 samples) | -0.474 to 0.323 (20 samples) | -0.33 to 0.458 (20 samples) | mV |
+| offset_raw | -2.04 to 3.00 (20 samples) | -2.13 to 3.04 (20 samples) | -2.06 to 3.07 (20 samples) | -2.02 to 2.98 (20 samples) | -1.95 to 2.96 (20 samples) | mV |
+| gain | 4.0005 | 4.0009 | 4.0030 | 3.9954 | 3.9964 | V/V |
+| settling | 282 | 346 | 305 | 259 | 203 | ns |
+| phase_margin | 72.9 | 76.9 | 82.9 | 65.1 | 68.5 | deg |
 | dc_gain | 78.04 | 70.74 | 75.14 | 75.00 | 79.88 | dB |
-| psrr | 51.32 | 49.37 | 51.43 | 51.34 | 52.46 | dB |
-| supply_current | 430.4 | not asked | not asked | not asked | not asked | uA |
-| model_agreement | 0.0396 | not asked | not asked | not asked | not asked | mV |
-| startup | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | mV |
+| psrr | 51.26 | 49.37 | 51.51 | 52.44 | 52.71 | dB |
+| supply_current | 430.6 | not asked | not asked | not asked | not asked | uA |
+| model_agreement | 0.0498 | not asked | not asked | not asked | not asked | mV |
+| startup | 7e-05 | 0.00 | 7e-05 | 0.00154 | 0.00 | mV |
 | logic_bench | 0 | not asked | not asked | not asked | not asked | failures |
-| flow_setup_slack | 2.43 | not asked | not asked | not asked | not asked | ns |
-| flow_hold_slack | 0.143 | not asked | not asked | not asked | not asked | ns |
+| flow_setup_slack | 2.42 | not asked | not asked | not asked | not asked | ns |
+| flow_hold_slack | 0.101 | not asked | not asked | not asked | not asked | ns |
 | flow_violations | 0 | not asked | not asked | not asked | not asked | violations |
-| sfdr | 83.40 | 77.94 | 74.85 | 87.63 | 78.77 | dB |
-| noise | 321 | 328 | 266 | 380 | 301 | uVrms |
-| offset_edge_rate | 0.246 at tedge=100p; 0.232 at tedge=1n | 0.395 at tedge=100p; 0.384 at tedge=1n | 0.469 at tedge=100p; 0.465 at tedge=1n | 0.0356 at tedge=100p; 0.00731 at tedge=1n | 0.187 at tedge=100p; 0.156 at tedge=1n | mV |
-| vcm_buffer_pm | 84.6 | 84.5 | 84.4 | 84.6 | 84.7 | deg |
-| vcm_psrr | 53.15 | 51.07 | 52.85 | 53.55 | 54.78 | dB |
-| offset_supply_ends | 0.301 at vdd=1.62; 0.238 at vdd=1.98 | not asked | not asked | 0.0615 at vdd=1.62; 0.0383 at vdd=1.98 | 0.221 at vdd=1.62; 0.191 at vdd=1.98 | mV |
-| phase_margin_ff_low_supply | not asked | not asked | not asked | 66.6 at vdd=1.62 | not asked | deg |
+| sfdr | 80.70 | 79.13 | 75.11 | 91.21 | 79.51 | dB |
+| noise | 321 | 327 | 266 | 380 | 301 | uVrms |
+| offset_edge_rate | 0.248 at tedge=100p; 0.237 at tedge=1n | 0.386 at tedge=100p; 0.38 at tedge=1n | 0.461 at tedge=100p; 0.456 at tedge=1n | 0.00939 at tedge=100p; -0.0111 at tedge=1n | 0.159 at tedge=100p; 0.132 at tedge=1n | mV |
+| vcm_buffer_pm | 84.6 | 84.4 | 84.4 | 84.6 | 84.7 | deg |
+| vcm_psrr | 53.11 | 51.04 | 52.82 | 53.52 | 54.74 | dB |
+| offset_supply_ends | 0.28 at vdd=1.62; 0.242 at vdd=1.98 | not asked | not asked | 0.0111 at vdd=1.62; 0.015 at vdd=1.98 | 0.16 at vdd=1.62; 0.159 at vdd=1.98 | mV |
+| phase_margin_ff_low_supply | not asked | not asked | not asked | 66.5 at vdd=1.62 | not asked | deg |
 | dc_gain_ff_low_supply | not asked | not asked | not asked | 67.10 at vdd=1.62 | not asked | dB |
 | x_out_capacitance | 2.08 | not asked | not asked | not asked | not asked | fF |
-| follower_error | 0.0167 at vin=0.8; 0.0173 at vin=0.9; 0.0128 at vin=1.0 | -0.0428 at vin=0.8; -0.0386 at vin=0.9; -0.0432 at vin=1.0 | 0.0139 at vin=0.8; 0.0149 at vin=0.9; 0.0102 at vin=1.0 | 0.0272 at vin=0.8; 0.0278 at vin=0.9; 0.0217 at vin=1.0 | 0.0712 at vin=0.8; 0.0695 at vin=0.9; 0.0649 at vin=1.0 | mV |
-| azhold_read_error | -8.37e-07 | 3.89e-05 | -4.83e-09 | -2.08e-06 | -1.16e-06 | mV |
+| follower_error | 0.0167 at vin=0.8; 0.0173 at vin=0.9; 0.0128 at vin=1.0 | -0.0428 at vin=0.8; -0.0386 at vin=0.9; -0.0432 at vin=1.0 | 0.0139 at vin=0.8; 0.0149 at vin=0.9; 0.0102 at vin=1.0 | 0.0272 at vin=0.8; 0.0277 at vin=0.9; 0.0216 at vin=1.0 | 0.0712 at vin=0.8; 0.0695 at vin=0.9; 0.0649 at vin=1.0 | mV |
+| azhold_read_error | -7.48e-07 | 3.9e-05 | 4.23e-08 | -2.06e-06 | -1.16e-06 | mV |
 | azhold_tester_error | 0.0115 | 0.0137 | 0.0111 | 0.0114 | 0.00931 | mV |
-| mode_change_first_frame | -0.00587 at seq=1; -0.00524 at seq=2 | -0.0042 at seq=1; -0.00201 at seq=2 | -0.00892 at seq=1; -0.00894 at seq=2 | 0.000937 at seq=1; 0.000947 at seq=2 | -0.00274 at seq=1; -0.00273 at seq=2 | mV |
-| model_gain | 4.0008 | 4.0011 | 4.0034 | 3.9951 | 3.9966 | V/V |
-| model_agreement_aim | 0.0396 | not asked | not asked | not asked | not asked | mV |
-| model_sampling_instant | 0.218 | not asked | not asked | not asked | not asked | mV |
-| psrr_margin | 51.32 | 49.37 | 51.43 | 51.34 | 52.46 | dB |
-| psrr_tt_low_supply | 50.56 at vdd=1.62 | not asked | not asked | not asked | not asked | dB |
+| mode_change_first_frame | -0.0056 at seq=1; -0.00552 at seq=2 | -0.00503 at seq=1; -0.00445 at seq=2 | -0.0108 at seq=1; -0.0108 at seq=2 | -0.00459 at seq=1; -0.00446 at seq=2 | -0.00204 at seq=1; -0.00202 at seq=2 | mV |
+| model_gain | 4.0010 | 4.0010 | 4.0035 | 3.9955 | 3.9967 | V/V |
+| model_agreement_aim | 0.0498 | not asked | not asked | not asked | not asked | mV |
+| model_sampling_instant | 0.217 | not asked | not asked | not asked | not asked | mV |
+| psrr_margin | 51.26 | 49.37 | 51.51 | 52.44 | 52.71 | dB |
+| psrr_tt_low_supply | 50.92 at vdd=1.62 | not asked | not asked | not asked | not asked | dB |
 | dc_gain_margin | 78.04 | 70.74 | 75.14 | 75.00 | 79.88 | dB |
-| phase_margin_room | 72.7 | 76.9 | 85.0 | 65.2 | 68.5 | deg |
-| phase_margin_supply_ends | 74.0 at vdd=1.62; 71.7 at vdd=1.98 | not asked | not asked | 66.6 at vdd=1.62; 65.2 at vdd=1.98 | not asked | deg |
-| settling_margin | 283 | 348 | 301 | 259 | 199 | ns |
-| gain_margin | 4.0004 | 4.0008 | 4.0030 | 3.9945 | 3.9962 | V/V |
-| gain_two_point | 4.0003 | 4.0008 | 4.0028 | 3.9944 | 3.9957 | V/V |
-| offset_margin | 0.0547 to 0.506 (20 samples) | 0.235 to 0.621 (20 samples) | 0.299 to 0.686 (20 samples) | -0.186 to 0.322 (20 samples) | -0.0641 to 0.464 (20 samples) | mV |
-| noise_margin | 321 | 328 | 266 | 380 | 301 | uVrms |
-| model_gain_typical | 4.0008 | not asked | not asked | not asked | not asked | V/V |
+| phase_margin_room | 72.9 | 76.9 | 82.9 | 65.1 | 68.5 | deg |
+| phase_margin_supply_ends | 73.9 at vdd=1.62; 71.6 at vdd=1.98 | not asked | not asked | 66.5 at vdd=1.62; 65.1 at vdd=1.98 | not asked | deg |
+| settling_margin | 282 | 346 | 305 | 259 | 203 | ns |
+| gain_margin | 4.0005 | 4.0009 | 4.0030 | 3.9954 | 3.9964 | V/V |
+| gain_two_point | 4.0005 | 4.0008 | 4.0030 | 3.9953 | 3.9961 | V/V |
+| offset_margin | -0.174 to 0.518 (20 samples) | 0.0142 to 0.617 (20 samples) | 0.0953 to 0.692 (20 samples) | -0.474 to 0.323 (20 samples) | -0.33 to 0.458 (20 samples) | mV |
+| noise_margin | 321 | 327 | 266 | 380 | 301 | uVrms |
+| model_gain_typical | 4.0010 | not asked | not asked | not asked | not asked | V/V |
+| gain_gain2 | 2.0004 at g=2 tmax=1n | 2.0004 at g=2 tmax=1n | 2.0018 at g=2 tmax=1n | 1.9976 at g=2 tmax=1n | 1.9983 at g=2 tmax=1n | V/V |
+| gain_gain1 | 1.0001 at g=1 tmax=1n | 1.0001 at g=1 tmax=1n | 1.0009 at g=1 tmax=1n | 0.9988 at g=1 tmax=1n | 0.9992 at g=1 tmax=1n | V/V |
+| settling_gains | 279 at g=2 tmax=1n; 278 at g=1 tmax=1n | 344 at g=2 tmax=1n; 344 at g=1 tmax=1n | 305 at g=2 tmax=1n; 304 at g=1 tmax=1n | 252 at g=2 tmax=1n; 252 at g=1 tmax=1n | 198 at g=2 tmax=1n; 196 at g=1 tmax=1n | ns |
+| offset_gain2 | 0.999 at g=2 tmax=1n sample 1; 0.167 at g=2 tmax=1n sample 2; 0.66 at g=2 tmax=1n sample 3; 0.375 at g=2 tmax=1n sample 4; 0.735 at g=2 tmax=1n sample 5 | 1.20 at g=2 tmax=1n sample 1; 0.473 at g=2 tmax=1n sample 2; 0.915 at g=2 tmax=1n sample 3; 0.653 at g=2 tmax=1n sample 4; 0.978 at g=2 tmax=1n sample 5 | 1.38 at g=2 tmax=1n sample 1; 0.656 at g=2 tmax=1n sample 2; 1.10 at g=2 tmax=1n sample 3; 0.849 at g=2 tmax=1n sample 4; 1.16 at g=2 tmax=1n sample 5 | 0.547 at g=2 tmax=1n sample 1; -0.42 at g=2 tmax=1n sample 2; 0.112 at g=2 tmax=1n sample 3; -0.18 at g=2 tmax=1n sample 4; 0.238 at g=2 tmax=1n sample 5 | 0.857 at g=2 tmax=1n sample 1; -0.0971 at g=2 tmax=1n sample 2; 0.477 at g=2 tmax=1n sample 3; 0.149 at g=2 tmax=1n sample 4; 0.564 at g=2 tmax=1n sample 5 | mV |
+| offset_gain1 | 1.98 at g=1 tmax=1n sample 1; 0.303 at g=1 tmax=1n sample 2; 1.29 at g=1 tmax=1n sample 3; 0.726 at g=1 tmax=1n sample 4; 1.44 at g=1 tmax=1n sample 5 | 2.38 at g=1 tmax=1n sample 1; 0.922 at g=1 tmax=1n sample 2; 1.80 at g=1 tmax=1n sample 3; 1.28 at g=1 tmax=1n sample 4; 1.93 at g=1 tmax=1n sample 5 | 2.75 at g=1 tmax=1n sample 1; 1.31 at g=1 tmax=1n sample 2; 2.19 at g=1 tmax=1n sample 3; 1.69 at g=1 tmax=1n sample 4; 2.33 at g=1 tmax=1n sample 5 | 1.02 at g=1 tmax=1n sample 1; -0.908 at g=1 tmax=1n sample 2; 0.215 at g=1 tmax=1n sample 3; -0.426 at g=1 tmax=1n sample 4; 0.407 at g=1 tmax=1n sample 5 | 1.67 at g=1 tmax=1n sample 1; -0.241 at g=1 tmax=1n sample 2; 0.877 at g=1 tmax=1n sample 3; 0.259 at g=1 tmax=1n sample 4; 1.09 at g=1 tmax=1n sample 5 | mV |
+| gain_two_point_gain1 | 1.0001 at g=1 | not asked | not asked | not asked | not asked | V/V |
+| pd_supply_current | 0.00241 | 0.00872 | 0.000862 | 0.315 | 0.00122 | uA |
+| wake_up | 4 | 4 | 4 | 4 | 4 | frames |
+| model_agreement_gains | 0.0335 at g=2; 0.0348 at g=1 | not asked | not asked | not asked | not asked | mV |
+| model_agreement_gains_aim | 0.0335 at g=2; 0.0348 at g=1 | not asked | not asked | not asked | not asked | mV |
 
 The run's other checks, signoff/sickle.toml:
 
@@ -544,16 +563,18 @@ The run's other checks, signoff/sickle.toml:
 |---|---|---|
 | lock: files | pass | 0 of 1 locked files are missing or changed |
 | lock: limits | pass | 0 locked limits files of this name are not included |
-| faults: no_nonoverlap | pass | caught by spec:logic_bench: 68 failures (at most 0) at tt |
-| faults: model_unfitted | pass | caught by spec:model_agreement_aim: 1.07374 mV (at most 0.5) at tt |
-| faults: cf_without_cxo_model | pass | caught by spec:model_gain_typical: 3.96197 V/V (at least 3.976, at most 4.024) at tt |
-| faults: s3_well_on_vdd | pass | caught by spec:psrr_tt_low_supply: 44.5678 dB (at least 46) at tt vdd=1.62 |
-| faults: cf_without_cxo_gain | pass | caught by spec:gain_two_point: 3.95532 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9553 to 3.9642, 5 outside |
-| faults: s3_dummy_on_main_drive | pass | caught by spec:offset_supply_ends: -30.1228 mV (at least -1.5, at most 1.5) at ff_hot vdd=1.62; 6 values from -30.123 to -19.33, 6 outside |
+| faults: idle_plate_on_vin | pass | caught by spec:gain_two_point_gain1: 1.62625 V/V (at least 0.994, at most 1.006) at tt g=1 |
+| faults: s3_dummy_on_main_drive | pass | caught by spec:offset_supply_ends: -30.0025 mV (at least -1.5, at most 1.5) at ff_hot vdd=1.62; 6 values from -30.003 to -19.341, 6 outside |
+| faults: model_unfitted | pass | caught by spec:model_agreement_aim: 1.04602 mV (at most 0.5) at tt |
+| faults: no_nonoverlap | pass | caught by spec:logic_bench: 760 failures (at most 0) at tt |
+| faults: gsel_no_boundary | pass | caught by spec:logic_bench: 2813 failures (at most 0) at tt |
+| faults: cf_without_cxo_model | pass | caught by spec:model_gain_typical: 3.96215 V/V (at least 3.976, at most 4.024) at tt |
+| faults: s3_well_on_vdd | pass | caught by spec:psrr_tt_low_supply: 44.4694 dB (at least 46) at tt vdd=1.62 |
+| faults: cf_without_cxo_gain | pass | caught by spec:gain_two_point: 3.9562 V/V (at least 3.976, at most 4.024) at ff_hot; 5 values from 3.9562 to 3.9644, 5 outside |
 
 Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals.
 
-**signoff/sickle_op.toml**: SIGNOFF OPEN, CI run at fb7ad85; run folder build/signoff/sickle_op.
+**signoff/sickle_op.toml**: SIGNOFF OPEN, CI run at 8bcee67; run folder build/signoff/sickle_op.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
@@ -562,7 +583,7 @@ Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, 
 | vcm_headroom | least \|Vds\| - \|Vdsat\| of the VCM buffer's saturated devices | 77.37 | 112.58 | 144.01 | 77.37 (ss_cold) | at least 50 | mV | schematic | met |
 | follower_headroom | least \|Vds\| - \|Vdsat\| of the op-amp's saturated devices in follower mode, VIN 0.8 and 1.0 V | 46.22 | 67.38 | 87.07 | 46.22 (ss_hot) | at least 20 | mV | schematic | met |
 | systematic_offset_rule | Vsg3 - Vsg6 with OUT at VCM, auto-zero phase | -8.67 | 2.10 | 13.86 | 13.86 (ff_cold) | -20 to 20 | mV | schematic | met |
-| gain_schematic | closed-loop gain of the stage on its schematic | 4.0353 | 4.0353 | 4.0353 | 4.0353 (tt) | 3.988 to 4.012 | V/V | schematic | missed (pending) |
+| gain_schematic | closed-loop gain of the stage on its schematic | 4.0355 | 4.0355 | 4.0355 | 4.0355 (tt) | 3.988 to 4.012 | V/V | schematic | missed (pending) |
 
 Each corner, signoff/sickle_op.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
@@ -573,7 +594,7 @@ Each corner, signoff/sickle_op.toml (a sampled row: the range over its mismatch 
 | vcm_headroom | 112.58 | 110.36 | 77.37 | 144.01 | 110.38 | mV |
 | follower_headroom | 67.38 | 46.22 | 54.96 | 79.06 | 87.07 | mV |
 | systematic_offset_rule | 2.10 | -8.67 | 0.521 | 3.37 | 13.86 | mV |
-| gain_schematic | 4.0353 | not asked | not asked | not asked | not asked | V/V |
+| gain_schematic | 4.0355 | not asked | not asked | not asked | not asked | V/V |
 
 The run's other checks, signoff/sickle_op.toml:
 
@@ -583,17 +604,17 @@ The run's other checks, signoff/sickle_op.toml:
 
 Not applicable in this configuration: logic, liberty, arcs, reference, rebuilt, goals, faults.
 
-**signoff/sickle_core.toml**: SIGNOFF PASS, CI run at fb7ad85; run folder build/signoff/sickle_core.
+**signoff/sickle_core.toml**: SIGNOFF PASS, CI run at 8bcee67; run folder build/signoff/sickle_core.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| core_phase_margin | auto-zero loop of the extracted core, unity feedback through S3, fixed 2 pF on OUT | 63.7 | 72.2 | 74.4 | 63.7 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
+| core_phase_margin | auto-zero loop of the extracted core, unity feedback through S3, fixed 2 pF on OUT | 63.7 | 72.1 | 74.3 | 63.7 (ff_hot) | at least 60 | deg | extracted: sickle_core | met |
 
 Each corner, signoff/sickle_core.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| core_phase_margin | 72.2 | 74.4 | 63.7 | deg |
+| core_phase_margin | 72.1 | 74.3 | 63.7 | deg |
 
 The run's other checks, signoff/sickle_core.toml:
 
@@ -601,27 +622,27 @@ The run's other checks, signoff/sickle_core.toml:
 |---|---|---|
 | lock: files | pass | 0 of 1 locked files are missing or changed |
 | drc: sickle_core | pass | no violation |
-| lvs: sickle_core | pass | 84 devices and 13 ports match |
-| pex: sickle_core | pass | 1503 fF and 0 resistors of wiring in build/signoff/sickle_core/netlists/sickle_core.spice |
+| lvs: sickle_core | pass | 93 devices and 14 ports match |
+| pex: sickle_core | pass | 1636 fF and 0 resistors of wiring in build/signoff/sickle_core/netlists/sickle_core.spice |
 | spec: corners | pass | tt, ss_cold, ff_hot |
 | faults: pair_drain_on_n1 | pass | caught by lvs:sickle_core: nfet_01v8_lvt: 13 in the layout, 12 in the schematic (parallel ones as one); in the layout, port VSS also has 1 nfet_01v8_lvt ... |
 
 Not applicable in this configuration: lef, rebuilt, goals.
 
-**signoff/sickle_cross.toml**: SIGNOFF PASS, CI run at fb7ad85; run folder build/signoff/sickle_cross.
+**signoff/sickle_cross.toml**: SIGNOFF PASS, CI run at 8bcee67; run folder build/signoff/sickle_cross.
 
 | row | what it is | min | typical (tt) | max | worst (where) | limit | unit | netlist | state |
 |---|---|---|---|---|---|---|---|---|---|
-| psrr_crossing | input-referred supply rejection at the passive crossings (39.3 dB at ss, -40 C, low R and C before the cascoded pair) | 50.22 | not run at tt | 52.39 | 50.22 (ff_hot_highrc) | at least 46 | dB | extracted: sickle_core | met |
-| phase_margin_crossing | auto-zero loop's phase margin at the passive crossings | 72.3 | not run at tt | 74.9 | 72.3 (ff_hot_highrc) | at least 65 | deg | extracted: sickle_core | met |
+| psrr_crossing | input-referred supply rejection at the passive crossings (39.3 dB at ss, -40 C, low R and C before the cascoded pair) | 51.31 | not run at tt | 52.37 | 51.31 (ff_hot_highrc) | at least 46 | dB | extracted: sickle_core | met |
+| phase_margin_crossing | auto-zero loop's phase margin at the passive crossings | 72.2 | not run at tt | 74.8 | 72.2 (ff_hot_highrc) | at least 65 | deg | extracted: sickle_core | met |
 | dc_gain_crossing | op-amp DC gain at the passive crossings, OUT 0.5 V to 1.3 V | 75.00 | not run at tt | 75.40 | 75.00 (ff_hot_highrc) | at least 70 | dB | extracted: sickle_core | met |
 
 Each corner, signoff/sickle_cross.toml (a sampled row: the range over its mismatch samples; a row with `at`: each setting):
 
 | row | ss_cold_lowrc | ff_hot_highrc | unit |
 |---|---|---|---|
-| psrr_crossing | 52.39 | 50.22 | dB |
-| phase_margin_crossing | 74.9 | 72.3 | deg |
+| psrr_crossing | 52.37 | 51.31 | dB |
+| phase_margin_crossing | 74.8 | 72.2 | deg |
 | dc_gain_crossing | 75.40 | 75.00 | dB |
 
 The run's other checks, signoff/sickle_cross.toml:
@@ -664,39 +685,40 @@ show are checked against the run's values.csv (the script warns of any
 difference). Each corner has one colour in every plot: tt
 black, ss_hot red, ss_cold blue, ff_hot orange, ff_cold green.
 
-<!-- datasheet.py curves begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
+<!-- datasheet.py curves begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67).*
 
 ![Gain error over VIN](plots/gain_error.png)
 
-*Figure 1. Gain error over VIN.* Held output of each frame of the gain bench (VIN 0.80, 1.00, 0.85, 0.95, 0.90 V, one a frame) less a line of slope 4 through the fitted output at VIN = VREF, so that what is left is the gain error (a slope) and the nonlinearity; the dashed lines are the gain row's limits. Fitted gain tt 4.0004, ss_hot 4.0008, ss_cold 4.0030, ff_hot 3.9945, ff_cold 3.9962. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 17 kB.
+*Figure 1. Gain error over VIN.* Held output of each frame of the gain bench (VIN 0.80, 1.00, 0.85, 0.95, 0.90 V, one a frame) less a line of slope 4 through the fitted output at VIN = VREF, so that what is left is the gain error (a slope) and the nonlinearity; the dashed lines are the gain row's limits. Fitted gain tt 4.0005, ss_hot 4.0009, ss_cold 4.0030, ff_hot 3.9954, ff_cold 3.9964. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at 8bcee67); 17 kB.
 
 ![Settling of the 0.8 V output step](plots/settling.png)
 
-*Figure 2. Settling of the 0.8 V output step.* Output error against its final value (the next frame's output for the same input) from AMP's rise, both directions; the settling time is the last exit from the 0.8 mV band: tt 283 ns, ss_hot 348 ns, ss_cold 301 ns, ff_hot 259 ns, ff_cold 199 ns (worse direction). The sampler holds 406 ns after AMP's rise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 28 kB.
+*Figure 2. Settling of the 0.8 V output step.* Output error against its final value (the next frame's output for the same input) from AMP's rise, both directions; the settling time is the last exit from the 0.8 mV band: tt 282 ns, ss_hot 346 ns, ss_cold 305 ns, ff_hot 259 ns, ff_cold 203 ns (worse direction). The sampler holds 406 ns after AMP's rise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at 8bcee67); 28 kB.
 
 ![Auto-zero loop gain and phase](plots/loop.png)
 
-*Figure 3. Auto-zero loop gain and phase.* Loop gain of the auto-zero loop through S3 (Tian's probe between OUT and OUTS), AZ held, 2 pF on OUT, OUT at VCM; phase margin and unity-gain frequency tt 75.7 deg at 19.5 MHz, ss_hot 80.1 deg at 15.5 MHz, ss_cold 87.1 deg at 30.4 MHz, ff_hot 66.8 deg at 17.9 MHz, ff_cold 71.4 deg at 25.3 MHz. The phase_margin row takes the least of three placements of OUT (0.5 V, VCM, 1.3 V). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 17 kB.
+*Figure 3. Auto-zero loop gain and phase.* Loop gain of the auto-zero loop through S3 (Tian's probe between OUT and OUTS), AZ held, 2 pF on OUT, OUT at VCM; phase margin and unity-gain frequency tt 75.5 deg at 19.2 MHz, ss_hot 80.0 deg at 15.5 MHz, ss_cold 85.8 deg at 31.6 MHz, ff_hot 66.8 deg at 17.9 MHz, ff_cold 71.3 deg at 25.3 MHz. The phase_margin row takes the least of three placements of OUT (0.5 V, VCM, 1.3 V). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at 8bcee67); 17 kB.
 
 ![Supply rejection at 100 kHz](plots/psrr.png)
 
-*Figure 4. Supply rejection at 100 kHz.* Left: the psrr row at each corner against its 40 dB limit. Right: the held outputs (one a frame, the first two frames dropped) with 50 mVpp at 100 kHz on VDD through 10 Ohm, VIN = VREF, and the fitted 100 kHz part; PSRR = 20 log (VDD's ripple at the pin / (that part / 4)). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 20 kB.
+*Figure 4. Supply rejection at 100 kHz.* Left: the psrr row at each corner against its 40 dB limit. Right: the held outputs (one a frame, the first two frames dropped) with 50 mVpp at 100 kHz on VDD through 10 Ohm, VIN = VREF, and the fitted 100 kHz part; PSRR = 20 log (VDD's ripple at the pin / (that part / 4)). Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at 8bcee67); 20 kB.
 
 ![Residual and raw offset over mismatch](plots/offset.png)
 
-*Figure 5. Residual and raw offset over mismatch.* Filled: the residual input offset after auto-zero (held VOUT - VREF)/4; hollow: the op-amp's raw offset (VOUT - INP in AZ, printed beside), each fixed-seed mismatch sample at each corner, VIN = VREF; dashed: the offset row's limits. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at fb7ad85); 12 kB.
+*Figure 5. Residual and raw offset over mismatch.* Filled: the residual input offset after auto-zero (held VOUT - VREF)/4; hollow: the op-amp's raw offset (VOUT - INP in AZ, printed beside), each fixed-seed mismatch sample at each corner, VIN = VREF; dashed: the offset row's limits. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold; netlist extracted: sickle_core. Made by scripts/datasheet.py from build/signoff/sickle (CI run at 8bcee67); 11 kB.
 
 <!-- datasheet.py curves end -->
 
 ![The drawn core](sickle_core_layout.png)
 
 *The drawn core.* Written by `make layout` (layout/sickle_core.py, with
-klayout.db), not by scripts/datasheet.py. 330 x 75 um (24,626 um^2 in the
-CI run at fb7ad85): from the left, the bias (resistor string, filter and
-decoupling gates, the folded-cascode buffer), the FOL inverter, SP's two
-halves, S3 in its own n-well (VW) with its well switch and the well's
+klayout.db), not by scripts/datasheet.py. 344.3 x 77.0 um (26,526 um^2 in
+the CI run at 8bcee67): from the left, the bias (resistor string, filter
+and decoupling gates, the folded-cascode buffer, each power-down pull
+beside the device whose node it pulls), the PD inverter, the FOL
+inverter, SP's two halves, S3 in its own n-well (VW) with its well switch and the well's
 3.4 pF gate under it, the input pair in common centroid (ABBA over BAAB,
 dummy fingers at the row ends, a guard ring) with its cascodes beside it
 in common centroid too, the tail and the cascode bias, the mirror
@@ -780,7 +802,7 @@ What it is good for, and what it is not:
   gains 2 and 1 it runs the same steps moved 4/g as far from VREF, with the
   gain pins at that setting in both the model and the transistor stage:
   rows model_agreement_gains (limit 2 mV) and model_agreement_gains_aim
-  (0.5 mV), [[CI: row model_agreement_gains]].
+  (0.5 mV), 0.034 mV at gain 2 and 0.035 mV at gain 1 in the CI run.
 - Its supply terms hold the stage's answer at 100 kHz only: they are the
   in-phase and quadrature parts of that answer, not two mechanisms measured
   apart. A slow VDD ramp inside AMP gave ten times less and of the other
@@ -894,7 +916,7 @@ through the ADC only.
 Three frames: the gain bench takes each level in the frame after the input
 moves, and the startup row shows the offset steady by the third frame after
 release. 128 frames: the noise estimate gives at most 380 uVrms
-input-referred in one held sample (ff_hot, CI run at fb7ad85), so one level
+input-referred in one held sample (ff_hot, CI run at 8bcee67), so one level
 reads to about 34 uV rms (if the frames' noise is independent, which the
 estimate's low-frequency part is not quite); section 10.5 turns this into
 guard bands. The test takes about 0.3 ms.
@@ -911,7 +933,7 @@ offset_gain1 define it; their limits, +-1.5 mV x 4/g (+-3 mV at gain 2,
 checked against the rows gain_gain2 (1.988 to 2.012) and gain_gain1
 (0.994 to 1.006). The row gain_two_point_gain1 runs this check at gain 1 at
 tt in its shortest form, one frame at each level with VIN moving in the
-first frame's AMP: [[CI: row gain_two_point_gain1]].
+first frame's AMP: 1.0001 at tt in the CI run.
 
 ### 10.3 Raw offset in azhold, through the test bus
 
@@ -1002,19 +1024,24 @@ How each limit is derived from the rows:
 The table (10.5) is generated by scripts/datasheet.py from the same run
 folders as section 6; do not edit it by hand:
 
-<!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85); edit the script or rerun it, not these lines -->
+<!-- datasheet.py tester begin: generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67); edit the script or rerun it, not these lines -->
 
-*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at fb7ad85).*
+*Generated by scripts/datasheet.py from build/signoff/sickle, build/signoff/sickle_op, build/signoff/sickle_core, build/signoff/sickle_cross (CI run at 8bcee67).*
 
-Inputs, from CI run at fb7ad85: input noise of one held sample at most 380 uVrms (the noise row's worst corner, an estimate); 128 frames averaged at each input level, so one level reads to 34 uV rms input-referred; guard band 3 of those standard deviations. The tester's own accuracy (its source for VIN and VREF, and the readout's gain and offset) adds to each guard band and is not in these figures.
+Inputs, from CI run at 8bcee67: input noise of one held sample at most 380 uVrms (the noise row's worst corner, an estimate); 128 frames averaged at each input level, so one level reads to 34 uV rms input-referred; guard band 3 of those standard deviations. The tester's own accuracy (its source for VIN and VREF, and the readout's gain and offset) adds to each guard band and is not in these figures.
 
 | test | row and its limit | the run's range | guard band | limit the tester applies |
 |---|---|---|---|---|
-| residual offset, normal mode, from VIN = 0.8 and 1.0 V | offset, -1.5 to 1.5 mV | -0.186 to 0.686 mV (100 sample runs over the five corners) | 71 uV | -1.43 to 1.43 mV |
-| gain, the same two readings | gain, 3.976 to 4.024 | 3.9945 to 4.0030 | 0.0029 | 3.9789 to 4.0211 |
-| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, none (printed) | -2.22 to 1.61 mV, mean 0.04, standard deviation 1.03 (100 sample runs over the five corners) | a screen, not a specification: mean +- 4.5 standard deviations | -4.7 to 4.7 mV |
-| follower, mode 10, VOUT - VIN at VIN = 0.8, 0.9, 1.0 V | follower_error, -2 to 2 mV (without mismatch) | -0.0432 to 0.0712 mV | the raw-offset screen, widened by 0.1 mV each side for the follower's own part (INP from VCM to VIN, finite gain: under 0.1 mV without mismatch, follower against azhold bench) | -4.8 to 4.8 mV |
-| supply current, normal mode | supply_current, at most 650 uA (tt) | 430.4 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
+| residual offset, normal mode, from VIN = 0.8 and 1.0 V | offset, -1.5 to 1.5 mV | -0.474 to 0.692 mV (100 sample runs over the five corners) | 71 uV | -1.43 to 1.43 mV |
+| gain, the same two readings | gain, 3.976 to 4.024 | 3.9954 to 4.0030 | 0.0029 | 3.9789 to 4.0211 |
+| raw offset, azhold, ATB(VOUT) - ATB(INP) | offset_raw, none (printed) | -2.13 to 3.07 mV, mean 0.25, standard deviation 1.37 (100 sample runs over the five corners) | a screen, not a specification: mean +- 4.5 standard deviations | -5.9 to 6.4 mV |
+| follower, mode 10, VOUT - VIN at VIN = 0.8, 0.9, 1.0 V | follower_error, -2 to 2 mV (without mismatch) | -0.0432 to 0.0712 mV | the raw-offset screen, widened by 0.1 mV each side for the follower's own part (INP from VCM to VIN, finite gain: under 0.1 mV without mismatch, follower against azhold bench) | -6.0 to 6.5 mV |
+| residual offset at gain 2, VIN = VREF -+ 0.2 V | offset_gain2, -3 to 3 mV | -0.42 to 1.38 mV (25 sample runs) | 143 uV | -2.86 to 2.86 mV |
+| gain at gain 2, the same two readings | gain_gain2, 1.988 to 2.012 | 1.9976 to 2.0018 | 0.0014 | 1.9894 to 2.0106 |
+| residual offset at gain 1, VIN = VREF -+ 0.4 V | offset_gain1, -6 to 6 mV | -0.908 to 2.75 mV (25 sample runs) | 285 uV | -5.71 to 5.71 mV |
+| gain at gain 1, the same two readings | gain_gain1, 0.994 to 1.006 | 0.9988 to 1.0009 | 0.0007 | 0.9947 to 1.0053 |
+| supply current in power-down, mode 11, the bias generator off | pd_supply_current, at most 1 uA | 0.000862 to 0.315 uA | the meter's accuracy | at most 1 uA less the meter's accuracy |
+| supply current, normal mode | supply_current, at most 650 uA (tt) | 430.6 uA at tt only | the meter's accuracy | at most 650 uA less the meter's accuracy |
 
 <!-- datasheet.py tester end -->
 
@@ -1038,10 +1065,9 @@ Inputs, from CI run at fb7ad85: input noise of one held sample at most 380 uVrms
    again as in section 10.2, step 2: it should agree with the reading
    before power-down within the reading's noise.
 
-The current across the corners is [[CI: row pd_supply_current]]. The pd
-bench read 0.0092 uA at tt on the schematic, and with the core extracted
-0.315 uA at ff_hot (M6, the op-amp's output device, off but leaking into
-VOUT at VREF) and 0.00085 uA at ss_cold (signoff sim runs, 2026-12-26). The
+The current across the corners in the CI run is 0.0009 uA (ss_cold) to
+0.315 uA (ff_hot: M6, the op-amp's output device, off but leaking into
+VOUT at VREF); 0.0024 uA at tt. The
 fourth frame after PD's fall, the first normal one, is the one the row
 wake_up holds within 0.1 mV of steady at every corner (section 4.6);
 discarding it too leaves the reading clear of the wake-up.
@@ -1060,12 +1086,12 @@ The tester's guard bands in 10.5 lean on it.
 **Not met** (signoff/pending and notes/failures.md; figures from the run of
 section 6 unless named):
 
-- the settling with the margin step's room: 348 ns at ss_hot against
+- the settling with the margin step's room: 346 ns at ss_hot against
   340 ns (the specification's 400 ns is met; entry 35);
-- the X-to-OUT capacitance: 2.08 fF against the 0.4 fF budget (design
+- the X-to-OUT capacitance: 2.076 fF against the 0.4 fF budget (design
   review R8; entry 21); its effect on the gain is taken out by drawing Cf
   short, and the gain rows hold on the extracted core; the schematic alone
-  therefore gives a gain of 4.035 at tt (entry 33);
+  therefore gives a gain of 4.0355 at tt (entry 33);
 - the noise stretch row and the margin step's noise bound (above).
 
 **Not covered by any row:**

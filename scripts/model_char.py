@@ -229,15 +229,22 @@ def gain_char_deck(run_dir, g):
                 out=f"char_g{g}.txt", g=g)
 
 
-def fit_gain_setting(tab, frs, g):
-    """gain_g and vos_g from the held outputs at gain g."""
-    if len(frs) < GAIN_FRAMES - 1:
-        raise CharError(f"{len(frs)} framed frames at gain {g}, the "
-                        f"characterisation needs {GAIN_FRAMES - 1}")
-    fr = frs[:GAIN_FRAMES - 1]
+def held_levels(tab, frs, need, where=""):
+    """The first `need` framed frames, with each one's held output and the
+    VIN it sampled (at AZE's fall)."""
+    if len(frs) < need:
+        raise CharError(f"{len(frs)} framed frames{where}, the "
+                        f"characterisation needs {need}")
+    fr = frs[:need]
     t = tab["time"]
     held = np.array([m.held(tab, f) for f in fr])
     vin = np.array([m.value_at(t, tab["vin"], f["aze_f"]) for f in fr])
+    return fr, held, vin
+
+
+def fit_gain_setting(tab, frs, g):
+    """gain_g and vos_g from the held outputs at gain g."""
+    _, held, vin = held_levels(tab, frs, GAIN_FRAMES - 1, f" at gain {g}")
     want = np.array(gain_levels(g))
     if np.max(np.abs(vin - want)) > 1e-4:
         raise CharError(f"the frames at gain {g} do not carry the levels")
@@ -306,13 +313,8 @@ def _static(d, y):
 
 
 def fit(tab, frs):
-    if len(frs) < FRAMES - 1:
-        raise CharError(f"{len(frs)} framed frames, the characterisation "
-                        f"needs {FRAMES - 1}")
-    fr = frs[:FRAMES - 1]
+    fr, held, vin = held_levels(tab, frs, FRAMES - 1)
     t = tab["time"]
-    held = np.array([m.held(tab, f) for f in fr])
-    vin = np.array([m.value_at(t, tab["vin"], f["aze_f"]) for f in fr])
     vdd_az = np.array([m.value_at(t, tab["vdd"], f["aze_f"]) for f in fr])
     vdd_h = np.array([m.value_at(t, tab["vdd"], f["smp_f"]) for f in fr])
     p = {}

@@ -37,22 +37,11 @@ SEQUENCES = {1: ("normal", "azhold", "follower", "azhold", "normal"),
              2: ("normal", "follower", "azhold", "normal")}
 INSERTED = {1: 3}
 
-def segments(frs):
-    """Runs of one mode: [(mode, [frame, ...]), ...]."""
-    segs = []
-    for fr in frs:
-        if segs and segs[-1][0] == fr["mode"]:
-            segs[-1][1].append(fr)
-        else:
-            segs.append((fr["mode"], [fr]))
-    return segs
-
-
 def measure(path):
     tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp", "fol",
                                    "vout", "samp", "inp"))
     frs = m.mode_frames(tab)
-    segs = segments(frs)
+    segs = m.mode_segments(frs)
     order = tuple(s for s, _ in segs)
     seq = [k for k, v in SEQUENCES.items() if v == order]
     if not seq:

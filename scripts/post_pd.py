@@ -35,29 +35,12 @@ IGEN = 10e-6
 N_FINAL = 3
 
 
-def segments(frs):
-    segs = []
-    for fr in frs:
-        if segs and segs[-1][0] == fr["mode"]:
-            segs[-1][1].append(fr)
-        else:
-            segs.append((fr["mode"], [fr]))
-    return segs
-
-
-def window_mean(t, y, t0, t1):
-    sel = (t >= t0) & (t <= t1)
-    if sel.sum() < 3:
-        raise m.MeasureError(f"no points between {t0:.4g} and {t1:.4g} s")
-    return float(np.trapezoid(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-
-
 def measure(path):
     tab = m.read_table(path, need=("time", "az", "aze", "amp", "smp", "fol",
                                    "pd", "vout", "samp", "vdd", "ibias",
                                    "gen_on", "isup", "nb", "inp", "vcm"))
     frs = m.mode_frames(tab)
-    segs = segments(frs)
+    segs = m.mode_segments(frs)
     order = tuple(s for s, _ in segs)
     if order != ("normal", "powerdown", "azhold", "normal"):
         raise m.MeasureError(f"modes by segment {order}: not normal, "
@@ -79,14 +62,14 @@ def measure(path):
     # to half a clock before the boundary where PD falls
     t0, t1 = pdn[-2]["t0"], pdn[-1]["t0"] + frame - 0.5 * m.T_CLK
     fig = {
-        "idd_pd_ua": 1e6 * window_mean(t, istage, t0, t1),
-        "ibias_pd_ua": 1e6 * window_mean(t, igen, t0, t1),
-        "ibias_pd_mv": 1e3 * window_mean(t, tab["ibias"], t0, t1),
-        "vout_pd_mv": 1e3 * window_mean(t, tab["vout"], t0, t1),
-        "nb_pd_mv": 1e3 * window_mean(t, tab["nb"], t0, t1),
-        "inp_pd_mv": 1e3 * window_mean(t, tab["inp"], t0, t1),
-        "vcm_pd_mv": 1e3 * window_mean(t, tab["vcm"], t0, t1),
-        "idd_pd_first_ua": 1e6 * window_mean(t, istage, pdn[0]["t0"],
+        "idd_pd_ua": 1e6 * m.time_mean(t, istage, t0, t1),
+        "ibias_pd_ua": 1e6 * m.time_mean(t, igen, t0, t1),
+        "ibias_pd_mv": 1e3 * m.time_mean(t, tab["ibias"], t0, t1),
+        "vout_pd_mv": 1e3 * m.time_mean(t, tab["vout"], t0, t1),
+        "nb_pd_mv": 1e3 * m.time_mean(t, tab["nb"], t0, t1),
+        "inp_pd_mv": 1e3 * m.time_mean(t, tab["inp"], t0, t1),
+        "vcm_pd_mv": 1e3 * m.time_mean(t, tab["vcm"], t0, t1),
+        "idd_pd_first_ua": 1e6 * m.time_mean(t, istage, pdn[0]["t0"],
                                              pdn[0]["t0"] + frame),
     }
     held = [m.held(tab, fr) for fr in post]

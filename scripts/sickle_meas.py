@@ -326,15 +326,29 @@ def mode_frames(tab, vdd=None, tclk=T_CLK):
     return out
 
 
-def mean_over(tab, node, t0, t1):
-    """The time average of a node over t0 to t1 (a DC meter's reading)."""
-    t = tab["time"]
+def time_mean(t, y, t0, t1, what="the trace"):
+    """The time average of y(t) over t0 to t1 (a DC meter's reading)."""
     sel = (t >= t0) & (t <= t1)
     if sel.sum() < 3:
-        raise MeasureError(f"too few points of {node} in {t0:.4g} to "
-                             f"{t1:.4g} s")
-    return float(np.trapezoid(tab[node][sel], t[sel])
-                 / (t[sel][-1] - t[sel][0]))
+        raise MeasureError(f"too few points of {what} in {t0:.4g} to "
+                           f"{t1:.4g} s")
+    return float(np.trapezoid(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+def mean_over(tab, node, t0, t1):
+    """The time average of a node over t0 to t1."""
+    return time_mean(tab["time"], tab[node], t0, t1, what=node)
+
+
+def mode_segments(frs):
+    """Runs of one mode in mode_frames' list: [(mode, [frame, ...]), ...]."""
+    segs = []
+    for fr in frs:
+        if segs and segs[-1][0] == fr["mode"]:
+            segs[-1][1].append(fr)
+        else:
+            segs.append((fr["mode"], [fr]))
+    return segs
 
 
 def held(tab, fr, node="samp", delay=20e-9):

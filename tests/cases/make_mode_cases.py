@@ -77,11 +77,13 @@ def level(t, intervals):
     return v
 
 
-def mode_phases(t, modes):
-    """az, aze, amp, smp, fol for frames of the given modes (N, A, F) from
-    T0; the frame after the last continues in the last one's mode."""
+def mode_phases(t, modes, with_pd=False):
+    """az, aze, amp, smp, fol (and pd, with_pd) for frames of the given
+    modes (N normal, A azhold, F follower, P power-down: AZ, AZE and AMP
+    high the whole frame) from T0; the frame after the last continues in
+    the last one's mode."""
     modes = list(modes) + [modes[-1]]
-    az, aze, amp, smp, fol = [(-1.0, T0)], [(-1.0, T0)], [], [], []
+    az, aze, amp, smp, fol, pd = [(-1.0, T0)], [(-1.0, T0)], [], [], [], []
     for k, md in enumerate(modes):
         f = T0 + k * FRAME
         if md == "N":
@@ -93,8 +95,12 @@ def mode_phases(t, modes):
             aze.append((f, f + FRAME))
         if md == "F":
             fol.append((f, f + FRAME))
+        if md == "P":
+            amp.append((f, f + FRAME))
+            pd.append((f, f + FRAME))
         smp.append((f + 8 * T_CLK, f + 14.5 * T_CLK))
-    return [level(t, iv) for iv in (az, aze, amp, smp, fol)]
+    lines = (az, aze, amp, smp, fol) + ((pd,) if with_pd else ())
+    return [level(t, iv) for iv in lines]
 
 
 def sampled(t, values, initial):

@@ -29,33 +29,13 @@ import numpy as np
 
 import make_cases
 from make_cases import case_dir, write
-from make_mode_cases import FRAME, STEP, T0, T_CLK, by_frame, level, sampled
+from make_mode_cases import FRAME, STEP, T0, by_frame, mode_phases, sampled
 
 VDD = 1.8
 SEQ = "NNPPPAAANNNN"
 HELD_AFTER = [0.70030, 0.70008, 0.70000, 0.70000]
 I_STAGE = 0.41e-6
 VIB_PD = 0.2
-
-
-def phases(t, modes):
-    """az, aze, amp, smp, fol, pd for frames of modes N, A, P from T0."""
-    modes = list(modes) + [modes[-1]]
-    az, aze, amp, smp, pd = [(-1.0, T0)], [(-1.0, T0)], [], [], []
-    for k, md in enumerate(modes):
-        f = T0 + k * FRAME
-        if md == "N":
-            az.append((f, f + 7 * T_CLK))
-            aze.append((f, f + 6.5 * T_CLK))
-            amp.append((f + 8 * T_CLK, f + 15 * T_CLK))
-        else:
-            az.append((f, f + FRAME))
-            aze.append((f, f + FRAME))
-        if md == "P":
-            amp.append((f, f + FRAME))
-            pd.append((f, f + FRAME))
-        smp.append((f + 8 * T_CLK, f + 14.5 * T_CLK))
-    return [level(t, iv) for iv in (az, aze, amp, smp, [], pd)]
 
 
 def log(path, done=True, garble=False):
@@ -66,7 +46,7 @@ def log(path, done=True, garble=False):
 def pd_case(name, modes=SEQ):
     d = case_dir(name)
     t = np.arange(0, T0 + len(modes) * FRAME + 0.1e-6, STEP)
-    az, aze, amp, smp, fol, pd = phases(t, modes)
+    az, aze, amp, smp, fol, pd = mode_phases(t, modes, with_pd=True)
     n_after = len(modes) - modes.rfind("A") - 1
     after = [0.70030] * (n_after - len(HELD_AFTER)) + HELD_AFTER
     held = ([0.7] * modes.index("A" if "P" not in modes else "P")

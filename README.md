@@ -161,13 +161,15 @@ again on the modes step's design; it now runs at gains 4, 2 and 1.
 The crossings that the specification's ranges allow (the supply ends of the
 five corners, ff at 1.62 V, ss at -40 C on 1.98 V, and ss and ff with the
 other passives) were run again on the extracted core with the margin
-step's design (commit 871065d; notes/failures.md, "Crossings"); on the
-modes step's design only the rows that stand for them in CI were run (the
-two passive crossings in signoff/sickle_cross.toml, tt at 1.62 V, ff at
-1.62 V and 85 C, the supply ends of tt, ff_hot and ff_cold). Everything
-holds the specification; of the margin step's targets only the settling
-misses there, as at ss_hot itself (348 ns at 1.62 V, 341 ns at 1.98 V on
-the margin step's design).
+step's design (commit 871065d; notes/failures.md, "Crossings"). On the
+modes step's design the new rows' benches (pd, gain, gain2, settle and
+offset at gains 4, 2 and 1) were run at the supply ends of the five
+corners and at the two passive crossings (2026-12-26, the cells and
+benches of commit 776ec77; the same section): every new row held
+(power-down current at most 0.315 uA, wake-up 4 frames, offset at gain 1
+-1.09 to +2.75 mV). Everything holds the specification; of the margin
+step's targets only the settling misses there, as at ss_hot itself (346
+ns at 1.62 V, 342 ns at 1.98 V).
 
 ## Design choices of the margin step
 

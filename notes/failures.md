@@ -515,3 +515,24 @@ settling 199 to 348 ns (ss_hot: 348 ns at 1.62 V and 341 ns at 1.98 V, the
 margin step's 340 missed there as at the corner itself; entry 35); offset +0.32 to
 +0.47 mV at the ss ends (the other ends are row offset_supply_ends); PSRR
 49.4 to 53.4 dB; start-up 0.00 mV. Nothing missed but the settling margin.
+
+The modes step's design was run the same way on the extracted core
+(2026-12-26, the cells and benches of commit 776ec77): the new rows' benches at
+the supply ends of the five corners (`signoff sim signoff/sickle.toml pd
+gain2 --at vdd=1.62,1.98`, `... gain settle --at vdd=1.62,1.98`, `...
+offset --samples 2 --at vdd=1.62,1.98`) and at the two passive crossings
+(ss at -40 C with low resistors and capacitors, ff at 85 C with high ones;
+a scratch configuration of those corners with the new rows, offset at 2
+samples). Supply ends: power-down current 0.0009 to 0.315 uA (ff_hot,
+1.98 V, the corner itself), 0.277 uA at ff_hot on 1.62 V; wake-up 4 frames
+at every end; gain at gain 2 1.9970 to 2.0025, at gain 1 0.99838 to
+1.0013; settling at gains 2 and 1 196 to 344 ns; offset at gain 2 -0.49 to
++1.38 mV, at gain 1 -1.09 to +2.75 mV; the two-frame check at gain 1
+0.99988 and 1.00013 (tt); at gain 4 the gain 3.9938 to 4.0041 and the
+settling 203 to 346 ns (ss_hot: 346 ns at 1.62 V, 342 ns at 1.98 V, the
+margin step's 340 missed as at the corner; entry 35). Passive crossings:
+power-down current 0.0009 and 0.315 uA; wake-up 4 frames; gain at gain 2
+1.9980 to 2.0012, at gain 1 0.9990 to 1.0005; settling at gains 2 and 1
+232 to 329 ns; offset at gain 2 +0.24 to +1.12 mV, at gain 1 +0.47 to
++2.24 mV; the two-frame check at gain 1 0.99891 to 1.0006. Every new row
+held; nothing new missed.

@@ -25,13 +25,18 @@
 #                  cap (CI's offset rows run at 1 ns), gains 4, 2 and 1; its
 #                  summary of gain 4 is recorded in doc/offset_mc.md
 #                  (failures and missing samples too)
+#   make tnoise    a long run, not in CI: the noise estimate checked once by
+#                  a transient at tt on the schematic, its leading thermal
+#                  generators (80 % of it) as seeded white sources over 200
+#                  frames (scripts/tnoise.py; about 50 minutes on one core);
+#                  its summary is recorded in doc/tnoise.md
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 BENCH  ?= offset
 CORNER ?= tt
 
-.PHONY: all signoff test sim layout mc clean
+.PHONY: all signoff test sim layout mc tnoise clean
 
 all: signoff
 
@@ -73,6 +78,13 @@ mc: rtl layout
 	  echo; echo "Offset bench, $(MC_SAMPLES) fixed-seed mismatch samples at each corner, extracted core"; \
 	  echo "(\`make mc\` at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d); $$(tail -n 1 build/mc.log))."; echo; \
 	  $(PYTHON) scripts/mc_summary.py build/mc/spec/values.csv $(MC_SAMPLES); } > doc/offset_mc.md
+
+# The noise estimate's transient check: the runs go through signoff sim with
+# a configuration the script writes under build/tnoise/; doc/tnoise.md is
+# written only when every run and check went through.
+tnoise: rtl
+	@mkdir -p build
+	$(PYTHON) scripts/tnoise.py --md doc/tnoise.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,10 @@ F8), the cases found while the model, the modes and the flow were built
 (M1 to M10; M6 to M10 from a fresh review of this step), and the margin
 step: the review of the built stage that opened it (V1 to V4) and a fresh
 review of its changed plan (G1 to G5), and the modes step's fresh review of
-its plan (P1 to P12). Each row gives the failing case, its severity, the fix or the reason for
+its plan (P1 to P12), and the noise step: the review of its revision (N1 to
+N5) and a fresh review of its changed plan (Q1 to Q14), whose design is on
+a branch, not on main. Each row gives the failing case, its severity, the
+fix or the reason for
 none, and the test or run that covers it. "Runs" means the bench runs at all
 five corners in ``signoff run signoff/sickle.toml``; whether its row is met
 is in that run's report and, where not, in signoff/pending. A case whose
@@ -647,3 +650,207 @@ from ``.ci/run`` at the commit the README names; "tt, schematic" are
        (notes, entry 41)
      - ``.ci/run``: 20.5 minutes at 8bcee67 (README, "Results")
 
+The noise step: the review of the noise revision and a fresh review of its plan
+---------------------------------------------------------------------------------
+
+N1 to N5 are the lead's review of the noise revision (the plan's
+"Revisions after the margin step: noise"): one reader with the
+specification, the whole plan and the netlists of 58e337c, by hand. Q1 to
+Q12 are a fresh reviewer's, given only the specification, this step's
+changed plan (a VCM filter into INP, filtered bias-mirror gates with
+bypasses, AZ-phase capacitors joined for the last part of AZ, less gm in
+the sink, the sequencer's two new lines) and its targets, before the
+design work: hand analysis, nothing simulated. The fixes are the design as
+on the branch noise-step-wip, not on main: that design met the noise row
+but broke rows that hold on main (notes/failures.md, entry 49), so the
+covering runs below are the branch's, and main keeps the modes step's
+design. Where the design moved away from the reviewed plan (CCX into D2,
+SP's VCM half after the filter capacitor), the case says so. Figures are
+``signoff sim`` runs of the branch's working tree on 2026-12-26
+("schematic" where they say so, else the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - filtered bias-mirror gates without a bypass: after the 10 us ramp
+       the tail and sink run at a few percent for frames; wake-up ~90 us
+     - row
+     - every filter (VCM into SP, NB into the tail and replica, the sink's
+       own NS, the cascodes' VCAS) has a bypass closed while the
+       sequencer's BYP is high: reset and every held mode (azhold,
+       follower, the azhold frame after it, the wake frames, power-down);
+       BYP falls at the boundary into normal frames. NMOS bypasses on NB
+       and NS (gates on BYP, off at VSS), LVT PFETs on VCM and VCAS (gates
+       on BYPB, n-wells on the unfiltered side)
+     - startup bench (row startup), pd bench (row wake_up, 4 frames),
+       modes bench (row mode_change_first_frame); logic bench (BYP's
+       timing in every mode)
+   * - N2
+     - a switch that adds Cc on AZE injects 0.3 to 1.5 mV onto X
+     - row
+     - the AZ capacitors' switches (AZC) open on AZ's fall, half a clock
+       after AZE: their charge lands on OUT, D2 and the floating plates,
+       X's charge being fixed
+     - offset bench (rows offset, offset_margin, offset_edge_rate,
+       offset_supply_ends); logic bench (AZC falls with AZ, never before
+       AZE)
+   * - N3
+     - supply ripple reaches INP behind the filter through 40 to 60 fF of
+       VDD-facing devices: VDD to INP -44 to -48 dB
+     - row
+     - the filter's 14 pF (CFV) on VCF; SP's VCM half one LVT PFET with its
+       gate on FOL (0 V in normal mode) and its n-well on VCF; SP's VIN
+       half a W 1 PFET and a W 2 NFET without dummies; the bypass's n-well
+       on VCM. VDD to INP 64.6 to 66.3 dB at the five corners (schematic)
+     - loop bench (row vcm_psrr), psrr bench (rows psrr, psrr_margin,
+       psrr_tt_low_supply)
+   * - N4
+     - the azhold bus reads INP through the filter resistor: 1.15 mV of IR
+       drop, a 0.42 V dip recovering over 0.6 ms
+     - row
+     - the bypass is closed in every held mode and in reset; the bus's
+       gates act in held modes only (sequencer), so INP is read through
+       the bypass and SP's VCM half
+     - azhold bench (rows azhold_read_error, azhold_tester_error), modes
+       bench
+   * - N5
+     - more Cc in AZ runs out of AZ time (frame memory); more gm1 is not a
+       lever
+     - row
+     - the AZ capacitors join at count 3 (187.5 ns into AZ, OUT back at
+       VCM) and stay 219 ns; their plates keep the previous AZ's voltage;
+       the azhold frame before any normal frame recharges them. The pair
+       went to W 24 L 0.5 for less island capacitance, with Cc 3.6 pF
+     - memory bench (row frame_memory, 0.05 mV, every corner); gain and
+       agree benches
+   * - Q1
+     - the sink's gate behind 500 kOhm: M7's drain overlap kicks NBF by 3
+       to 7 mV on a full-scale step, an output-dependent error (gain)
+     - risk
+     - M7 runs on a diode of its own (NS, at a quarter of NB's density:
+       W 60 for 300 uA, a third of the overlap) filtered to 4.5 pF; the
+       kick is in the gain and memory benches' transients
+     - gain bench (rows gain, gain_margin), memory bench (row
+       frame_memory), agree bench
+   * - Q2
+     - wake-up and start-up must charge about 30 pF of filter capacitance
+       through the VCM buffer
+     - row
+     - bypasses closed in reset and every held mode (N1); the bypass gates
+       are driven by the sequencer's BYP from the reset state (1) on
+     - startup bench (row startup, ss_cold and ff_hot: 0.006 and 0.007 mV,
+       schematic; extracted: "Timestep too small" at every corner), pd bench
+       (row wake_up: the bench refused at ss_hot, the VCM buffer 0.8 mV
+       short after the wake frames). Open (notes, entry 49)
+   * - Q3
+     - AZ phase margin with the AZ capacitors: p2 falls faster than the
+       UGF
+     - row
+     - CCX feeds back into D2 (current-buffer compensation) and CLX's
+       switch and a 1 kOhm resistor in CCX's branch add zeros: 70 to 93
+       deg with AZC high, 71 to 84 deg with AZC low (schematic); extracted,
+       AZC low with OUT at 1.3 V at ss_cold, 57.4 deg (CCX's floating plate
+       loads D2). Open (notes, entry 49)
+     - loop bench (rows phase_margin, phase_margin_room with AZC high,
+       phase_margin_base_az with AZC low); loop_amp bench (row
+       phase_margin_amp)
+   * - Q4
+     - S3's charge split changes with 31 pF on OUT, moving the residual
+       offset
+     - row
+     - it did move: +0.6 mV on the schematic, and the extracted row
+       offset_margin read 1.07 mV at ss_hot (sample 16). S3's dummy at
+       7.75 um (not the half of 8) brings ss_hot's no-mismatch figure from
+       0.82 to 0.57 mV, extracted; not yet run with mismatch. Open (notes,
+       entry 49)
+     - offset bench (rows offset, offset_margin, every corner)
+   * - Q5
+     - reading INP on the bus in a normal frame dumps the bus's charge on
+       the filter
+     - risk
+     - the bus's gates act only in held modes, where the bypass is closed
+       (sequencer); the datasheet's tester procedure reads INP in azhold
+     - logic bench (bus checks), azhold bench
+   * - Q6
+     - follower mode with AZC high: the AZ capacitors' PFET switches half
+       on at OUT 0.8 to 1.0 V, the loop between states
+     - risk
+     - AZC is low in follower mode (the base loop); the azhold frame that
+       always follows follower recharges the plates before a normal frame
+     - follower bench (row follower_error), modes bench (row
+       mode_change_first_frame), logic bench (AZC low in follower)
+   * - Q7
+     - the plan's noise budget omits the island's kT/C floor and the AMP
+       phase's share; 120 uVrms is out of reach
+     - budget
+     - the README's breakdown shows S3 (the island's kT/C, ~61 uVrms at
+       ff_hot) and the AMP phase apart; the row's 150 is met, the aim of
+       120 is met at the cold corners only
+     - noise bench (rows noise, noise_margin); README, "Noise estimate"
+   * - Q8
+     - SP's single PFET after the filter puts its channel noise on INP
+       unfiltered
+     - budget
+     - first built with CFV on INP past SP: then follower mode drags CFV
+       to VIN (Q13); as built SP's VCM half is W 48 (~0.15 kOhm): 13
+       uVrms at ff_hot (34 at W 4)
+     - noise bench (the breakdown's SP line)
+   * - Q9
+     - less gm in the sink breaks the unit mirror and costs headroom at
+       0.5 V
+     - row
+     - M7 is 30 units of its own diode MNS (W 2, L 2); the least op-amp
+       margin at OUT 0.5 V is 115 mV at ss_cold (schematic)
+     - headroom bench (row opamp_headroom), gain and loop benches
+   * - Q10
+     - junctions of switched and floating nodes: bypass well on VCM in
+       power-down, the AZ switches' wells, CCX's floating plate above VDD
+     - risk
+     - the AZ switches' wells on VDD; the VCM bypass's well on VCM (in
+       power-down VCF discharges through the bypass's channel into the
+       pulled VCM); CCX's plate sits under VDD (D2 ~ 0.8 V)
+     - pd bench (rows pd_supply_current, wake_up), memory bench
+   * - Q11
+     - about 1e4 um2 of new capacitors and the redraw are not in the plan
+     - budget
+     - the core redrawn: MIM units stacked over the MOS gate capacitors,
+       the resistor strings on p-substrate, DRC- and LVS-clean
+     - signoff/sickle_core.toml (DRC, LVS, extraction, core_loop row);
+       cxo bench (row x_out_capacitance)
+   * - Q12
+     - gate polarities; two more faults worth planting (bypass open in
+       held frames; AZC falling before AZE)
+     - risk
+     - one fault planted in the new mechanism (the VCM bypass always
+       closed: row noise); the other two are logic-bench checks (BYP and
+       AZC against the reference in every mode). The planted fault was not
+       caught at the branch's last full run (149 uVrms at tt, under 150):
+       open (notes, entry 49)
+     - fault vcm_bypass_closed (signoff/sickle.toml); logic bench
+   * - Q13
+     - (found in the design work) with CFV on INP, follower mode charged it
+       to VIN; the one azhold frame left INP settling through 500 kOhm:
+       the held outputs moved 143 uV between the last two frames
+     - row
+     - CFV on VCF, ahead of SP's VCM half, which is off in follower mode:
+       CFV keeps VCM through follower mode
+     - modes bench (row mode_change_first_frame: 0.010 and 0.038 mV at
+       tt, schematic; on the extracted core the bench refused: the held
+       outputs still relaxed 21 to 77 uV a frame after the bypasses opened.
+       Open, notes entry 49)
+   * - Q14
+     - (found in the design work) CCX as a Miller capacitor on N1 holds N1
+       to OUT, so N1 cannot follow VDD: the AZ loop's rejection falls as
+       its UGF/f (33.6 dB), the stage's PSRR to 28.5 dB at ss_hot
+     - row
+     - CCX into D2, the cascode's source: N1 follows VDD through Cgs6;
+       47.3 dB at ss_hot (schematic); the cascodes' gate noise then
+       reaches the input, so VCAS is filtered too
+     - psrr bench (rows psrr, psrr_margin, psrr_tt_low_supply)

@@ -46,9 +46,14 @@
 //                 F at VREF, S3 ties X to them); every group idle (every
 //                 plate on VREF, VIN unloaded); fol = 0
 // In every held mode (azhold, follower, power-down, the wake frames and the
-// azhold frame after follower) azc = byp = 1 the whole frame: at a boundary
-// from a held mode into a normal frame azc and byp fall at count 0 (azc rises
-// again at count 3); from a normal frame into a held mode both rise at count 0.
+// azhold frame after follower) byp = 1 the whole frame, and azc = 1 in all of
+// them but follower, where azc = 0: the follower's loop runs on the base Cc
+// (OUT at VIN 0.8 to 1.0 V leaves the AZ capacitors' PFET switches half on),
+// and the azhold frame that always comes after follower recharges the
+// capacitors' plates before a normal frame. At a boundary from a held mode
+// into a normal frame azc and byp fall at count 0 (azc rises again at count
+// 3); from a normal frame into a held mode byp rises at count 0, and azc too
+// unless the mode is follower.
 // az and amp are high together in power-down only. smp keeps its frame in
 // every mode, so the channel's ADC goes on converting VOUT in the held modes
 // (azhold, follower, power-down). From follower to normal, one azhold frame
@@ -237,7 +242,8 @@ module sickle_seq (
     // The frame's lines as an active group sees them, from the next count.
     logic az_nx, azc_nx, amp_nx;
     assign az_nx  = held_nx || (cnt_nx <= 4'd6);
-    assign azc_nx = held_nx || ((cnt_nx >= 4'd3) && (cnt_nx <= 4'd6));
+    assign azc_nx = held_nx ? (mode_nx != FOLLOWER)
+                            : ((cnt_nx >= 4'd3) && (cnt_nx <= 4'd6));
     assign amp_nx = !held_nx && (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
 
     // Groups' roles now and in the next clock; a role change (only at a

@@ -16,8 +16,9 @@
 // rfg = 1; a group whose role differs from the frame before's has both
 // lines low in count 0 (reset's state counting as gain 4, azhold).
 // azc is high in counts 3 to 6 of a normal frame and the whole of a held
-// frame (power-down and the wake frames too), byp high in a held frame and
-// low in a normal one; both are high in reset and until frame 0.
+// frame (power-down and the wake frames too) but a follower frame, where it
+// is low; byp high in a held frame and low in a normal one; both are high in
+// reset and until frame 0.
 // The test bus after edge k, in a held mode (power-down too), closes the
 // gate of the pins held at edge k - 2 if they equal those of edge k - 3,
 // else none (00 for edges in reset); in normal mode, none.
@@ -230,7 +231,7 @@ module tb_sickle;
                 e_byp = 1'b0;
             end else begin
                 e_az = 1'b1; e_aze = 1'b1; e_amp = (e_mode == POWERDOWN);
-                e_azc = 1'b1; e_byp = 1'b1;
+                e_azc = (e_mode != FOLLOWER); e_byp = 1'b1;
             end
             e_fol = (e_mode == FOLLOWER);
             e_pd  = (e_mode == POWERDOWN);
@@ -375,7 +376,7 @@ module tb_sickle;
     realtime t_az_fall = -1.0;
     integer  byp_rise [0:3] = '{0, 0, 0, 0}, azc_rise [0:3] = '{0, 0, 0, 0};
     integer  byp_fall [0:2] = '{0, 0, 0}, azc_fall [0:2] = '{0, 0, 0};
-    integer  azc_c3 = 0, azc_c7 = 0, rst_rise = 0;
+    integer  azc_c3 = 0, azc_c7 = 0, rst_rise = 0, azc_fol = 0;
     always @(negedge az) t_az_fall = $realtime;
     always @(byp) if (started) begin
         integer c;
@@ -407,6 +408,8 @@ module tb_sickle;
                 azc_rise[ref_mode] = azc_rise[ref_mode] + 1;
             else if (azc === 1'b0 && c == 0 && ref_mode == NORMAL)
                 azc_fall[prev_kind] = azc_fall[prev_kind] + 1;
+            else if (azc === 1'b0 && c == 0 && ref_mode == FOLLOWER)
+                azc_fol = azc_fol + 1;
             else if (azc === 1'b1 && c == 3 && ref_mode == NORMAL)
                 azc_c3 = azc_c3 + 1;
             else if (azc === 1'b0 && c == 7 && ref_mode == NORMAL) begin
@@ -631,6 +634,7 @@ module tb_sickle;
         $display("azc_byp_moves: azc rises into azhold %0d, follower %0d, power-down %0d; falls into normal from reset %0d, azhold %0d, wake %0d; count 3 %0d, count 7 %0d; in reset %0d (both lines)",
                  azc_rise[1], azc_rise[2], azc_rise[3], azc_fall[0], azc_fall[1], azc_fall[2],
                  azc_c3, azc_c7, rst_rise);
+        $display("azc_byp_moves: azc falls into follower from a held frame %0d", azc_fol);
         // enough checked: the model's output in every mode and gain, the bus
         if (held_checks < 30 || held_at[2] < 5 || held_at[1] < 5 ||
             pd_checks < 10 || mode_checks < 60 || bus_checks < 10 ||
@@ -640,8 +644,9 @@ module tb_sickle;
         end
         // and azc and byp moving into every held mode and out of each kind
         // of held frame, within frames, and on reset
+        // (azc never rises into follower: it is low there)
         for (int m = 1; m <= 3; m++)
-            if (byp_rise[m] < 3 || azc_rise[m] < 3) begin
+            if (byp_rise[m] < 3 || (m == 2 ? azc_rise[m] != 0 : azc_rise[m] < 3)) begin
                 $display("too few moves of azc or byp into mode %0d", m);
                 failures = failures + 1;
             end

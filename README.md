@@ -22,7 +22,12 @@ S3's n-well held in AMP (section "Design choices of the margin step"). The
 modes step added two modes beyond the specification: power-down on mode
 code 11, and gains of 1 and 2 beside 4 from the four input units, with
 their benches, rows, sequencer, model and datasheet sections (section
-"Design choices of the modes step"). What is not met stands in
+"Design choices of the modes step"). The noise step is under way: its
+design (filtered bias nodes, capacitors that slow the auto-zero loop for
+the last part of AZ, a sink with less gm) met the noise row on a branch
+but broke rows that hold here, so main carries only its sequencer lines,
+two new rows and the transient check of the estimate (section "The noise
+step, not landed"). What is not met stands in
 [signoff/pending](signoff/pending), with its recorded attempts in
 notes/failures.md.
 
@@ -266,6 +271,54 @@ settle figure at gain 4 moved from 348 to 346 ns at ss_hot (the same
 cause, 4 times smaller). The kick is the noise step's to mend with SP's
 VIN half (architecture, "Revisions after the margin step: noise", N3).
 
+## The noise step, not landed
+
+The input noise estimate misses the specification's 150 uVrms (a stretch
+row) at every corner: 266 to 380 uVrms on the extracted core. Its causes,
+from the breakdown (section "Noise estimate"): the op-amp's wideband noise
+sampled in AZ, where the loop runs at beta = 1 (the sink M7's noise current
+on OUT reaches the X island through S3 over hundreds of MHz), and the VCM
+buffer's noise on INP. The plan's levers were built and measured on the
+branch noise-step-wip of this repository, with a fresh review of the
+changed plan (doc/design_review.rst, Q1 to Q14, beside the lead's N1 to N5)
+and the attempts in notes/failures.md (entries 42 to 49):
+
+- filters well under the frame rate on VCM into SP (500 kOhm of
+  res_high_po into 14 pF of NMOS gates), on NB into the tail and the Rz
+  replica, on the sink's own diode (M7 at a quarter of NB's density: less
+  gm for its current) and on the cascodes' gate, each with a bypass that a
+  new sequencer line (BYP) closes in reset and every held mode;
+- two capacitors joined for the last part of AZ by another new line (AZC):
+  10 pF fed back into the cascode's source D2 (a Miller capacitor on N1
+  held N1 to OUT and took the stage's PSRR to 28.5 dB) and 31 pF on OUT;
+- a smaller input pair (W 24, L 0.5) with more Cc.
+
+On the branch's extracted core (361.5 x 174.5 um, DRC- and LVS-clean) the
+estimate is 97 to 137 uVrms: the row is met at every corner without more
+current (434.7 uA at tt), the AZ and AMP loops keep 69.7 and 87.7 deg, and
+the supply rejection 46.6 dB. But rows that hold here broke there: the
+residual offset with room (1.07 mV at ss_hot: S3's charge now splits
+towards the capacitors on OUT), the AZ loop on its base Cc with OUT at 1.3
+V at ss_cold (57 deg: CCX's floating plate loads D2), the frame memory
+(0.057 mV at ff_hot), and the benches that wait for a steady output after
+a mode change, a power-down or a start-up (the filtered nodes relax over 2
+to 7 us after the bypasses open). Their causes and the fixes tried are in
+notes/failures.md, entry 49; the branch holds the last state.
+
+What main carries of the step:
+
+- the sequencer's two lines, azc (high for counts 3 to 6 of a normal frame
+  and in every held mode but follower) and byp (high in reset and every
+  held mode), with the logic bench's checks and the flow; the stage on
+  main does not use them yet (its netlist has no AZC or BYP pin);
+- two rows on the present design: the AMP loop's own phase margin (row
+  phase_margin_amp, at least 60 deg; benches/loop_amp.sp) and the frame
+  memory (row frame_memory, the held output after a full-scale frame
+  against the same input after a mid-scale one, at most 0.05 mV;
+  benches/memory.sp);
+- the transient check of the estimate, `make tnoise` (notes/failures.md,
+  entry 50; doc/tnoise.md).
+
 ## Block diagram
 
 ```
@@ -462,10 +515,12 @@ characterises the stage first):
 
 More targets: `make flow` (the sequencer through the stock OpenROAD flow,
 the same script as the flow bench), `make datasheet` (the datasheet's plots
-and generated tables from the run folders of `make signoff`) and `make mc`
+and generated tables from the run folders of `make signoff`), `make mc`
 (the offset bench over 100 fixed-seed samples at each corner, at gains 4,
 2 and 1 and the 0.25 ns time-step cap: too long for CI; its summary of
-gain 4 is recorded in doc/offset_mc.md).
+gain 4 is recorded in doc/offset_mc.md) and `make tnoise` (the noise
+estimate checked once by a transient at tt: about 45 minutes on one core;
+its summary is recorded in doc/tnoise.md).
 
 While working, one bench at one corner: `make sim BENCH=gain CORNER=tt`
 (a gain setting: `signoff sim signoff/sickle.toml gain --corner tt --at g=2`).
@@ -481,8 +536,10 @@ pending list.
   (tb/tb_model.sv); model/: the real-number model; flow/: the sequencer's
   OpenROAD flow (config, constraints, flow/run.sh).
 - benches/: plain ngspice decks, one a row of the specification (and
-  benches/pd.sp, power-down and the wake-up), and the fixtures they share; scripts/: the Python that turns their waveforms into
-  figures (numpy, scipy).
+  benches/pd.sp, power-down and the wake-up; benches/loop_amp.sp, the AMP
+  loop; benches/memory.sp, the frame memory), and the fixtures they share;
+  scripts/: the Python that turns their waveforms into figures (numpy,
+  scipy), and scripts/tnoise.py, the transient check of the noise estimate.
 - signoff/: the four configurations, the locked limits
   (signoff/sickle.limits.toml) and the pending list.
 - tests/: the measurement scripts' tests, their cases (tests/cases/, written
@@ -492,6 +549,7 @@ pending list.
   (doc/plots/) and the table of every row at every corner (generated by
   scripts/datasheet.py); doc/offset_mc.md: the long mismatch run;
   doc/design_review.rst: the one review table, every case with what covers
-  it; doc/sickle_core_layout.png: the drawn core.
+  it; doc/tnoise.md: the transient check of the noise estimate;
+  doc/sickle_core_layout.png: the drawn core.
 - notes/failures.md: each design failure, its cause and its fix, with the
   attempts at the limits still missed and the crossing runs.

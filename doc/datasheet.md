@@ -148,6 +148,7 @@ The sequencer (rtl/sickle_seq.sv), in the 1.8 V logic beside the stage:
 | smp | out | to your SAR sampler's track switch: tracks while high, holds on its fall |
 | fol | out | to the stage's FOL |
 | te[3:1] | out | to the stage's TE3, TE2, TE1 |
+| azc, byp | out | leave open: the lines of the noise step's stage (its AZ capacitors, its filters' bypasses), not yet on this stage; azc is high for counts 3 to 6 of a normal frame and in every held mode but follower, byp high in reset and every held mode |
 
 The gain groups a gain uses:
 
@@ -1081,6 +1082,10 @@ source). It gives 266 to 380 uVrms (the run of section 6) against the
 stretch bound of 150 uVrms and the margin step's 250 uVrms: missed. Its
 main parts are the op-amp's noise sampled in AZ (the sink M7 and the pair)
 and the VCM buffer's noise on INP (notes/failures.md, entries 18 and 32).
+A transient at tt with the leading generators as seeded sources checks the
+estimate's method (`make tnoise`, doc/tnoise.md). A design that meets the
+row is on a branch, not yet on this stage (README, "The noise step, not
+landed").
 The tester's guard bands in 10.5 lean on it.
 
 **Not met** (signoff/pending and notes/failures.md; figures from the run of

@@ -458,6 +458,142 @@ down devices, LVS-clean).
     under 0.001 uV; the worst sample, ss_cold sample 1, read 0.687 and
     0.692 mV. The 166 runs took 4.5 minutes alone. `make mc` keeps 0.25 ns.
 
+## Noise step
+
+The noise step's design is not on main: it is on the branch
+noise-step-wip of this repository (cells, benches, the redrawn core, docs
+in progress), which met the noise row but broke rows that hold on main
+(entry 49). Main carries the sequencer's two new lines, the two new rows
+(the AMP loop's phase margin, the frame memory) and the transient check of
+the estimate (entry 50). Runs are `signoff sim` runs of the branch's
+working tree on 2026-12-26, on the schematic unless they say "extracted
+core". The noise figures are the noise bench's estimate (vn_in_uvrms) at
+ff_hot, its worst corner, unless they name another. The margin step's three
+attempts are entries 18 and 32; the three of this step, beyond them, are
+entries 42, 43 and 47.
+
+42. **Noise attempt 1: 124 uVrms, but the stage's PSRR fell to 28.5 dB at
+    ss_hot** (psrr bench; 49.4 dB before). The levers of the plan, each
+    tried first with ideal parts, then with kit devices: the VCM filter
+    (500 kOhm res_high_po, 14 pF NMOS gates) took the bias group from 250
+    to 19 uVrms; the NB filter and the sink on a diode of its own at a
+    quarter of the density (gm/Id 12 to 6.5) took M7 from 167 to 35;
+    CCX (10 pF) beside Cc and CLX (31 pF) on OUT, joined for counts 3 to
+    6, took the op-amp's AZ part down; the pair at W 28 L 1 (less gate
+    area on X) gave 124. But CCX on N1 (a Miller capacitor) holds N1 to
+    OUT: to keep M6's current, N1 must follow VDD, and the charge for that
+    comes from the pair, so the op-amp's rejection falls as its UGF/f
+    (43.3 to 33.6 dB at ss_hot in unity feedback; the AZ loop's UGF 5 MHz
+    against 20). Fix: CCX feeds back into D2, the cascode MC2's source
+    (current-buffer compensation): N1 is then held only by the base Cc and
+    follows VDD through M6's gate: 47.3 dB of stage PSRR at ss_hot.
+43. **Noise attempt 2: 443 uVrms with CCX into D2** (MCP 259, MCB 228,
+    the bias chain's MB1 161 uVrms). The cascodes' gate VCAS now reaches
+    the input: D2 follows MC2's gate, and CCX turns that into a current
+    into OUT. Fix: VCAS filtered like the other bias nodes (500 kOhm into
+    2.9 pF of MIM to TL, so that VCAS still follows TL at once; bypass
+    closed in held modes): 155 uVrms. Then a 1 kOhm res_high_po in CCX's
+    branch (152, the AZ loop's margin 67 to 76 deg at ff_hot), and the
+    pair at W 12 L 0.5 (145.6, the base AZ loop's margin 65.7 deg at
+    ff_hot; at W 28 L 1 it was 63.2 deg, under the 65 of
+    phase_margin_room). Also tried: CCX of ten units (152, no gain), CLX's
+    switch twice as wide (157: worse), a 1 to 4 pF capacitor on TL (144 to
+    140), a resistor in series with S3 in AZ (157: its own kT/C).
+44. **SP's channel noise on INP: 34 uVrms at ff_hot** with SP's VCM half
+    (W 4, ~2.5 kOhm) between the filter capacitor and INP: past the
+    capacitor nothing filters it. Moving the capacitor onto INP itself
+    fixed that, but see entry 45. Fix as built: SP's VCM half at W 48
+    (~0.15 kOhm) after the capacitor: 13 uVrms.
+45. **The modes bench refused sequence 1: "the last two frames' held
+    outputs differ by 143 uV"** (tt), with the filter capacitor on INP. In
+    follower mode VIN (0.8 V) charged the 14 pF; the one azhold frame
+    after follower left INP settling through 500 kOhm (7 us) in the normal
+    frames after it. Fix: the capacitor on VCF, ahead of SP's VCM half,
+    which is off in follower mode, so the capacitor keeps VCM through it:
+    the row mode_change_first_frame 0.010 and 0.038 mV at tt.
+46. **The noise bench's operating point needed source stepping on the
+    extracted core** ("Dynamic gmin stepping failed", refused by the post
+    script), after the redraw; the schematic converged. The AZ
+    capacitors' plates and the new filtered nodes start far from their
+    levels. Fix: a .nodeset of the stage's ports at their levels (X, OUT,
+    INP, VCM at 1.1 V, NB at 0.65 V) in benches/noise.sp: gmin stepping
+    then converges, 146.9 uVrms at ff_hot (extracted core; 145.6 on the
+    schematic).
+47. **Noise attempt 3: 136 uVrms, the settling 325 ns at ss_hot.** The
+    AMP phase's share (about 85 uVrms at ff_hot, mostly the pair and the
+    mirror) goes as kT/Cc of the base Cc, and the pair's gm/Id was 15:
+    the pair at W 24 L 0.5 with Cc 3.6 pF (three 1.2 pF units) keeps the
+    base loop's UGF and gives 135.7 uVrms at ff_hot, 94 to 116 at the
+    other corners; the base AZ loop's margin 70.7 deg (ff_hot, ss_cold).
+    Cc 4.35 pF gave 129 uVrms but 365 ns of settling at ss_hot (the
+    margin step's 340 missed again); 3.6 pF is the choice. The plan's aim
+    of 120 uVrms is missed at ff_hot, ss_hot and tt: the island's kT/C
+    through S3 (61 uVrms at ff_hot) and the AMP phase's share (77) alone
+    make about 98.
+
+48. **The flow's constraints checked the rising-edge lines against the next
+    rising edge only** (found while the sequencer's azc and byp lines were
+    added, flow/constraint.sdc): the minimum output delay line lacked
+    `-add_delay`, so it replaced the falling-edge maximum delay, and az,
+    amp, azc, byp and the other rising-edge lines were bounded by 36 ns,
+    not the 5 ns from either edge that the file's comment states. Fix:
+    `-add_delay`; the signed-off setup slack is 2.139 ns (aze at its
+    rising edge), against 2.414 ns before, hold 0.142 ns, no violations
+    (`bash flow/run.sh`, 2026-12-26).
+
+49. **The branch's design met the noise row but broke rows that hold on
+    main** (`make signoff` in the branch's worktree at 0f83d75, 33
+    minutes on 8 cores with other runs beside it, 2026-12-26; extracted
+    core 361.5 x 174.5 um). Noise 97.0 to 137.2 uVrms on the extracted
+    core (the row's 150 met at every corner; the plan's aim of 120 missed
+    at ff_hot and ss_hot); PSRR 46.6 to 56.2 dB; settling 204 to 314 ns;
+    supply current 434.7 uA at tt; the AZ loop's margin with the AZ
+    capacitors 69.7 to 85.0 deg; the AMP loop's 87.7 to 96.6 deg. Missed
+    or unmeasured: (1) the residual offset with room, 1.07 mV at ss_hot
+    (sample 16): the extracted offset sat +0.35 to +0.45 mV above the
+    schematic's, which itself moved +0.6 mV, because CLX on OUT as S3 opens
+    takes more of S3's channel charge through OUTS, so the half-size dummy
+    takes too much from X; a 7.75 um dummy (1.25 mV per um, schematic)
+    brought ss_hot's no-mismatch figure from 0.82 to 0.57 mV, extracted,
+    not yet run with mismatch; (2) the base AZ loop (AZC low) with OUT at
+    1.3 V at ss_cold: 57.4 deg extracted (70.7 on the schematic), 58.9 with
+    Cc at 4.35 pF; the extracted D2 sees CCX's floating plate, whose
+    bottom-plate capacitance (about 160 fF over CLX's gates) loads the
+    current buffer's node; (3) the frame memory 0.057 mV at ff_hot
+    (0.027 on the schematic), 0.070 with Cc 4.35 pF; (4) the benches that
+    hold a steady output refused: modes (the last two frames 21 to 77 uV
+    apart), pd at ss_hot (121 uV), follower at ss_hot and 0.8 V (11.9 uV a
+    frame), start-up at ss_hot (10.1 uV over four frames): the filtered
+    nodes relax over 2 to 7 us after each change, kicked by the bypasses'
+    charge as they open (the VCM bypass left 0.16 mV on VCF at W 2) and,
+    after power-down, by the VCM buffer's slow recharge of 17.5 pF (VCF
+    0.8 mV short at the end of the wake frames); least-width bypasses
+    helped the kicks but left VCF 18 mV short after power-down, and
+    100 kOhm filters (noise unchanged, 130 uVrms) made the frame memory
+    0.35 mV; (5) start-up: "Timestep too small" at 11.5 us (AMP's first
+    rise after the release) at every corner, extracted only; (6) the fault
+    with the VCM bypass always closed no longer failed the noise row (149
+    uVrms at tt: the lower estimate left no room to catch it). The branch
+    holds these trials' last state (700b11e: S3 dummy 7.75 um, Cc 4.35 pF,
+    the VCM bypass at the least width); the next attempt starts from this
+    list. Main keeps the modes step's design; its noise rows stay in
+    signoff/pending.
+50. **The transient check of the estimate** (`make tnoise`, outside CI;
+    scripts/tnoise.py, doc/tnoise.md): the leading thermal generators at tt
+    (at least 80 % of the estimate's power) as seeded sources sized from
+    .noise of each device's copy at its operating point, over 200 frames.
+    On the branch's design (an earlier state, 122.8 uVrms at tt, schematic)
+    the spread of the held outputs, input-referred, was 103.6 uVrms against
+    111.5 for the same generators (ratio 0.93, within 25 %); S3 alone 46.7
+    against 49.3, the seven op-amp sources together 100.8 against 100.0
+    (100 frames each). ngspice 45: a current source's trrandom keeps its
+    second value for the rest of the run (in a minimal deck about 2 % of the
+    set spread, and correlated with the other current sources), so the
+    sources are a unit trrandom voltage driving a G of SIGMA, and a short
+    run checks the sources alone (spread within 1 % of SIGMA, independent,
+    a new value each TS) before the transient. The run on main's design is
+    in doc/tnoise.md.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

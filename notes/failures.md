@@ -555,7 +555,8 @@ entries 42, 43 and 47.
     takes more of S3's channel charge through OUTS, so the half-size dummy
     takes too much from X; a 7.75 um dummy (1.25 mV per um, schematic)
     brought ss_hot's no-mismatch figure from 0.82 to 0.57 mV, extracted,
-    not yet run with mismatch; (2) the base AZ loop (AZC low) with OUT at
+    and the 20 samples to 0.13 to 0.84 mV at ss_hot and 0.04 to 0.74 mV at
+    ss_cold (met with room); (2) the base AZ loop (AZC low) with OUT at
     1.3 V at ss_cold: 57.4 deg extracted (70.7 on the schematic), 58.9 with
     Cc at 4.35 pF; the extracted D2 sees CCX's floating plate, whose
     bottom-plate capacitance (about 160 fF over CLX's gates) loads the
@@ -570,7 +571,11 @@ entries 42, 43 and 47.
     0.8 mV short at the end of the wake frames); least-width bypasses
     helped the kicks but left VCF 18 mV short after power-down, and
     100 kOhm filters (noise unchanged, 130 uVrms) made the frame memory
-    0.35 mV; (5) start-up: "Timestep too small" at 11.5 us (AMP's first
+    0.35 mV; in follower mode at 0.8 V (ss_hot, extracted, the branch's
+    last state) VCAS fell 5 mV and D2 4.6 mV between the bench's two
+    frames with the bypasses closed, so a held node still moves there
+    (VCD with the tail node, or the cascodes' filter through its 2.9 pF to
+    TL): the next attempt saves these nodes first; (5) start-up: "Timestep too small" at 11.5 us (AMP's first
     rise after the release) at every corner, extracted only; (6) the fault
     with the VCM bypass always closed no longer failed the noise row (149
     uVrms at tt: the lower estimate left no room to catch it). The branch

@@ -435,13 +435,16 @@ OP_FIELDS = ("vgs", "vds", "vbs", "id_stage", "id_copy", "gm_stage",
              "gm_copy", "gds_stage", "gds_copy", "vth")
 
 
-def read_ops(log, n):
+def tagged_lines(log, tag):
+    """The lines of a run's log that a deck echoed with this tag."""
     with open(log, errors="replace") as f:
         text = f.read()
+    return [ln for ln in text.splitlines() if ln.startswith(tag + " ")]
+
+
+def read_ops(log, n):
     ops = {}
-    for ln in text.splitlines():
-        if not ln.startswith("tnoise_op "):
-            continue
+    for ln in tagged_lines(log, "tnoise_op"):
         parts = ln.split()
         if len(parts) != 3 + len(OP_FIELDS):
             raise TnoiseError(f"{log}: unparsed line: {ln[:80]!r}")
@@ -623,12 +626,8 @@ def tran_deck(sources, ts, frames, note, scale=1.0):
 
 def check_nodes(log, sources):
     """The resolved nodes must carry the device's own terminal voltages."""
-    with open(log, errors="replace") as f:
-        text = f.read()
     got = {}
-    for ln in text.splitlines():
-        if not ln.startswith("tnoise_node "):
-            continue
+    for ln in tagged_lines(log, "tnoise_node"):
         parts = ln.split()
         try:
             got[int(parts[1])] = [float(x) for x in parts[2:8]]

@@ -378,13 +378,20 @@ module tb_sickle;
     integer  byp_fall [0:2] = '{0, 0, 0}, azc_fall [0:2] = '{0, 0, 0};
     integer  azc_c3 = 0, azc_c7 = 0, rst_rise = 0, azc_fol = 0;
     always @(negedge az) t_az_fall = $realtime;
+    // A move of azc or byp: in reset it must be a rise (counted), c = -2;
+    // else c is the count it happens at (-1 before frame 0).
+    task automatic move_at(input string name, input logic v, output integer c);
+        if (rst_n !== 1'b1) begin
+            check($sformatf("%s falls in reset", name), v === 1'b1);
+            rst_rise = rst_rise + 1;
+            c = -2;
+        end else
+            c = (edges >= 3) ? (edges - 3) % 16 : -1;
+    endtask
     always @(byp) if (started) begin
         integer c;
-        if (rst_n !== 1'b1) begin
-            check("byp falls in reset", byp === 1'b1);
-            rst_rise = rst_rise + 1;
-        end else begin
-            c = (edges >= 3) ? (edges - 3) % 16 : -1;
+        move_at("byp", byp, c);
+        if (c != -2) begin
             check($sformatf("byp moves to %b off a frame boundary (count %0d)", byp, c),
                   $realtime == t_edge && c == 0 && (byp === 1'b0 || byp === 1'b1));
             if (byp === 1'b1 && ref_mode != NORMAL)
@@ -397,11 +404,8 @@ module tb_sickle;
     end
     always @(azc) if (started) begin
         integer c;
-        if (rst_n !== 1'b1) begin
-            check("azc falls in reset", azc === 1'b1);
-            rst_rise = rst_rise + 1;
-        end else begin
-            c = (edges >= 3) ? (edges - 3) % 16 : -1;
+        move_at("azc", azc, c);
+        if (c != -2) begin
             check($sformatf("azc moves off a rising clk edge (count %0d)", c),
                   $realtime == t_edge);
             if (azc === 1'b1 && c == 0 && ref_mode != NORMAL)

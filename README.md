@@ -293,8 +293,26 @@ and the attempts in notes/failures.md (entries 42 to 49):
   held N1 to OUT and took the stage's PSRR to 28.5 dB) and 31 pF on OUT;
 - a smaller input pair (W 24, L 0.5) with more Cc.
 
-On the branch's extracted core (361.5 x 174.5 um, DRC- and LVS-clean) the
-estimate is 97 to 137 uVrms: the row is met at every corner without more
+The branch's estimate by the plan's generator groups, against the plan's
+budgets (noise bench on the schematic, where the devices keep their names,
+at the branch's last state 700b11e, `signoff sim signoff/sickle.toml noise
+--schematic`, 2026-12-26; input-referred uVrms, groups added in power; "pair"
+is the pair, the mirror, the tail and the cascodes with their filter, in
+both phases):
+
+| group (budget) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| VCM path on INP (20) | 14.9 | 15.1 | 12.8 | 17.4 | 14.2 |
+| bias mirrors into tail, sink, replica (30) | 4.3 | 4.8 | 3.4 | 5.3 | 3.8 |
+| pair, mirror, tail, cascodes (90, AZ only) | 81.0 | 85.9 | 70.3 | 95.2 | 72.4 |
+| output stage and the AZ capacitors' branch (70) | 48.6 | 50.6 | 40.6 | 56.1 | 44.3 |
+| switches, kT/C (60) | 53.8 | 57.1 | 45.1 | 64.1 | 49.5 |
+| total (140; the row's 150) | 109.8 | 116.0 | 93.8 | 129.0 | 99.4 |
+
+The pair's group and the switches' (S3's sampling on the island, about 61
+uVrms at ff_hot) go over their budgets at ff_hot; the total holds the
+row's 150 at every corner. On the branch's extracted core (361.5 x 174.5
+um, DRC- and LVS-clean, at 0f83d75) the estimate was 97 to 137 uVrms: the row is met at every corner without more
 current (434.7 uA at tt), the AZ and AMP loops keep 69.7 and 87.7 deg, and
 the supply rejection 46.6 dB. But rows that hold here broke there: the
 residual offset with room (1.07 mV at ss_hot: S3's charge now splits
@@ -317,7 +335,11 @@ What main carries of the step:
   against the same input after a mid-scale one, at most 0.05 mV;
   benches/memory.sp);
 - the transient check of the estimate, `make tnoise` (notes/failures.md,
-  entry 50; doc/tnoise.md).
+  entry 50; doc/tnoise.md): on this design at tt the 14 leading generators
+  (80.5 % of the estimate's power) as seeded sources give a spread of the
+  held outputs of 287.9 uVrms over 200 frames against 286.0 estimated for
+  them (`make tnoise` at 179991a); on the branch's design, 103.6 against
+  111.5.
 
 ## Block diagram
 

@@ -596,8 +596,15 @@ entries 42, 43 and 47.
     set spread, and correlated with the other current sources), so the
     sources are a unit trrandom voltage driving a G of SIGMA, and a short
     run checks the sources alone (spread within 1 % of SIGMA, independent,
-    a new value each TS) before the transient. The run on main's design is
-    in doc/tnoise.md.
+    a new value each TS) before the transient. On main's design (`make
+    tnoise` at 179991a, 43 minutes on one core; doc/tnoise.md): the 14
+    leading thermal generators, 80.5 % of the estimate's power at tt
+    (318.7 uVrms, schematic), estimate 286.0 uVrms for them, transient
+    spread 287.9 uVrms over 200 frames (95 % interval 262 to 319): ratio
+    1.01. scripts/tnoise.py at first refused the noise run because
+    `signoff sim` exits 1 when a row is missed (this design's noise row);
+    it now takes such a run when its figures were printed and nothing was
+    left unmeasured.
 
 ## Crossings
 

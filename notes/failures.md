@@ -606,6 +606,18 @@ entries 42, 43 and 47.
     it now takes such a run when its figures were printed and nothing was
     left unmeasured.
 
+51. **A start-up run gave no figure in CI: "no hold in the frame from
+    reset"** (`.ci/run` at 179991a, startup bench at ff_cold, extracted
+    core; the row startup unmeasured there, so the run failed). In that
+    run the sequencer's AMP rose at 11.5 us but its SMP did not: the
+    sampler's first pulse after the release was missing, and every later
+    frame was normal. The same deck, copied from the CI's run folder and
+    run again alone, gave the pulse and the row's figure (0.000 mV),
+    twice; the RTL's smp path did not change in this step. The run shared
+    the machine with `make tnoise` and the other configurations; the
+    co-simulation (d_cosim with Icarus) is the suspect, not the stage.
+    Not mended: recorded here, and the next CI run was watched for it.
+
 ## Crossings
 
 Each block's shortest bench at the supply ends of the five corners (`signoff

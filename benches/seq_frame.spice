@@ -20,24 +20,15 @@
 *   fol te1 te2 te3  follower mode and the test-bus gates (mode, tsel)
 *   pd               power-down (mode 11)
 *   azg1..3 rfg1..3  S1 and S2 of the three gain groups (gsel, mode)
-*   azc              extra AZ compensation capacitance (last part of AZ)
-*   byp              bypass of the VCM and bias-mirror filters (held modes)
-* A bench that does not connect azc or byp leaves each on its bridge alone.
 *
 * Timing: clk's 50 % crossings rise at k x 62.5 ns (k >= 1). rst_n releases
 * at 850 ns; the RTL's two-flop synchroniser lets count 0 of the first frame
 * begin at the rising edge at t = 1 us exactly, and frame n spans 1 + n us to
-* 2 + n us. Until then az = aze = azc = byp = 1, amp = smp = 0 (held
-* auto-zero). In a normal frame n, with t0 = 1 + n us (each edge is the start
-* of a ramp of {tedge}):
+* 2 + n us. Until then az = aze = 1, amp = smp = 0 (held auto-zero). In frame
+* n, with t0 = 1 + n us (each edge is the start of a ramp of {tedge}):
 *   aze falls t0 + 406.25 ns    az  falls t0 + 437.5 ns   (both rise at t0)
-*   azc rises t0 + 187.5 ns     azc falls t0 + 437.5 ns   (with az)
 *   amp rises t0 + 500 ns       smp falls t0 + 906.25 ns  amp falls t0 + 937.5 ns
-*   (smp rises with amp); byp = 0 the whole frame.
-* In a held frame (azhold, follower, power-down, the wake frames, the azhold
-* frame after follower) azc = byp = 1 the whole frame; byp falls at t0 of the
-* first normal frame and rises at t0 of the first held one, and azc falls at
-* t0 of a normal frame after a held one.
+*   (smp rises with amp)
 * Each phase edge starts 1 ps (bridge + d_cosim delays) after clk crosses
 * {vdd}/2, then ramps linearly over {tedge}.
 *
@@ -132,23 +123,21 @@ Aseq_in [clk rst_n mode1 mode0 tsel1 tsel0 gsel1 gsel0]
 
 * The sequencer, through its d_cosim wrapper rtl/sickle_seq_cosim.sv:
 * din = {clk, rst_n, mode[1:0], tsel[1:0], gsel[1:0]}, dout = {~az, ~aze,
-* amp, smp, fol, te[3:1], pd, ~azg[3:1], rfg[3:1], ~azc, ~byp}, MSB first.
-* d_cosim starts its outputs at 0, so az, aze, azg, azc and byp leave
-* inverted and are inverted back (~) at the bridge: the phases sit in the
-* reset state (az = aze = azg = azc = byp = 1) from the DC operating point on.
+* amp, smp, fol, te[3:1], pd, ~azg[3:1], rfg[3:1]}, MSB first. d_cosim
+* starts its outputs at 0, so az, aze and azg leave inverted and are
+* inverted back (~) at the bridge: the phases sit in the reset state (az =
+* aze = azg = 1) from the DC operating point on.
 Aseq [seq_d_clk seq_d_rst_n seq_d_mode1 seq_d_mode0 seq_d_tsel1 seq_d_tsel0
 + seq_d_gsel1 seq_d_gsel0]
 + [seq_d_azb seq_d_azeb seq_d_amp seq_d_smp seq_d_fol seq_d_te3 seq_d_te2 seq_d_te1
-+ seq_d_pd seq_d_azg3b seq_d_azg2b seq_d_azg1b seq_d_rfg3 seq_d_rfg2 seq_d_rfg1
-+ seq_d_azcb seq_d_bypb]
++ seq_d_pd seq_d_azg3b seq_d_azg2b seq_d_azg1b seq_d_rfg3 seq_d_rfg2 seq_d_rfg1]
 + seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" delay=0.5p
 + sim_args=["$ROOT/build/rtl/sickle_seq_cosim.vvp"]
 
 * Digital to analog, 0 and {vdd}, linear ramps of {tedge}.
 Aseq_out [~seq_d_azb ~seq_d_azeb seq_d_amp seq_d_smp seq_d_fol seq_d_te1 seq_d_te2 seq_d_te3
-+ seq_d_pd ~seq_d_azg1b ~seq_d_azg2b ~seq_d_azg3b seq_d_rfg1 seq_d_rfg2 seq_d_rfg3
-+ ~seq_d_azcb ~seq_d_bypb]
-+ [az aze amp smp fol te1 te2 te3 pd azg1 azg2 azg3 rfg1 rfg2 rfg3 azc byp] seq_dac
++ seq_d_pd ~seq_d_azg1b ~seq_d_azg2b ~seq_d_azg3b seq_d_rfg1 seq_d_rfg2 seq_d_rfg3]
++ [az aze amp smp fol te1 te2 te3 pd azg1 azg2 azg3 rfg1 rfg2 rfg3] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise={tedge} t_fall={tedge}

@@ -15,12 +15,11 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # as text and leave the target empty.
 export ABC_CLOCK_PERIOD_IN_PS = 62500
 
-# 49 flops (the modes step: the 4-bit mode and gain synchroniser, the wake
-# count, the gain and the six group lines; the noise step: azc and byp),
-# 2,296 um^2 of cells after the flow (bash flow/run.sh, 2026-12-26; 2,142
-# with 47 flops): 49 % of this core, 69 x 68 um once snapped to the rows,
-# with room for the tree and repair buffers (the 80 um die of 27 flops held
-# 34 %); VDD-VSS straps of met4 and met5 cross it.
+# 47 flops (the modes step: the 4-bit mode and gain synchroniser, the wake
+# count, the gain and the six group lines), 2,142 um^2 of cells after the
+# flow (bash flow/run.sh, 2026-12-26): 45 % of this core, 69 x 68 um once
+# snapped to the rows, with room for the tree and repair buffers (the 80 um
+# die of 27 flops held 34 %); VDD-VSS straps of met4 and met5 cross it.
 export DIE_AREA  = 0 0 90 90
 export CORE_AREA = 10 10 80 80
 

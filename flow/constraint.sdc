@@ -34,14 +34,13 @@ set_false_path -hold -from $async_in
 
 # The phases drive the stage's switch cells: each line now reaches one
 # (az S4, amp S5, azg[k] group k's S1, rfg[k] its S2; aze S3, fol SP, te the
-# test mux, pd the bias, azc the extra AZ capacitance's switches, byp the
-# filters' bypass switches), whose input is a minimum inverter, over its
-# wire: about 50 fF a line, the load every output is given.
-set phase_out [get_ports {az aze amp smp fol te[*] pd azg[*] rfg[*] azc byp}]
+# test mux, pd the bias), whose input is a minimum inverter, over its wire:
+# about 50 fF a line, the load every output is given.
+set phase_out [get_ports {az aze amp smp fol te[*] pd azg[*] rfg[*]}]
 set_load 0.05 $phase_out
 
 # Phases move on both edges (aze and smp are cut by falling-edge flops; pd,
-# azg, rfg, azc and byp on the rising edge only).
+# azg and rfg on the rising edge only).
 # Each must settle within 5 ns of the edge that moves it: aze falls half a
 # clock (31.25 ns) before az and smp before amp, so 5 ns keeps the order and
 # the one-clock non-overlap by a wide margin. Referred to both edges, an
@@ -49,7 +48,7 @@ set_load 0.05 $phase_out
 # samples the phases, so the hold side is 0. Every line after the first
 # carries -add_delay: without it the min line replaced the -clock_fall max
 # delay, and a line moved by the rising edge was bounded by the next rising
-# edge (36 ns), not by 5 ns (found with azc and byp, 2026-12-26).
+# edge (36 ns), not by 5 ns (found in the noise step, 2026-12-26).
 set out_max [expr {$period / 2.0 - 5.0}]
 set_output_delay $out_max -max -clock clk $phase_out
 set_output_delay $out_max -max -clock clk -clock_fall -add_delay $phase_out

@@ -76,12 +76,6 @@ module sickle_model #(
     input  logic       pd,               // power-down
     input  logic [3:1] azg,              // S1 of each gain group: VIN
     input  logic [3:1] rfg,              // S2 of each gain group: VREF
-    // azc (extra AZ compensation capacitance) and byp (bypass of the VCM and
-    // bias-mirror filters) are taken and not used: the transistor stage's
-    // extra capacitance and filters change its noise, not its settled
-    // output, which is all this model gives.
-    input  logic       azc,              // extra AZ capacitance (unused)
-    input  logic       byp,              // filter bypass (unused)
     output real        vout,             // VOUT (V)
     output real        vsamp,            // the sampler's held value (V)
     output real        atb,              // test bus (V), while atb_on

@@ -4,25 +4,16 @@
 // 16 MHz clk, 62.5 ns; one frame = 16 clocks = 1 us, count 0..15.
 // Normal mode:
 //
-//   count          0..2  3..5  6                 7   8..13  14                15
-//   az  (S4)       1     1     1                 0   0      0                 0
-//   aze (S3)       1     1     1 until clk falls 0   0      0                 0
-//   azc (AZ caps)  0     1     1                 0   0      0                 0
-//   amp (S5)       0     0     0                 0   1      1                 0
-//   smp (sampler)  0     0     0                 0   1      1 until clk falls 0
-//   byp (filters)  0     0     0                 0   0      0                 0
+//   count          0..5   6                 7   8..13  14                15
+//   az  (S4)       1      1                 0   0      0                 0
+//   aze (S3)       1      1 until clk falls 0   0      0                 0
+//   amp (S5)       0      0                 0   1      1                 0
+//   smp (sampler)  0      0                 0   1      1 until clk falls 0
 //   azg[k] (S1)    az in an active group, 0 in an idle one
 //   rfg[k] (S2)    amp in an active group, 1 in an idle one
 //
 // aze falls half a clock before az (bottom-plate order: S3 opens first), and
 // smp half a clock before amp (R9: the ADC holds before S2/S5 open).
-// azc joins the extra compensation capacitors for the last part of AZ (from
-// the edge that begins count 3, t0 + 187.5 ns) and releases them on AZ's fall
-// (the edge that begins count 7, with az), half a clock after S3 has opened.
-// byp closes the bypasses of the VCM and bias-mirror low-pass filters in
-// reset and in every held mode, so that start-up, wake-up, the return from
-// follower and the bus readings see unfiltered drivers; it is 0 in a normal
-// frame and moves only at frame boundaries, with the mode.
 //
 // Switches: az closes S4 (VREF onto Cf's plate F), amp S5 (VOUT onto F), aze
 // S3. The four input units are in three gain groups, each with its own S1
@@ -45,15 +36,6 @@
 //   11 power-down pd = 1; az = aze = amp = 1 (S4 and S5 together park VOUT and
 //                 F at VREF, S3 ties X to them); every group idle (every
 //                 plate on VREF, VIN unloaded); fol = 0
-// In every held mode (azhold, follower, power-down, the wake frames and the
-// azhold frame after follower) byp = 1 the whole frame, and azc = 1 in all of
-// them but follower, where azc = 0: the follower's loop runs on the base Cc
-// (OUT at VIN 0.8 to 1.0 V leaves the AZ capacitors' PFET switches half on),
-// and the azhold frame that always comes after follower recharges the
-// capacitors' plates before a normal frame. At a boundary from a held mode
-// into a normal frame azc and byp fall at count 0 (azc rises again at count
-// 3); from a normal frame into a held mode byp rises at count 0, and azc too
-// unless the mode is follower.
 // az and amp are high together in power-down only. smp keeps its frame in
 // every mode, so the channel's ADC goes on converting VOUT in the held modes
 // (azhold, follower, power-down). From follower to normal, one azhold frame
@@ -70,10 +52,9 @@
 // synchronised word equals its copy one clock older. The bits are
 // synchronised apart, so a change that meets the boundary could otherwise
 // give one frame of a third word; such a change waits a frame. A change of
-// mode and gain written together acts in one frame. az, azc, amp, fol, pd,
-// byp and the groups' roles change at the boundary together, with count 15 of
-// a normal frame having az = azc = amp = 0 (every active group's plate
-// floating).
+// mode and gain written together acts in one frame. az, amp, fol, pd and the
+// groups' roles change at the boundary together, with count 15 of a normal
+// frame having az = amp = 0 (every active group's plate floating).
 //
 // Break before make on the plates: at a boundary where a group changes role
 // (active to idle, idle to active, into or out of power-down's all-idle),
@@ -88,22 +69,19 @@
 // the bus); a change of mode opens or closes them at the frame boundary.
 //
 // Reset: rst_n low asserts asynchronously and gives azhold at gain 4 with the
-// bus open: az = aze = azc = byp = 1, amp = smp = 0, fol = pd = 0, te = 0,
-// azg = 111, rfg = 000 (so every line is today's az or amp). Release is
-// synchronised by two flops; the counter is parked at 15 in reset, so count
-// 0 of the first frame starts at the third rising edge of clk after rst_n
-// rises, in the mode and gain that the pins held at the first of those edges
-// and the last edge before it (else in azhold at gain 4, the reset state, for
-// one frame).
+// bus open: az = aze = 1, amp = smp = 0, fol = pd = 0, te = 0, azg = 111,
+// rfg = 000 (so every line is today's az or amp). Release is synchronised by
+// two flops; the counter is parked at 15 in reset, so count 0 of the first
+// frame starts at the third rising edge of clk after rst_n rises, in the mode
+// and gain that the pins held at the first of those edges and the last edge
+// before it (else in azhold at gain 4, the reset state, for one frame).
 // rst_n must be low for three clocks or more: the pin synchroniser has no
 // reset and fills then.
 //
 // Glitch-free outputs: every output is a flop, or an AND or OR of flops
-// whose inputs never move in opposite directions on one edge. az_q, azc_q,
-// amp_q, pd_q, byp_q, azg_q and rfg_q are flops on the rising edge, decoded
-// from the next count, mode and gain; byp is byp_q, its own flop: mode_q's
-// two bits move in opposite directions from follower to azhold, so an OR of
-// them could glitch. aze = az & aze_n and smp = smp_q & smp_n, where aze_n
+// whose inputs never move in opposite directions on one edge. az_q, amp_q,
+// pd_q, azg_q and rfg_q are flops on the rising edge, decoded from the next
+// count, mode and gain. aze = az & aze_n and smp = smp_q & smp_n, where aze_n
 // and smp_n are flops on the falling edge: the two inputs of each AND never
 // change on the same edge, and on reset both only move the same way.
 // amp = amp_q | pd_q: amp_q is the normal frame's AMP and 0 in power-down,
@@ -111,13 +89,10 @@
 // az = az_q & ~amp_q: the two are never 1 together, so az is az_q, except
 // when a reset comes during AMP: then amp_q falls and az_q rises at once, and
 // az (so aze) rises only after amp has fallen (break before make between S5
-// and S4, by a gate). azc = azc_q & ~amp_q the same way: the two are never
-// 1 together, so azc is azc_q, except on a reset during AMP, when azc rises
-// with az, after amp has fallen. Each group likewise:
-// azg[k] = azg_q[k] & ~rfg_q[k], rfg[k] = rfg_q[k] & ~azg_q[k]; in a frame
-// the two flops never change on one edge (the break clock), and a reset that
-// finds rfg_q[k] high (AMP, or an idle group) raises azg[k] only after rfg[k]
-// has fallen.
+// and S4, by a gate). Each group likewise: azg[k] = azg_q[k] & ~rfg_q[k],
+// rfg[k] = rfg_q[k] & ~azg_q[k]; in a frame the two flops never change on
+// one edge (the break clock), and a reset that finds rfg_q[k] high (AMP, or
+// an idle group) raises azg[k] only after rfg[k] has fallen.
 
 `timescale 1ns/1ps
 
@@ -135,9 +110,7 @@ module sickle_seq (
     output logic [3:1] te,      // test-bus gates: VOUT, NB, INP
     output logic       pd,      // power-down (bias off)
     output logic [3:1] azg,     // S1 of gain groups 3..1: VIN onto the plate
-    output logic [3:1] rfg,     // S2 of gain groups 3..1: VREF onto the plate
-    output logic       azc,     // extra compensation capacitance, last part of AZ
-    output logic       byp      // bypass of the VCM and bias filters (held modes)
+    output logic [3:1] rfg      // S2 of gain groups 3..1: VREF onto the plate
 );
 
     localparam logic [1:0] NORMAL    = 2'b00;
@@ -233,17 +206,15 @@ module sickle_seq (
         end
     end
 
-    logic       az_q, azc_q, amp_q, fol_q, pd_q, byp_q;
+    logic       az_q, amp_q, fol_q, pd_q;
     logic [3:1] azg_q, rfg_q;
     logic       held_nx, pd_nx;
     assign held_nx = (mode_nx != NORMAL);
     assign pd_nx   = (mode_nx == POWERDOWN);
 
     // The frame's lines as an active group sees them, from the next count.
-    logic az_nx, azc_nx, amp_nx;
+    logic az_nx, amp_nx;
     assign az_nx  = held_nx || (cnt_nx <= 4'd6);
-    assign azc_nx = held_nx ? (mode_nx != FOLLOWER)
-                            : ((cnt_nx >= 4'd3) && (cnt_nx <= 4'd6));
     assign amp_nx = !held_nx && (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
 
     // Groups' roles now and in the next clock; a role change (only at a
@@ -261,11 +232,9 @@ module sickle_seq (
             wake_q <= 2'd0;
             grp_q  <= 3'b111;      // gain 4
             az_q   <= 1'b1;        // held auto-zero
-            azc_q  <= 1'b1;
             amp_q  <= 1'b0;
             fol_q  <= 1'b0;
             pd_q   <= 1'b0;
-            byp_q  <= 1'b1;        // filters bypassed
             azg_q  <= 3'b111;
             rfg_q  <= 3'b000;
         end else begin
@@ -274,11 +243,9 @@ module sickle_seq (
             wake_q <= wake_nx;
             grp_q  <= grp_nx;
             az_q   <= az_nx;
-            azc_q  <= azc_nx;
             amp_q  <= amp_nx;
             fol_q  <= (mode_nx == FOLLOWER);
             pd_q   <= pd_nx;
-            byp_q  <= held_nx;
             for (int k = 1; k <= 3; k++) begin
                 azg_q[k] <= act_nx[k] && !brk_nx[k] && az_nx;
                 rfg_q[k] <= act_nx[k] ? amp_nx : !brk_nx[k];
@@ -333,7 +300,5 @@ module sickle_seq (
     assign pd  = pd_q;
     assign azg = azg_q & ~rfg_q;
     assign rfg = rfg_q & ~azg_q;
-    assign azc = azc_q & ~amp_q;
-    assign byp = byp_q;
 
 endmodule

@@ -4,18 +4,14 @@
 // One input vector and one output vector, MSB first as d_cosim lists them:
 //   din  = {clk, rst_n, mode[1], mode[0], tsel[1], tsel[0], gsel[1], gsel[0]}
 //   dout = {az_b, aze_b, amp, smp, fol, te[3], te[2], te[1], pd,
-//           azg_b[3], azg_b[2], azg_b[1], rfg[3], rfg[2], rfg[1],
-//           azc_b, byp_b}
-// (dout[16] is az_b, dout[1] azc_b and dout[0] byp_b: the noise step's two
-// lines were appended at the LSB end, the older bits keep their order).
+//           azg_b[3], azg_b[2], azg_b[1], rfg[3], rfg[2], rfg[1]}
 //
-// az, aze, azg, azc and byp leave inverted (az_b, aze_b, azg_b, azc_b,
-// byp_b) and the frame's dac_bridges invert them back (~ on the bridge
-// inputs, benches/seq_frame.spice). d_cosim starts every output at 0 and the
-// RTL's flops are unknown until their first event, so with this polarity the
-// all-zero start is exactly the reset state (az = aze = azc = byp = 1,
-// azg = 111, amp = smp = fol = pd = 0, te = 0, rfg = 000), at the DC
-// operating point too.
+// az, aze and azg leave inverted (az_b, aze_b, azg_b) and the frame's
+// dac_bridges invert them back (~ on the bridge inputs, benches/seq_frame.spice).
+// d_cosim starts every output at 0 and the RTL's flops are unknown until
+// their first event, so with this polarity the all-zero start is exactly the
+// reset state (az = aze = 1, azg = 111, amp = smp = fol = pd = 0, te = 0,
+// rfg = 000), at the DC operating point too.
 //
 // d_cosim passes an input only when it changes, so a rst_n that is low from
 // t = 0 gives the RTL no falling edge; rst_i copies rst_n once at time 0
@@ -26,7 +22,7 @@
 
 module sickle_seq_cosim (
     input  logic [7:0]  din,
-    output logic [16:0] dout
+    output logic [14:0] dout
 );
 
     logic rst_i;
@@ -36,7 +32,7 @@ module sickle_seq_cosim (
         forever @(din[6]) rst_i = din[6];
     end
 
-    logic       az, aze, amp, smp, fol, pd, azc, byp;
+    logic       az, aze, amp, smp, fol, pd;
     logic [3:1] te, azg, rfg;
 
     sickle_seq u_seq (
@@ -53,11 +49,9 @@ module sickle_seq_cosim (
         .te   (te),
         .pd   (pd),
         .azg  (azg),
-        .rfg  (rfg),
-        .azc  (azc),
-        .byp  (byp)
+        .rfg  (rfg)
     );
 
-    assign dout = {~az, ~aze, amp, smp, fol, te, pd, ~azg, rfg, ~azc, ~byp};
+    assign dout = {~az, ~aze, amp, smp, fol, te, pd, ~azg, rfg};
 
 endmodule

@@ -31,7 +31,7 @@ module tb_model;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
-    logic       az, aze, amp, smp, fol, pd, azc, byp;
+    logic       az, aze, amp, smp, fol, pd;
     logic [3:1] te, azg, rfg;
     logic [1:0] gsel = 2'b00;
     real        vdd, vin, vout, vsamp, atb;
@@ -41,13 +41,12 @@ module tb_model;
     sickle_seq u_seq (
         .clk(clk), .rst_n(rst_n), .mode(2'b00), .tsel(2'b00), .gsel(gsel),
         .az(az), .aze(aze), .amp(amp), .smp(smp), .fol(fol), .te(te),
-        .pd(pd), .azg(azg), .rfg(rfg), .azc(azc), .byp(byp)
+        .pd(pd), .azg(azg), .rfg(rfg)
     );
 
     sickle_model u_model (
         .vdd(vdd), .vref(vref), .vin(vin), .az(az), .aze(aze), .amp(amp),
         .smp(smp), .fol(fol), .te(te), .pd(pd), .azg(azg), .rfg(rfg),
-        .azc(azc), .byp(byp),
         .vout(vout), .vsamp(vsamp), .atb(atb), .atb_on(atb_on)
     );
 

@@ -15,10 +15,6 @@
 // active. An active group's lines are az and amp, an idle group's azg = 0,
 // rfg = 1; a group whose role differs from the frame before's has both
 // lines low in count 0 (reset's state counting as gain 4, azhold).
-// azc is high in counts 3 to 6 of a normal frame and the whole of a held
-// frame (power-down and the wake frames too) but a follower frame, where it
-// is low; byp high in a held frame and low in a normal one; both are high in
-// reset and until frame 0.
 // The test bus after edge k, in a held mode (power-down too), closes the
 // gate of the pins held at edge k - 2 if they equal those of edge k - 3,
 // else none (00 for edges in reset); in normal mode, none.
@@ -27,20 +23,11 @@
 // 10 ns on, in reset too:
 //   - no output unknown (X or Z; the XOR of all outputs is X if any bit
 //     is): the reset test fails on any;
-//   - az, aze, amp, smp, fol, te, pd, azg, rfg, azc and byp as the
-//     reference says; each bit toggles at most once a quarter clock (a
-//     glitch counts twice);
+//   - az, aze, amp, smp, fol, te, pd, azg and rfg as the reference says;
+//     each bit toggles at most once a quarter clock (a glitch counts twice);
 //   - az and amp high together only in power-down (and then pd high), azg[k]
-//     and rfg[k] never together, aze and azc never without az, smp never
-//     outside its frame; the two overlaps and azc without az also at any
-//     instant that outlasts a picosecond.
-// And at every move of azc and byp, when it happens:
-//   - out of reset, only at a rising clk edge: byp at a frame boundary
-//     (count 0), azc at count 0 (into or out of a held mode), rising at
-//     count 3 or falling at count 7 in the same instant as az; in reset
-//     (rst_n low) only rising. Each kind of move is counted, and the bench
-//     requires each seen (azc and byp moving into and out of each held mode,
-//     power-down and the wake frames included, and on reset).
+//     and rfg[k] never together, aze never without az, smp never outside its
+//     frame; the two overlaps also at any instant that outlasts a picosecond.
 // And of the model, in each mode:
 //   - normal: the sampler's held value within 2 mV of the model's transfer
 //     at the frame's gain (its parameters, VIN as S3 opened; 2 mV is the
@@ -68,8 +55,7 @@
 // staying on it and leaving it), in a gain change's break clock and in a
 // wake frame.
 //
-// Ends printing "checks = N", "held_checks", "mode_checks", "bus_checks",
-// the moves of azc and byp seen (one line, "azc_byp_moves: ...") and
+// Ends printing "checks = N", "held_checks", "mode_checks", "bus_checks" and
 // "failures = M"; exits non-zero if M > 0 or if it checked too little.
 
 `timescale 1ns/1ps
@@ -87,7 +73,7 @@ module tb_sickle;
     logic [1:0] mode = 2'b00;
     logic [1:0] tsel = 2'b00;
     logic [1:0] gsel = 2'b00;
-    logic       az, aze, amp, smp, fol, pd, azc, byp;
+    logic       az, aze, amp, smp, fol, pd;
     logic [3:1] te, azg, rfg;
     real        vdd, vin, vout, vsamp, atb;
     real        vref = VREF;
@@ -96,13 +82,12 @@ module tb_sickle;
     sickle_seq dut (
         .clk(clk), .rst_n(rst_n), .mode(mode), .tsel(tsel), .gsel(gsel),
         .az(az), .aze(aze), .amp(amp), .smp(smp), .fol(fol), .te(te),
-        .pd(pd), .azg(azg), .rfg(rfg), .azc(azc), .byp(byp)
+        .pd(pd), .azg(azg), .rfg(rfg)
     );
 
     sickle_model u_model (
         .vdd(vdd), .vref(vref), .vin(vin), .az(az), .aze(aze), .amp(amp),
         .smp(smp), .fol(fol), .te(te), .pd(pd), .azg(azg), .rfg(rfg),
-        .azc(azc), .byp(byp),
         .vout(vout), .vsamp(vsamp), .atb(atb), .atb_on(atb_on)
     );
 
@@ -129,16 +114,11 @@ module tb_sickle;
     // frames still to come, and the groups whose role changed at its start.
     localparam int NEDGE = 16384;
     integer     abs_edges = 0, edges = 0, base = 0;
-    realtime    t_edge = -1.0;                // the last rising edge
     logic [3:0] word_at [0:NEDGE-1];     // {mode, gsel}
     logic [1:0] tsel_at [0:NEDGE-1];
     logic [1:0] ref_mode = AZHOLD;
     logic [3:1] ref_grp = 3'b111, ref_brk = 3'b000;
     integer     ref_wake = 0;
-    // The frame under way is a wake frame; the kind of the frame before it
-    // (0: reset or before frame 0, 1: any other, 2: a wake frame).
-    logic       ref_is_wake = 1'b0;
-    integer     prev_kind = 0;
 
     function automatic logic [3:1] active(input logic [1:0] m,
                                           input logic [3:1] grp);
@@ -152,8 +132,6 @@ module tb_sickle;
         agree  = (w2 == w3);
         want   = w2[3:2];
         act_was = active(ref_mode, ref_grp);
-        prev_kind = (edges == 3) ? 0 : ref_is_wake ? 2 : 1;
-        ref_is_wake = 1'b0;
         if (agree) ref_grp = groups_of(w2[1:0]);
         if (agree && want == POWERDOWN) begin
             ref_mode = POWERDOWN;
@@ -162,12 +140,10 @@ module tb_sickle;
             if (agree) begin                      // the first wake frame
                 ref_mode = AZHOLD;
                 ref_wake = WAKE_FRAMES - 1;
-                ref_is_wake = 1'b1;
             end
         end else if (ref_wake > 0) begin          // a later wake frame
             ref_mode = AZHOLD;
             ref_wake = ref_wake - 1;
-            ref_is_wake = 1'b1;
         end else if (agree) begin
             ref_mode = (ref_mode == FOLLOWER && want == NORMAL) ? AZHOLD : want;
         end
@@ -175,7 +151,6 @@ module tb_sickle;
     endtask
 
     always @(posedge clk) begin
-        t_edge = $realtime;
         abs_edges = abs_edges + 1;
         if (abs_edges >= NEDGE) $fatal(1, "tb_sickle: run longer than its pin record");
         word_at[abs_edges] = {mode, gsel};
@@ -193,8 +168,6 @@ module tb_sickle;
         ref_grp = 3'b111;
         ref_brk = 3'b000;
         ref_wake = 0;
-        ref_is_wake = 1'b0;
-        prev_kind = 0;
     end
 
     // tsel as the bus synchroniser saw it at edge k since release (00 before).
@@ -203,7 +176,7 @@ module tb_sickle;
     endfunction
 
     // Expected outputs now.
-    logic       e_az, e_aze, e_amp, e_smp, e_fol, e_pd, e_azc, e_byp;
+    logic       e_az, e_aze, e_amp, e_smp, e_fol, e_pd;
     logic [3:1] e_te, e_azg, e_rfg, e_grp;
     logic [1:0] e_mode;
     integer     count, frame;
@@ -215,7 +188,7 @@ module tb_sickle;
         if (!rst_n || edges < 3) begin
             count = -1; frame = -1; e_mode = AZHOLD; e_grp = 3'b111;
             e_az = 1'b1; e_aze = 1'b1; e_amp = 1'b0; e_smp = 1'b0;
-            e_fol = 1'b0; e_pd = 1'b0; e_azc = 1'b1; e_byp = 1'b1;
+            e_fol = 1'b0; e_pd = 1'b0;
             e_azg = 3'b111; e_rfg = 3'b000;
         end else begin
             count = (edges - 3) % 16;
@@ -227,11 +200,8 @@ module tb_sickle;
                 e_az  = (count <= 6);
                 e_aze = (count <= 5) || (count == 6 && first_half);
                 e_amp = (count >= 8) && (count <= 14);
-                e_azc = (count >= 3) && (count <= 6);
-                e_byp = 1'b0;
             end else begin
                 e_az = 1'b1; e_aze = 1'b1; e_amp = (e_mode == POWERDOWN);
-                e_azc = (e_mode != FOLLOWER); e_byp = 1'b1;
             end
             e_fol = (e_mode == FOLLOWER);
             e_pd  = (e_mode == POWERDOWN);
@@ -286,7 +256,6 @@ module tb_sickle;
 
     // Toggle counters since the last sample, one a bit.
     integer tg_az = 0, tg_aze = 0, tg_amp = 0, tg_smp = 0, tg_fol = 0, tg_pd = 0;
-    integer tg_azc = 0, tg_byp = 0;
     integer tg_te [1:3] = '{0, 0, 0};
     integer tg_azg [1:3] = '{0, 0, 0};
     integer tg_rfg [1:3] = '{0, 0, 0};
@@ -296,8 +265,6 @@ module tb_sickle;
     always @(smp) tg_smp = tg_smp + 1;
     always @(fol) tg_fol = tg_fol + 1;
     always @(pd)  tg_pd  = tg_pd  + 1;
-    always @(azc) tg_azc = tg_azc + 1;
-    always @(byp) tg_byp = tg_byp + 1;
     for (genvar k = 1; k <= 3; k++) begin : g_toggle
         always @(te[k])  tg_te[k]  = tg_te[k]  + 1;
         always @(azg[k]) tg_azg[k] = tg_azg[k] + 1;
@@ -307,7 +274,7 @@ module tb_sickle;
     function automatic logic toggles_ok();
         logic ok;
         ok = tg_az <= 1 && tg_aze <= 1 && tg_amp <= 1 && tg_smp <= 1 &&
-             tg_fol <= 1 && tg_pd <= 1 && tg_azc <= 1 && tg_byp <= 1;
+             tg_fol <= 1 && tg_pd <= 1;
         for (int k = 1; k <= 3; k++)
             ok = ok && tg_te[k] <= 1 && tg_azg[k] <= 1 && tg_rfg[k] <= 1;
         return ok;
@@ -319,9 +286,9 @@ module tb_sickle;
         forever begin
             expect_now;
             if (started) begin
-                check($sformatf("an output is unknown: az %b aze %b amp %b smp %b fol %b te %b pd %b azg %b rfg %b azc %b byp %b",
-                                az, aze, amp, smp, fol, te, pd, azg, rfg, azc, byp),
-                      (^{az, aze, amp, smp, fol, te, pd, azg, rfg, azc, byp}) !== 1'bx);
+                check($sformatf("an output is unknown: az %b aze %b amp %b smp %b fol %b te %b pd %b azg %b rfg %b",
+                                az, aze, amp, smp, fol, te, pd, azg, rfg),
+                      (^{az, aze, amp, smp, fol, te, pd, azg, rfg}) !== 1'bx);
                 check("az",  az  === e_az);
                 check("aze", aze === e_aze);
                 check("amp", amp === e_amp);
@@ -331,18 +298,14 @@ module tb_sickle;
                 check("pd",  pd  === e_pd);
                 check($sformatf("azg %b, want %b", azg, e_azg), azg === e_azg);
                 check($sformatf("rfg %b, want %b", rfg, e_rfg), rfg === e_rfg);
-                check("azc", azc === e_azc);
-                check("byp", byp === e_byp);
                 check("az and amp together outside power-down",
                       !(az === 1'b1 && amp === 1'b1) || (pd === 1'b1 && e_mode == POWERDOWN));
                 check("azg and rfg of a group together", (azg & rfg) === 3'b000);
                 check("aze without az", !(aze === 1'b1 && az !== 1'b1));
-                check("azc without az", !(azc === 1'b1 && az !== 1'b1));
                 check("glitch", toggles_ok());
                 check("the bus drives without a gate", atb_on === (|te));
             end
             tg_az = 0; tg_aze = 0; tg_amp = 0; tg_smp = 0; tg_fol = 0; tg_pd = 0;
-            tg_azc = 0; tg_byp = 0;
             for (int k = 1; k <= 3; k++) begin
                 tg_te[k] = 0; tg_azg[k] = 0; tg_rfg[k] = 0;
             end
@@ -359,71 +322,6 @@ module tb_sickle;
     always @(azg or rfg) if (started && (azg & rfg) !== 3'b000) begin
         #(0.001);
         if ((azg & rfg) !== 3'b000) check("azg and rfg overlap", 1'b0);
-    end
-    always @(azc or az) if (started && azc === 1'b1 && az !== 1'b1) begin
-        #(0.001);
-        if (azc === 1'b1 && az !== 1'b1) check("azc high without az", 1'b0);
-    end
-
-    // Every move of azc and byp, when it happens. A move out of reset comes
-    // at a rising edge, after the reference has taken the frame it begins
-    // (edges, ref_mode and prev_kind are blocking updates at that edge; the
-    // outputs move in its non-blocking region). Moves are counted by kind,
-    // apart for byp and azc: *_rise[m] a rise at count 0 into held mode m,
-    // *_fall[k] a fall at count 0 into a normal frame from a frame of kind k
-    // (0 reset, 1 azhold, 2 wake frame); azc's rises at count 3 and falls at
-    // count 7; rises in reset, of either line.
-    realtime t_az_fall = -1.0;
-    integer  byp_rise [0:3] = '{0, 0, 0, 0}, azc_rise [0:3] = '{0, 0, 0, 0};
-    integer  byp_fall [0:2] = '{0, 0, 0}, azc_fall [0:2] = '{0, 0, 0};
-    integer  azc_c3 = 0, azc_c7 = 0, rst_rise = 0, azc_fol = 0;
-    always @(negedge az) t_az_fall = $realtime;
-    // A move of azc or byp: in reset it must be a rise (counted), c = -2;
-    // else c is the count it happens at (-1 before frame 0).
-    task automatic move_at(input string name, input logic v, output integer c);
-        if (rst_n !== 1'b1) begin
-            check($sformatf("%s falls in reset", name), v === 1'b1);
-            rst_rise = rst_rise + 1;
-            c = -2;
-        end else
-            c = (edges >= 3) ? (edges - 3) % 16 : -1;
-    endtask
-    always @(byp) if (started) begin
-        integer c;
-        move_at("byp", byp, c);
-        if (c != -2) begin
-            check($sformatf("byp moves to %b off a frame boundary (count %0d)", byp, c),
-                  $realtime == t_edge && c == 0 && (byp === 1'b0 || byp === 1'b1));
-            if (byp === 1'b1 && ref_mode != NORMAL)
-                byp_rise[ref_mode] = byp_rise[ref_mode] + 1;
-            else if (byp === 1'b0 && ref_mode == NORMAL)
-                byp_fall[prev_kind] = byp_fall[prev_kind] + 1;
-            else
-                check($sformatf("byp moves to %b into mode %b", byp, ref_mode), 1'b0);
-        end
-    end
-    always @(azc) if (started) begin
-        integer c;
-        move_at("azc", azc, c);
-        if (c != -2) begin
-            check($sformatf("azc moves off a rising clk edge (count %0d)", c),
-                  $realtime == t_edge);
-            if (azc === 1'b1 && c == 0 && ref_mode != NORMAL)
-                azc_rise[ref_mode] = azc_rise[ref_mode] + 1;
-            else if (azc === 1'b0 && c == 0 && ref_mode == NORMAL)
-                azc_fall[prev_kind] = azc_fall[prev_kind] + 1;
-            else if (azc === 1'b0 && c == 0 && ref_mode == FOLLOWER)
-                azc_fol = azc_fol + 1;
-            else if (azc === 1'b1 && c == 3 && ref_mode == NORMAL)
-                azc_c3 = azc_c3 + 1;
-            else if (azc === 1'b0 && c == 7 && ref_mode == NORMAL) begin
-                #(0.001);
-                check("azc falls at count 7 without az", t_az_fall == t_edge && az === 1'b0);
-                azc_c7 = azc_c7 + 1;
-            end else
-                check($sformatf("azc moves to %b at count %0d in mode %b", azc, c, ref_mode),
-                      1'b0);
-        end
     end
 
     // The model in each mode.
@@ -633,34 +531,11 @@ module tb_sickle;
         $display("bus_checks = %0d", bus_checks);
         $display("held outputs at gains 4, 2, 1: %0d, %0d, %0d; power-down frames: %0d",
                  held_at[4], held_at[2], held_at[1], pd_checks);
-        $display("azc_byp_moves: byp rises into azhold %0d, follower %0d, power-down %0d; falls into normal from reset %0d, azhold %0d, wake %0d",
-                 byp_rise[1], byp_rise[2], byp_rise[3], byp_fall[0], byp_fall[1], byp_fall[2]);
-        $display("azc_byp_moves: azc rises into azhold %0d, follower %0d, power-down %0d; falls into normal from reset %0d, azhold %0d, wake %0d; count 3 %0d, count 7 %0d; in reset %0d (both lines)",
-                 azc_rise[1], azc_rise[2], azc_rise[3], azc_fall[0], azc_fall[1], azc_fall[2],
-                 azc_c3, azc_c7, rst_rise);
-        $display("azc_byp_moves: azc falls into follower from a held frame %0d", azc_fol);
         // enough checked: the model's output in every mode and gain, the bus
         if (held_checks < 30 || held_at[2] < 5 || held_at[1] < 5 ||
             pd_checks < 10 || mode_checks < 60 || bus_checks < 10 ||
             checks < 100000) begin
             $display("too little checked");
-            failures = failures + 1;
-        end
-        // and azc and byp moving into every held mode and out of each kind
-        // of held frame, within frames, and on reset
-        // (azc never rises into follower: it is low there)
-        for (int m = 1; m <= 3; m++)
-            if (byp_rise[m] < 3 || (m == 2 ? azc_rise[m] != 0 : azc_rise[m] < 3)) begin
-                $display("too few moves of azc or byp into mode %0d", m);
-                failures = failures + 1;
-            end
-        for (int k = 0; k <= 2; k++)
-            if (byp_fall[k] < 2 || azc_fall[k] < 2) begin
-                $display("too few moves of azc or byp into normal from frame kind %0d", k);
-                failures = failures + 1;
-            end
-        if (azc_c3 < 50 || azc_c7 < 50 || rst_rise < 4) begin
-            $display("too few moves of azc in normal frames or on reset");
             failures = failures + 1;
         end
         $display("failures = %0d", failures);

@@ -148,7 +148,6 @@ The sequencer (rtl/sickle_seq.sv), in the 1.8 V logic beside the stage:
 | smp | out | to your SAR sampler's track switch: tracks while high, holds on its fall |
 | fol | out | to the stage's FOL |
 | te[3:1] | out | to the stage's TE3, TE2, TE1 |
-| azc, byp | out | leave open: the lines of the noise step's stage (its AZ capacitors, its filters' bypasses), not yet on this stage; azc is high for counts 3 to 6 of a normal frame and in every held mode but follower, byp high in reset and every held mode |
 
 The gain groups a gain uses:
 

@@ -463,9 +463,10 @@ down devices, LVS-clean).
 The noise step's design is not on main: it is on the branch
 noise-step-wip of this repository (cells, benches, the redrawn core, docs
 in progress), which met the noise row but broke rows that hold on main
-(entry 49). Main carries the sequencer's two new lines, the two new rows
-(the AMP loop's phase margin, the frame memory) and the transient check of
-the estimate (entry 50). Runs are `signoff sim` runs of the branch's
+(entry 49). Main carries the two new rows (the AMP loop's phase margin,
+the frame memory), the transient check of the estimate (entry 50) and the
+flow's mended constraints (entry 48); the sequencer's two new lines stay
+on the branch (entry 51). Runs are `signoff sim` runs of the branch's
 working tree on 2026-12-26, on the schematic unless they say "extracted
 core". The noise figures are the noise bench's estimate (vn_in_uvrms) at
 ff_hot, its worst corner, unless they name another. The margin step's three
@@ -537,9 +538,11 @@ entries 42, 43 and 47.
     `-add_delay`, so it replaced the falling-edge maximum delay, and az,
     amp, azc, byp and the other rising-edge lines were bounded by 36 ns,
     not the 5 ns from either edge that the file's comment states. Fix:
-    `-add_delay`; the signed-off setup slack is 2.139 ns (aze at its
-    rising edge), against 2.414 ns before, hold 0.142 ns, no violations
-    (`bash flow/run.sh`, 2026-12-26).
+    `-add_delay`; with the two new lines the signed-off setup slack was
+    2.139 ns (aze at its rising edge), against 2.414 ns before, hold 0.142
+    ns, no violations (`bash flow/run.sh`, 2026-12-26). The mend stays on
+    main without the lines (entry 51); the final CI run's figures are in
+    the README.
 
 49. **The branch's design met the noise row but broke rows that hold on
     main** (`make signoff` in the branch's worktree at 0f83d75, 33
@@ -616,7 +619,13 @@ entries 42, 43 and 47.
     twice; the RTL's smp path did not change in this step. The run shared
     the machine with `make tnoise` and the other configurations; the
     co-simulation (d_cosim with Icarus) is the suspect, not the stage.
-    Not mended: recorded here, and the next CI run was watched for it.
+    The next CI run (969e4f9, 22.9 minutes, nothing beside it) lost the
+    same pulse in the same run. The only change to the co-simulation in
+    this step was the sequencer's two new lines, azc and byp (17 outputs
+    through the bridges, against 15); main's sequencer, its wrapper and
+    the frame went back to the modes step's (with which every CI run had
+    passed), the flow's mended constraints kept. The lines stay on the
+    branch, with the stage that needs them; the cause is not found.
 
 ## Crossings
 

@@ -54,12 +54,16 @@ partial landing was run again by `.ci/run` in a clean clone of main at
 commit 179991a (26.1 minutes, with `make tnoise` running beside it on one
 core): every row of the tables below read as at 8bcee67 to the digits
 given; its new rows' figures (the AMP loop's phase margin, the frame
-memory) are from that run. In that run, and in the next (969e4f9, 22.9
-minutes, nothing beside it), one start-up run (ff_cold) gave no figure:
-the sequencer's first sampler pulse after the release was missing in the
-co-simulation, and the same deck run again alone gave it (notes, entry
-51). Main's sequencer went back to the modes step's, without the two new
-lines; the logic bench and the flow figures are from the final run.
+memory) read the same in the final run. In that run, and in the next
+(969e4f9, 22.9 minutes, nothing beside it), one start-up run (ff_cold)
+gave no figure: the sequencer's first sampler pulse after the release was
+missing in the co-simulation, and the same deck run again alone gave it
+(notes, entry 51). Main's sequencer went back to the modes step's, without
+the two new lines: `.ci/run` in a clean clone at 3b0af64 was green in 23.7
+minutes (SIGNOFF PASS for the drawn core and the crossings, SIGNOFF OPEN
+for the operating points and the stage, everything failed in
+signoff/pending), every row as at 8bcee67 (start-up 0.0000 to 0.0015 mV);
+the new rows', the logic bench's and the flow's figures are from it.
 
 The specification's rows:
 
@@ -76,7 +80,7 @@ The specification's rows:
 | model agreement, 20 steps, tt | at most 2 mV | 0.050 mV | | model against extracted | met |
 | start-up: offset after a 10 us ramp less steady | -0.1 to 0.1 mV | 0.0015 mV (ff_hot) | 0.0000 to 0.0015 mV | extracted | met |
 | logic bench (sequencer around the model) | 0 failures | 0 of 225,993 checks | | Icarus | met |
-| flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | FLOWSETUP ns setup, FLOWHOLD ns hold (the final CI run; the constraints now bound the rising-edge lines too: notes, entry 48) | | routed, sky130hd | met |
+| flow: setup slack at ss, hold slack at ff, 5 % derate | at least 0 ns | 2.160 ns setup, 0.141 ns hold (CI run at 3b0af64; the constraints now bound the rising-edge lines too: notes, entry 48) | | routed, sky130hd | met |
 | flow: routing DRC and antenna violations | 0 | 0 | | routed, sky130hd | met |
 | SFDR on the model, 0.8 Vpp (stretch) | at least 66 dB | 75.1 dB (ss_cold) | 75.1 to 91.2 dB (a bound: the fitted quadratic and cubic terms moved two standard errors) | model | met |
 | input noise, estimate (stretch) | at most 150 uVrms | 380 uVrms (ff_hot) | 266 to 380 uVrms | extracted | missed (pending) |
@@ -151,8 +155,8 @@ The project's rows kept from the earlier steps:
 | follower saturation margin, VIN 0.8 and 1.0 V (sickle_op) | at least 20 mV | 46.2 mV (ss_hot, the tail at VIN 0.8 V) | 46.2 to 87.1 mV | schematic | met |
 | core alone: AZ loop phase margin (sickle_core) | at least 60 deg | 63.7 deg (ff_hot) | 63.7 to 74.3 deg (tt, ss_cold, ff_hot) | extracted | met |
 | core alone: Magic DRC, netgen LVS (sickle_core) | zero errors, a match | | | drawn | met |
-| the AMP loop's phase margin, gain 4, the SAR tracking (phase_margin_amp) | at least 60 deg | 84.6 deg (ff_hot) | 84.6 to 91.5 deg (CI run at 179991a) | extracted | met |
-| frame memory: after a full-scale frame against after a mid-scale one (frame_memory) | at most 0.05 mV | 0.024 mV (ss_hot) | 0.007 to 0.024 mV (CI run at 179991a) | extracted | met |
+| the AMP loop's phase margin, gain 4, the SAR tracking (phase_margin_amp) | at least 60 deg | 84.6 deg (ff_hot) | 84.6 to 91.5 deg (CI run at 3b0af64) | extracted | met |
+| frame memory: after a full-scale frame against after a mid-scale one (frame_memory) | at most 0.05 mV | 0.024 mV (ss_hot) | 0.007 to 0.024 mV (CI run at 3b0af64) | extracted | met |
 
 Faults planted in copies, each caught (the same run): S3's PFETs back in
 the supply's n-well, the margin step's mechanism undone (row

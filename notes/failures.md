@@ -705,3 +705,10 @@ power-down current 0.0009 and 0.315 uA; wake-up 4 frames; gain at gain 2
 232 to 329 ns; offset at gain 2 +0.24 to +1.12 mV, at gain 1 +0.47 to
 +2.24 mV; the two-frame check at gain 1 0.99891 to 1.0006. Every new row
 held; nothing new missed.
+
+The noise step's two rows on main's design at the supply ends of the five
+corners (`signoff sim signoff/sickle.toml memory loop_amp --at
+vdd=1.62,1.98`, extracted core, commit c55daee, 2026-12-26): the AMP
+loop's phase margin 84.6 to 91.5 deg, the frame memory 0.004 to 0.024 mV;
+both held. They were not run at the passive crossings (ss at -40 C with
+low resistors and capacitors, ff at 85 C with high ones).

@@ -982,12 +982,12 @@ a wide margin.
 
 The check shows that the op-amp drives VOUT over its range in unity
 feedback and that INP reaches VIN through SP. The follower bench (row
-follower_error, without mismatch) gives VOUT - VIN of 0.71 to 1.43 mV over
-the corners and the three inputs: the op-amp's own offset (0.80 to
-1.43 mV in the azhold bench at the same corners) with the follower's own
-part under 0.1 mV. The tail keeps at least 40 mV of drain margin at
-VIN = 0.8 V (headroom bench, row follower_headroom). Leaving follower mode
-for normal, the sequencer puts one azhold frame between (section 4.3).
+follower_error, without mismatch; section 6, CI run at 3b0af64) gives
+VOUT - VIN of -0.043 to +0.071 mV over the corners and the three inputs,
+with the follower's own part under 0.1 mV. The tail keeps at least 40 mV
+of drain margin at VIN = 0.8 V (headroom bench, row follower_headroom).
+Leaving follower mode for normal, the sequencer puts one azhold frame
+between (section 4.3).
 
 ### 10.5 The limits a tester applies
 
